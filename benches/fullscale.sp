@@ -1,0 +1,48 @@
+* snoramp fullscale: code-255 current at the row point against 3.3 V and 27 C
+
+.include ../circuits/channel.sp
+.include ../tests/cases/led.sp
+.param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
+
+* SUPPLIES
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvled vled 0 {vled}
+
+* BENCH REFERENCE
+Iref 0 iref 8u
+Rshunt iref 0 1meg
+Cpad_iref iref 0 2p
+
+* LED
+Vled_meter vled anode 0
+Xled anode led_k led state={ledcase}
+Cpad_led led_k 0 2p
+
+* SWITCHES
+* One code-255 conversion from 3 us, driven as the control would drive it, with 50 ns counts.
+Vrst rst_drive 0 pwl(0 0 3u 0 3.001u {vddd} 3.4u {vddd} 3.401u 0)
+Vtrack track_drive 0 pwl(0 0 3u 0 3.001u {vddd} 16.2u {vddd} 16.201u 0)
+Vramp ramp_drive 0 pwl(0 0 3.45u 0 3.451u {vddd} 16.2u {vddd} 16.201u 0)
+Vpark park_drive 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 16.2u 0 16.201u {vddd})
+Rrst rst_drive rst 50
+Rtrack track_drive track 50
+Rramp ramp_drive ramp 50
+Rpark park_drive park 50
+Xdut iref rst track ramp park led_k vdda vddd 0 channel
+
+* MEASUREMENT
+* The second run returns the supplies to 3.3 V and the temperature to 27 C at the same
+* process corner. VDDD and VLED stay at the corner's values.
+.control
+save i(vled_meter)
+tran 5n 22.2u
+meas tran iled_point avg i(vled_meter) from=21.6u to=22.1u
+alterparam vdd=3.3
+reset
+option temp=27
+tran 5n 22.2u
+meas tran iled_reference avg i(vled_meter) from=21.6u to=22.1u
+let error_pct = 100 * (tran1.iled_point / iled_reference - 1)
+print error_pct
+.endc

@@ -1,0 +1,81 @@
+* snoramp slope: ramp slope change between 3.0 V and 3.6 V of VDDA
+
+.include ../circuits/hold_core.sp
+.include ../circuits/reference_input.sp
+.include ../circuits/driver.sp
+.include ../circuits/level_shifter.sp
+.include ../tests/cases/led.sp
+.param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
+
+* SUPPLIES
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvled vled 0 {vled}
+
+* BENCH REFERENCE
+Iref 0 iref 8u
+Rshunt iref 0 1meg
+Cpad_iref iref 0 2p
+
+* LED
+Xled vled led_k led
+Cpad_led led_k 0 2p
+
+* SWITCHES
+* Reset from 1 us, then a 255-count ramp from 1.45 us to 14.2 us.
+Vrst rst_drive 0 pwl(0 0 1u 0 1.001u {vddd} 1.4u {vddd} 1.401u 0)
+Vtrack track_drive 0 pwl(0 0 1u 0 1.001u {vddd} 14.2u {vddd} 14.201u 0)
+Vramp ramp_drive 0 pwl(0 0 1.45u 0 1.451u {vddd} 14.2u {vddd} 14.201u 0)
+Vpark park_drive 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 14.2u 0 14.201u {vddd})
+Rrst rst_drive rst_pin 50
+Rtrack track_drive track_pin 50
+Rramp ramp_drive ramp_pin 50
+Rpark park_drive park_pin 50
+
+* LOGIC BUFFERS
+Xbuffer_rst rst_logic rst_pin vddd 0 sg13g2_buf_2
+Xbuffer_track track_logic track_pin vddd 0 sg13g2_buf_2
+Xbuffer_ramp ramp_logic ramp_pin vddd 0 sg13g2_buf_2
+Xbuffer_park park_logic park_pin vddd 0 sg13g2_buf_2
+
+* LEVEL SHIFTERS
+Xshift_rst rst_logic rst rst_low 0 0 vddd vdda 0 level_shifter
+Xshift_track track_logic track track_low 0 0 vddd vdda 0 level_shifter
+Xshift_ramp ramp_logic ramp ramp_low 0 0 vddd vdda 0 level_shifter
+Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
+
+* CHANNEL
+* The driver stays in, since the park switch ties the ramp node to its sense node.
+Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
+Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
+Xdriver held sense led_k opamp_ref nbias ncas 0 vdda 0 driver
+
+* WIRE LOADS
+Cw_held held 0 20f
+Cw_sense sense 0 20f
+Cw_ramp_ref ramp_ref 0 20f
+Cw_boost_ref boost_ref 0 20f
+Cw_opamp_ref opamp_ref 0 20f
+
+* MEASUREMENT
+* A vector does not survive the second transient, so the first slope is kept as a variable.
+* The slope is taken over 200 counts of the ramp, from 3.45 us to 13.45 us.
+.control
+save v(held) v(vdda)
+alterparam vdd=3.0
+reset
+tran 5n 14.5u
+meas tran vdda_low avg v(vdda) from=3.45u to=13.45u
+meas tran start_low find v(held) at=3.45u
+meas tran end_low find v(held) at=13.45u
+let slope_low = end_low - start_low
+set slope_low = "$&slope_low"
+alterparam vdd=3.6
+reset
+tran 5n 14.5u
+meas tran vdda_high avg v(vdda) from=3.45u to=13.45u
+meas tran start_high find v(held) at=3.45u
+meas tran end_high find v(held) at=13.45u
+let supply_pct = 100 * abs((end_high - start_high) / $slope_low - 1)
+print supply_pct
+.endc

@@ -1,0 +1,52 @@
+* channel
+
+.include reference_input.sp
+.include hold_core.sp
+.include driver.sp
+.include level_shifter.sp
+.include supply_monitor.sp
+
+.subckt channel iref rst track ramp park led_k vdda vddd vss
+
+* LOGIC BUFFERS
+Xbuffer_rst rst_logic rst vddd vss sg13g2_buf_2
+Xbuffer_track track_logic track vddd vss sg13g2_buf_2
+Xbuffer_ramp ramp_logic ramp vddd vss sg13g2_buf_2
+Xbuffer_park park_logic park vddd vss sg13g2_buf_2
+
+* SAFE STATE
+Xmonitor vddd vdda vss ok safe supply_monitor
+
+* LEVEL SHIFTERS
+* The safe state sets rst and park and clears track and ramp.
+Xshift_rst rst_logic rst_high rst_low safe vss vddd vdda vss level_shifter
+Xshift_track track_logic track_high track_low vss safe vddd vdda vss level_shifter
+Xshift_ramp ramp_logic ramp_high ramp_low vss safe vddd vdda vss level_shifter
+Xshift_park park_logic park_high park_low safe vss vddd vdda vss level_shifter
+
+* REFERENCE
+Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda vss reference_input
+
+* HOLD CORE
+Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vss hold_core
+
+* DRIVER
+* The sink gate is held at VSS whenever rst is high, which the safe state also forces. With
+* only the safe state, VLED rising after VDDA found the op-amp output high and flashed the LED.
+Xdriver held sense led_k opamp_ref nbias ncas rst_high vdda vss driver
+
+* WIRE LOADS
+Cw_rst rst_logic vss 20f
+Cw_track track_logic vss 20f
+Cw_ramp ramp_logic vss 20f
+Cw_park park_logic vss 20f
+Cw_safe safe vss 20f
+Cw_ramp_ref ramp_ref vss 20f
+Cw_opamp_ref opamp_ref vss 20f
+Cw_boost_ref boost_ref vss 20f
+Cw_nbias nbias vss 20f
+Cw_ncas ncas vss 20f
+Cw_held held vss 20f
+Cw_sense sense vss 20f
+
+.ends channel

@@ -1,0 +1,39 @@
+* hold_switch
+
+.subckt hold_switch node held track trackb bias vdda vss
+
+* BOOST REFERENCE
+XMbias bias bias vdda vdda sg13_hv_pmos w=2u l=4u ; diode for the 2 uA sink
+XMcopy boost bias vdda vdda sg13_hv_pmos w=2u l=4u ; 2 uA into the diode stack
+XMstack_top boost boost stack vss sg13_hv_nmos w=1.5u l=3u ; two diodes give 1.82 V fast and hot to 2.15 V slow and cold
+XMstack_bottom stack stack vss vss sg13_hv_nmos w=1.5u l=3u ; as the top diode
+
+* BOOST CAPACITOR
+XCboost top bottom cap_cmim w=25.8u l=25.8u ; 1 pF, 30 times the gate side
+XMcharge top track boost top sg13_hv_pmos w=1u l=0.5u ; well on the top plate, which never falls below the reference
+XMbottom_node bottom track node vss sg13_hv_nmos w=0.5u l=0.45u ; bottom plate follows the ramp node while track is high
+
+* BOTTOM PLATE RESET
+* The bottom plate returns to VSS only once the gate is low, so it cannot pull the
+* ramp node down while the switch still conducts, whichever of track and trackb comes first.
+XMguard_p guard gate vdda vdda sg13_hv_pmos w=0.5u l=2u ; weak, so the guard trips near one threshold
+XMguard_n guard gate vss vss sg13_hv_nmos w=0.5u l=0.45u ; stronger than the pull-up, little overlap to kick the guard
+XCguard guard vss cap_cmim w=6u l=6u ; 55 fF keeps the gate's edges from kicking the guard past the rails
+XMbottom_clear bottom guard vss vss sg13_hv_nmos w=0.5u l=0.45u ; clears 1 pF in tens of ns, little channel charge
+
+* GATE DRIVE
+XMgate_connect gate trackb top top sg13_hv_pmos w=1u l=0.5u ; gate to the top plate while track is high
+XMgate_clear gate trackb vss vss sg13_hv_nmos w=1u l=0.5u ; gate at VSS while track is low
+
+* SWITCH
+XMswitch node gate held vss sg13_hv_nmos w=1u l=0.5u ; about 3 kOhm at full scale, small for little channel charge
+
+* WIRE LOADS
+Cw_boost boost vss 5f
+Cw_stack stack vss 5f
+Cw_top top vss 5f
+Cw_bottom bottom vss 5f
+Cw_guard guard vss 5f
+Cw_gate gate vss 5f
+
+.ends hold_switch

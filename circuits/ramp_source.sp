@@ -1,0 +1,37 @@
+* ramp_source
+
+.subckt ramp_source ref ramp rampb park parkb node sense vdda vss
+
+* MIRROR INPUT
+* Five units take the 8 uA, so each carries the 1.6 uA of the output unit.
+XMinput1 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; 1.6 uA a unit, long for DIBL and matching
+XMinput2 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
+XMinput3 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
+XMinput4 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
+XMinput5 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
+XMcascode_input1 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; same density as the output cascode, so both mirror drains match
+XMcascode_input2 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
+XMcascode_input3 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
+XMcascode_input4 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
+XMcascode_input5 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
+
+* MIRROR OUTPUT
+XMoutput mirror_drain mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; one unit of the five
+XMcascode_output tail ref mirror_drain mirror_drain sg13_hv_pmos w=4u l=4u ; output resistance near 100 GOhm
+
+* STEERING PAIR
+* The pair sits in its own well on the tail, so the tail stays near one threshold
+* whichever side conducts and the ramp edge moves little charge.
+XMsteer_node node rampb tail tail sg13_hv_pmos w=2u l=0.5u ; under 40 mV of drop at full scale
+XMsteer_dump vss ramp tail tail sg13_hv_pmos w=2u l=0.5u ; matches the node side
+
+* PARK SWITCH
+XMpark_n node park sense vss sg13_hv_nmos w=1u l=0.5u ; under 3 kOhm up to 1.2 V
+XMpark_p node parkb sense vdda sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns
+
+* WIRE LOADS
+Cw_mirror_gate mirror_gate vss 5f
+Cw_mirror_drain mirror_drain vss 5f
+Cw_tail tail vss 5f
+
+.ends ramp_source

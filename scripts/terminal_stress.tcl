@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+# TERMINAL STRESS
+# Reads the deck as it ran and the node voltages that it wrote to stress.raw.
+if {[catch {
+    set folder $env(SIGNOFF_DIR)
+    set netlist [measure::read_netlist [list [file join $folder cells.spice] [file join $folder run.sp]]]
+    set devices [measure::devices $netlist]
+    set waveform [measure::read_raw [file join $folder stress.raw] [measure::terminal_vectors $devices]]
+    lassign [measure::terminal_stress $devices $waveform] volts instance pair time
+} message]} {
+    puts stderr "terminal_stress: $message"
+    exit 1
+}
+puts "worst pair: $instance between $pair at [format %.4g $time] s"
+puts [format "vmax_v = %.4f" $volts]
