@@ -4,13 +4,21 @@
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
+* The cosimulated runs loosen reltol to 1e-3 and abstol and chgtol to ten times their defaults,
+* which cuts the chain from 14 to 3.4 CPU-minutes at typ. Its six currents moved by at most
+* 0.01 uA against reltol 1e-4.
+.option reltol=1e-3 abstol=1e-11 chgtol=1e-13
+
 * SUPPLIES
-Vvdda vdda 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvled vled 0 {vled}
+* The supplies and the bench reference rise together in the first microsecond, and the channel
+* powers up through its supply monitor. An operating point of the powered channel, with its
+* latches and the reference loop, did not always converge.
+Vvdda vdda 0 pwl(0 0 1u {vdd})
+Vvddd vddd 0 pwl(0 0 1u {vddd})
+Vvled vled 0 pwl(0 0 1u {vled})
 
 * BENCH REFERENCE
-Iref 0 iref 8u
+Iref 0 iref pwl(0 0 1u 8u)
 Rshunt iref 0 1meg
 Cpad_iref iref 0 2p
 
@@ -20,24 +28,24 @@ Xled anode led_k led state={ledcase}
 Cpad_led led_k 0 2p
 
 * LOGIC INPUTS
-* Strobes at 5, 9.75, 14.55, 23.5, 35.65 and 52 us for codes 0, 1, 64, 128, 192 and 255. Each
-* code is set 0.5 us before its strobe, and each slot leaves 4 to 6 us for the driver to settle.
+* RST_N is released at 8 us. Strobes at 12, 16.75, 21.55, 30.5, 42.65 and 59 us start codes 0, 1,
+* 64, 128, 192 and 255. Each code is set 0.5 us before its strobe, and each slot leaves 4 to 6 us
+* for the driver to settle.
 Vclk clk_source 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
-Vrst_n rst_n_source 0 pwl(0 0 1u 0 1.001u {vddd})
-Vstrobe strobe_source 0 pwl(0 0 5u 0 5.001u {vddd} 5.5u {vddd} 5.501u 0
-+ 9.75u 0 9.751u {vddd} 10.25u {vddd} 10.251u 0
-+ 14.55u 0 14.551u {vddd} 15.05u {vddd} 15.051u 0
-+ 23.5u 0 23.501u {vddd} 24u {vddd} 24.001u 0
-+ 35.65u 0 35.651u {vddd} 36.15u {vddd} 36.151u 0
-+ 52u 0 52.001u {vddd} 52.5u {vddd} 52.501u 0)
-Vcode0 code0_source 0 pwl(0 0 9.25u 0 9.251u {vddd} 14.05u {vddd} 14.051u 0 51.5u 0 51.501u {vddd})
-Vcode1 code1_source 0 pwl(0 0 51.5u 0 51.501u {vddd})
-Vcode2 code2_source 0 pwl(0 0 51.5u 0 51.501u {vddd})
-Vcode3 code3_source 0 pwl(0 0 51.5u 0 51.501u {vddd})
-Vcode4 code4_source 0 pwl(0 0 51.5u 0 51.501u {vddd})
-Vcode5 code5_source 0 pwl(0 0 51.5u 0 51.501u {vddd})
-Vcode6 code6_source 0 pwl(0 0 14.05u 0 14.051u {vddd} 23u {vddd} 23.001u 0 35.15u 0 35.151u {vddd})
-Vcode7 code7_source 0 pwl(0 0 23u 0 23.001u {vddd})
+Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd})
+Vstrobe strobe_source 0 pwl(0 0 12u 0 12.001u {vddd} 12.5u {vddd} 12.501u 0 16.75u 0 16.751u {vddd}
++ 17.25u {vddd} 17.251u 0 21.55u 0 21.551u {vddd} 22.05u {vddd} 22.051u 0 30.5u 0 30.501u {vddd} 31u
++ {vddd} 31.001u 0 42.65u 0 42.651u {vddd} 43.15u {vddd} 43.151u 0 59u 0 59.001u {vddd} 59.5u {vddd}
++ 59.501u 0)
+Vcode0 code0_source 0 pwl(0 0 16.25u 0 16.251u {vddd} 21.05u {vddd} 21.051u 0 58.5u 0 58.501u
++ {vddd})
+Vcode1 code1_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
+Vcode2 code2_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
+Vcode3 code3_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
+Vcode4 code4_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
+Vcode5 code5_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
+Vcode6 code6_source 0 pwl(0 0 21.05u 0 21.051u {vddd} 30u {vddd} 30.001u 0 42.15u 0 42.151u {vddd})
+Vcode7 code7_source 0 pwl(0 0 30u 0 30.001u {vddd})
 Rclk clk_source clk 50
 Rrst_n rst_n_source rst_n 50
 Rstrobe strobe_source strobe 50
@@ -57,11 +65,11 @@ Cload_busy busy 0 50f
 * The LED current is averaged over the last half microsecond of each slot.
 .control
 save i(vled_meter) v(strobe) v(busy)
-tran 5n 71.5u
-meas tran iled_code0 avg i(vled_meter) from=9.15u to=9.65u
-meas tran iled_code1 avg i(vled_meter) from=13.95u to=14.45u
-meas tran iled_code64 avg i(vled_meter) from=22.9u to=23.4u
-meas tran iled_code128 avg i(vled_meter) from=35.05u to=35.55u
-meas tran iled_code192 avg i(vled_meter) from=51.4u to=51.9u
-meas tran iled_code255 avg i(vled_meter) from=70.9u to=71.4u
+tran 5n 78.5u
+meas tran iled_code0 avg i(vled_meter) from=16.15u to=16.65u
+meas tran iled_code1 avg i(vled_meter) from=20.95u to=21.45u
+meas tran iled_code64 avg i(vled_meter) from=29.9u to=30.4u
+meas tran iled_code128 avg i(vled_meter) from=42.05u to=42.55u
+meas tran iled_code192 avg i(vled_meter) from=58.4u to=58.9u
+meas tran iled_code255 avg i(vled_meter) from=77.9u to=78.4u
 .endc

@@ -5,12 +5,15 @@
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
 * SUPPLIES
-Vvdda vdda 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvled vled 0 {vled}
+* The supplies and the bench reference rise together in the first microsecond, and the channel
+* powers up through its supply monitor. An operating point of the powered channel, with its
+* latches and the reference loop, did not always converge.
+Vvdda vdda 0 pwl(0 0 1u {vdd})
+Vvddd vddd 0 pwl(0 0 1u {vddd})
+Vvled vled 0 pwl(0 0 1u {vled})
 
 * BENCH REFERENCE
-Iref 0 iref 8u
+Iref 0 iref pwl(0 0 1u 8u)
 Rshunt iref 0 1meg
 Cpad_iref iref 0 2p
 
@@ -20,10 +23,11 @@ Xled anode led_k led state={ledcase}
 Cpad_led led_k 0 2p
 
 * SWITCHES
-Vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd} 2.4u {vddd} 2.401u 0)
-Vtrack track_drive 0 pwl(0 0 2u 0 2.001u {vddd} 2.45u {vddd} 2.451u 0)
+* One code-0 conversion from 10 us.
+Vrst rst_drive 0 pwl(0 0 10u 0 10.001u {vddd} 10.4u {vddd} 10.401u 0)
+Vtrack track_drive 0 pwl(0 0 10u 0 10.001u {vddd} 10.45u {vddd} 10.451u 0)
 Vramp ramp_drive 0 pwl(0 0)
-Vpark park_drive 0 pwl(0 {vddd} 2u {vddd} 2.001u 0 2.45u 0 2.451u {vddd})
+Vpark park_drive 0 pwl(0 {vddd} 10u {vddd} 10.001u 0 10.45u 0 10.451u {vddd})
 Rrst rst_drive rst 50
 Rtrack track_drive track 50
 Rramp ramp_drive ramp 50
@@ -33,8 +37,8 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 * MEASUREMENT
 .control
 save i(vled_meter)
-tran 5n 8u
-meas tran iled avg i(vled_meter) from=7u to=8u
+tran 5n 16u
+meas tran iled avg i(vled_meter) from=15u to=16u
 let current_lsb = iled / (1m / 255)
 print current_lsb
 .endc

@@ -5,12 +5,15 @@
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
 * SUPPLIES
-Vvdda vdda 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvled vled 0 {vled}
+* The supplies and the bench reference rise together in the first microsecond, and the channel
+* powers up through its supply monitor. An operating point of the powered channel, with its
+* latches and the reference loop, did not always converge.
+Vvdda vdda 0 pwl(0 0 1u {vdd})
+Vvddd vddd 0 pwl(0 0 1u {vddd})
+Vvled vled 0 pwl(0 0 1u {vled})
 
 * BENCH REFERENCE
-Iref 0 iref 8u
+Iref 0 iref pwl(0 0 1u 8u)
 Rshunt iref 0 1meg
 Cpad_iref iref 0 2p
 
@@ -20,11 +23,11 @@ Xled anode led_k led state={ledcase}
 Cpad_led led_k 0 2p
 
 * SWITCHES
-* One code-255 conversion from 3 us, driven as the control would drive it, with 50 ns counts.
-Vrst rst_drive 0 pwl(0 0 3u 0 3.001u {vddd} 3.4u {vddd} 3.401u 0)
-Vtrack track_drive 0 pwl(0 0 3u 0 3.001u {vddd} 16.2u {vddd} 16.201u 0)
-Vramp ramp_drive 0 pwl(0 0 3.45u 0 3.451u {vddd} 16.2u {vddd} 16.201u 0)
-Vpark park_drive 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 16.2u 0 16.201u {vddd})
+* One code-255 conversion from 10 us, driven as the control would drive it, with 50 ns counts.
+Vrst rst_drive 0 pwl(0 0 10u 0 10.001u {vddd} 10.4u {vddd} 10.401u 0)
+Vtrack track_drive 0 pwl(0 0 10u 0 10.001u {vddd} 23.2u {vddd} 23.201u 0)
+Vramp ramp_drive 0 pwl(0 0 10.45u 0 10.451u {vddd} 23.2u {vddd} 23.201u 0)
+Vpark park_drive 0 pwl(0 {vddd} 10u {vddd} 10.001u 0 23.2u 0 23.201u {vddd})
 Rrst rst_drive rst 50
 Rtrack track_drive track 50
 Rramp ramp_drive ramp 50
@@ -36,13 +39,13 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 * process corner. VDDD and VLED stay at the corner's values.
 .control
 save i(vled_meter)
-tran 5n 22.2u
-meas tran iled_point avg i(vled_meter) from=21.6u to=22.1u
+tran 5n 29.2u
+meas tran iled_point avg i(vled_meter) from=28.6u to=29.1u
 alterparam vdd=3.3
 reset
 option temp=27
-tran 5n 22.2u
-meas tran iled_reference avg i(vled_meter) from=21.6u to=22.1u
+tran 5n 29.2u
+meas tran iled_reference avg i(vled_meter) from=28.6u to=29.1u
 let error_pct = 100 * (tran1.iled_point / iled_reference - 1)
 print error_pct
 .endc

@@ -4,13 +4,21 @@
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
+* The cosimulated runs loosen reltol to 1e-3 and abstol and chgtol to ten times their defaults,
+* which cuts the chain from 14 to 3.4 CPU-minutes at typ. Its six currents moved by at most
+* 0.01 uA against reltol 1e-4.
+.option reltol=1e-3 abstol=1e-11 chgtol=1e-13
+
 * SUPPLIES
-Vvdda vdda 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvled vled 0 {vled}
+* The supplies and the bench reference rise together in the first microsecond, and the channel
+* powers up through its supply monitor. An operating point of the powered channel, with its
+* latches and the reference loop, did not always converge.
+Vvdda vdda 0 pwl(0 0 1u {vdd})
+Vvddd vddd 0 pwl(0 0 1u {vddd})
+Vvled vled 0 pwl(0 0 1u {vled})
 
 * BENCH REFERENCE
-Iref 0 iref 8u
+Iref 0 iref pwl(0 0 1u 8u)
 Rshunt iref 0 1meg
 Cpad_iref iref 0 2p
 
@@ -20,17 +28,18 @@ Xled anode led_k led state={ledcase}
 Cpad_led led_k 0 2p
 
 * LOGIC INPUTS
+* RST_N is released at 8 us and code 255 is strobed at 14 us.
 Vclk clk_source 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
-Vrst_n rst_n_source 0 pwl(0 0 1u 0 1.001u {vddd})
-Vstrobe strobe_source 0 pwl(0 0 7u 0 7.001u {vddd} 7.5u {vddd} 7.501u 0)
-Vcode0 code0_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode1 code1_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode2 code2_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode3 code3_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode4 code4_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode5 code5_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode6 code6_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
-Vcode7 code7_source 0 pwl(0 0 6.5u 0 6.501u {vddd})
+Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd})
+Vstrobe strobe_source 0 pwl(0 0 14u 0 14.001u {vddd} 14.5u {vddd} 14.501u 0)
+Vcode0 code0_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode1 code1_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode2 code2_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode3 code3_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode4 code4_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode5 code5_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode6 code6_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
+Vcode7 code7_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 Rclk clk_source clk 50
 Rrst_n rst_n_source rst_n 50
 Rstrobe strobe_source strobe 50
@@ -50,8 +59,8 @@ Cload_busy busy 0 50f
 * The mean is taken over 20 us from the strobe, which holds the whole conversion.
 .control
 save i(vvdda)
-tran 5n 27u
-meas tran ivdda avg i(vvdda) from=7u to=27u
+tran 5n 34u
+meas tran ivdda avg i(vvdda) from=14u to=34u
 let ivdda_ua = -ivdda * 1e6
 print ivdda_ua
 .endc

@@ -10,10 +10,11 @@ if {[catch {
     set start [measure::number [dict get $figures strobe_s] strobe_s]
     set waveform [measure::read_raw [file join $env(SIGNOFF_DIR) settle.raw]]
     set columns [dict get $waveform columns]
-    if {![dict exists $columns iled]} {
-        error "settle.raw has no iled"
+    # ngspice names a vector made from a current i(NAME) in the raw file.
+    if {![dict exists $columns i(iled)]} {
+        error "settle.raw has no i(iled)"
     }
-    set settle [measure::settle_time [dict get $columns time] [dict get $columns iled] $start $measure::lsb 2e-6]
+    set settle [measure::settle_time [dict get $columns time] [dict get $columns i(iled)] $start $measure::lsb 2e-6]
 } message]} {
     puts stderr "settle_time: $message"
     exit 1

@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each failure we met while building the first cut of the channel, with its cause and the fix.
+Figures come from schematic runs of the benches named.
+
+Driver
+------
+
+Op-amp inputs swapped
+   The first op-amp closed the loop with positive feedback. The input pair was wired with the
+   held node on the side of the mirror diode. We swapped the pair's gates, so the held node
+   drives the device whose drain is the first-stage output.
+
+Sink too narrow
+   A 400 um sink left only 36 mV of gate margin for 1.25 mA with 0.5 V across it at
+   slow_cold. We widened it to 600 um, which needs 2.53 V of gate against 2.6 V of output swing.
+
+Edge-triggered clamp lit the LED
+   A clamp on LED_K that fired on a fast rise held the rupture case to 1.5 V, but with the
+   normal LED it pulled the cathode down during the VLED edge and drove 0.5 to 0.7 mA through
+   the LED. We replaced it with a 5 pF MIM capacitor on LED_K, which divides a VLED edge
+   against the 10 pF of the rupture case, and kept the four-diode stack for the slow case.
+
+Diode stack alone
+   A stack stiff enough to take 50 uA below 3.6 V at slow_cold leaked too much at fast_hot.
+   The stack now handles only the slow case and the capacitor takes the edge.
+
+Sink gate pulled down directly
+   The first safe path pulled the sink gate to VSS with an NMOS. The fast fall of the op-amp
+   output kicked the first-stage output 0.49 V below VSS through the Miller capacitor, which put
+   3.79 V across the input pair's drain and bulk (stress bench, typ). The safe path now lifts
+   the first-stage output, so the second stage itself takes the output to VSS.
+
+VLED rising after VDDA flashed the LED
+   With VDDA on, the held node at VSS and LED_K at 0 V, the sink cannot conduct, so the op-amp
+   output rose to about 1.1 V. When VLED came up, the sink passed up to 0.2 mA until the loop
+   recovered. The sink gate is now held at VSS whenever rst is high, and the supply monitor's
+   safe state forces rst high.
+
+Reference input
+---------------
+
+Cascode line moved with VDDA
+   The cascode diode of the copies was fed from a current that followed VDDA, so the pin moved
+   6 to 13 mV from 3.0 to 3.6 V. The replica's drain now hangs on the PMOS diode that feeds the
+   cascode diode, and that PMOS pair is long (8 um).
+
+Impact ionisation in a test load
+   With a single diode as the ramp copy's load, the copy's cascode had about 2.4 V across it and
+   its bulk current added 0.05 % at 3.6 V. The real cascoded mirror input keeps it near 1.6 V,
+   so the reference benches load the copies with cascoded loads.
+
+Slow recovery at slow_cold
+   The pin took 17 us to come down at slow_cold, because the compensation capacitor limited the
+   slew of a 0.27 uA tail. We moved to a strong-inversion pair with a 1.6 uA tail, dropped one
+   diode from its bias string and added a source follower that lifts the gate line at start-up.
+
+Supply monitor hysteresis
+   A 20 us VDDD ramp showed 0.15 V of apparent hysteresis. It was the lag of the detector node,
+   which the 80 nA load swings by 3 V. The DC hysteresis is 20 to 40 mV.
+
+Hold core
+---------
+
+Mirror input too low
+   With the cascodes' bulks on VDDA, the mirror input sat at 0.41 V at slow_cold, near the
+   0.3 V compliance of the reference copy. Each cascode's bulk now sits on its source, which
+   raises the input to 0.87 V.
+
+Guard node kicked below VSS
+   With fast level-shifter edges, the inverter on the hold switch's gate took its output 0.25 V
+   below VSS. A 55 fF MIM on that node cut this to 0.06 V.
+
+Bottom plate kicked by trackb
+   The switch that took the boost capacitor's bottom plate to VSS on trackb threw the plate to
+   -0.23 V whenever track rose. The guarded clear already covers either order of track and
+   trackb, so we removed that switch.
+
+Level shifter
+-------------
+
+Enable gate kicked over VDDA
+   The device that opens each pull-down while set or clear forces the latch sat above the
+   cascode. The latch edge kicked its gate 0.3 V above VDDA through the gate capacitance, which
+   put 3.90 V across the force inverter's PMOS (stress bench, fast_hot). The enable device now
+   sits under the cascode, where its drain swings less than VDDD, and the force inverters are
+   four times stronger.
+
+Benches
+-------
+
+Two transients in one deck
+   A measure of the first transient is gone from the current plot after ``reset``. The
+   fullscale bench names it by its plot (``tran1.iled_point``) and the slope bench keeps it in
+   a variable.
+
+Parameters used only in ``.if``
+   signoff checks that a deck uses each parameter that a row sets, and does not look inside
+   ``.if`` lines. The LED model now takes its case as an instance parameter, ``state={ledcase}``,
+   and the powerup bench writes its supply order into the source times.

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and a second reading of the plan and the
+specification added three cases. This table keeps each fault with its failing case, what we
+built against it, and the run that covers it. Runs are ``signoff run signoff/snoramp.toml``
+on the schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - After code 255 the steering pair kept the tail current on the ramp node for part of a
+       count after track fell, so the node rose towards 2.7 V and the next boost put about
+       5 V on the hold-switch gate.
+     - blocker
+     - Track and ramp fall on one clock edge (registered outputs of the control). A park
+       switch ties the ramp node to the sense node from that edge to the next reset. The boost
+       comes from a two-diode reference (1.8 to 2.2 V), not from VDDA, and the boost
+       capacitor's bottom plate leaves the ramp node with track.
+     - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner); the
+       deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
+     - see results
+   * - R2
+     - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
+       could charge the held node and drive about 2 mA into the LED.
+     - blocker
+     - A VDDA-domain supply monitor holds ``safe`` high until VDDD is above about 0.8 V and a
+       power-on delay has passed. ``safe`` sets the rst and park shifters, clears the track and
+       ramp shifters, and through rst forces the sink gate to VSS. Forcing needs no VDDD.
+     - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
+       LED cases, every corner). The overrange guard and the stopped-clock row are not built.
+     - see results
+   * - R3
+     - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
+       regulating loop around the input device had no stability or start-up coverage and a
+       possible zero-current state.
+     - major
+     - Two stacked diode-connected NMOS clamp the pin with no supply. The amplifier takes its
+       tail from an rhigh resistor on VDDA, and the loop is compensated at the gate line.
+     - ``reference_margin`` (refloop), ``reference_start`` and ``reference_pin`` (refstart,
+       VDDA first and IREF first, every corner).
+     - see results
+   * - R4
+     - An uncascoded reference copy 1.65 V above the pin ran about 9 % high through DIBL.
+     - major
+     - Every copy is cascoded, with its drain at the pin voltage, and built from the same
+       1 uA unit as the input device.
+     - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
+     - see results
+   * - R5
+     - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
+       supply dependence.
+     - major
+     - The slope bench runs reference_input and hold_core with the bench IREF source and its
+       1 MOhm, at 3.0 V and 3.6 V in one deck.
+     - ``slope_supply``.
+     - see results
+   * - R6
+     - The fullscale deck could not run the cosimulated control twice in one process.
+     - major
+     - The fullscale bench drives the switches from PWL sources through the kit buffers and
+       runs its two points as two transients of one deck.
+     - ``fullscale`` at its twelve points.
+     - see results
+   * - R7
+     - The rows implied more simulation than CI can hold.
+     - major
+     - Only chain, settle and supply cosimulate the control. Those three decks loosen the
+       solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
+     - CPU times of each bench in the README.
+     - see results
+   * - R8
+     - A strobe just before the last ramp count reached the state machine after BUSY fell and
+       started a conversion.
+     - minor
+     - BUSY stays high for 3 counts after the hold, and a strobe edge seen while the
+       sequence is busy is dropped. CODE must be stable from 1 count before to 4 counts after
+       the strobe.
+     - The control bench is not built yet. The chain bench keeps its strobes to the window.
+     - open (listed)
+   * - R9
+     - VLED rising before VDDA, with the rupture case, divides onto LED_K as 5.0 x 10/12 V,
+       and the keeper is unbiased without VDDA. A fast VLED edge also beats the keeper's
+       0.2 uA with VDDA on.
+     - major
+     - A supply-free clamp on LED_K, four stacked diode-connected NMOS for slow rises and a
+       5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
+       last, in all three LED cases.
+     - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
+     - see results
+   * - R10
+     - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
+       corner with VDDA at 3.0 V while every row still passes.
+     - major
+     - Not built. The guard must take its threshold from a defined reference, between 1.16
+       and 1.38 V over process, supply, temperature and offset, and a whole-channel row must
+       check the steps between codes 240 and 255 with fast passives at 3.0 V.
+     - Listed as ``overrange_guard`` and ``top_codes`` in the pending list.
+     - open (listed)
+   * - R11
+     - A plain comparator as the guard has no defined latch or release after a stopped clock,
+       so the held node can creep up, or the guard can block the next reset.
+     - major
+     - Not built. The trip must latch, force track and ramp low and park high, and clear only
+       with rst. The stopped-clock row must include a long stop, a restart and the next
+       conversion.
+     - Listed as ``overrange_guard`` and ``stopped_clock`` in the pending list.
+     - open (listed)

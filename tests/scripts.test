@@ -1,0 +1,83 @@
+package require tcltest
+namespace import ::tcltest::*
+
+# The entry scripts that signoff runs after a deck, on run folders with known contents.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch [makeDirectory scripts_scratch]
+
+proc run_script {script folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    if {[catch {exec tclsh [file join $::root scripts $script] 2>@1} output]} {
+        return [list failed $output]
+    }
+    return $output
+}
+
+test chain-script {the worst code sets the figure} -body {
+    run_script chain_error.tcl [file join $cases chain_run]
+} -result {error_pct = 2.0000}
+
+test chain-script-missing {a log without code 255 fails} -body {
+    file mkdir $scratch/chain_missing
+    set stream [open [file join $cases chain_run run.log]]
+    set lines [lrange [split [string trim [read $stream]] \n] 0 end-1]
+    close $stream
+    set stream [open $scratch/chain_missing/run.log w]
+    puts $stream [join $lines \n]
+    close $stream
+    lindex [run_script chain_error.tcl $scratch/chain_missing] 0
+} -result failed
+
+test settle-script {a step with a 1 us time constant from a strobe at 1 us} -body {
+    file mkdir $scratch/settle
+    set stream [open $scratch/settle/run.log w]
+    puts $stream "strobe_s            =  1.000000e-06"
+    close $stream
+    set text "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3001\nVariables:\n\t0\ttime\ttime\n\t1\ti(iled)\tcurrent\nValues:\n"
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set value [expr {$time < 13e-6 ? 0.0 : 1e-3 * (1 - exp(-($time - 13e-6) / 1e-6))}]
+        append text " $step\t$time\n\t$value\n\n"
+    }
+    set stream [open $scratch/settle/settle.raw w]
+    puts -nonewline $stream $text
+    close $stream
+    regexp {settle_us = (\S+)} [run_script settle_time.tcl $scratch/settle] -> figure
+    expr {abs($figure - (12 + log(255))) < 0.02}
+} -result 1
+
+test settle-script-no-strobe {a log without the strobe time fails} -body {
+    file mkdir $scratch/settle_nostrobe
+    file copy -force $scratch/settle/settle.raw $scratch/settle_nostrobe/settle.raw
+    close [open $scratch/settle_nostrobe/run.log w]
+    lindex [run_script settle_time.tcl $scratch/settle_nostrobe] 0
+} -result failed
+
+test stress-script {the worst pair of a small deck} -body {
+    file mkdir $scratch/stress
+    file copy -force [file join $cases stress_deck.sp] $scratch/stress/run.sp
+    close [open $scratch/stress/cells.spice w]
+    set names {time v(n_a) v(n_b) v(n_g) v(xdut.xinner.mid)}
+    set text "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 5\nNo. Points: 2\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append text "\t$index\t$name\tvoltage\n"
+        incr index
+    }
+    append text "Binary:\n"
+    set stream [open $scratch/stress/stress.raw wb]
+    puts -nonewline $stream $text
+    puts -nonewline $stream [binary format q* {0 0 0 0 0 1e-9 1.5 -2.0 0.5 0.2}]
+    close $stream
+    lindex [split [run_script terminal_stress.tcl $scratch/stress] \n] end
+} -result {vmax_v = 2.2000}
+
+test stress-script-no-raw {a run folder without stress.raw fails} -body {
+    file mkdir $scratch/stress_noraw
+    file copy -force [file join $cases stress_deck.sp] $scratch/stress_noraw/run.sp
+    close [open $scratch/stress_noraw/cells.spice w]
+    lindex [run_script terminal_stress.tcl $scratch/stress_noraw] 0
+} -result failed
+
+cleanupTests
