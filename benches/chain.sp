@@ -72,4 +72,5 @@ meas tran iled_code64 avg i(vled_meter) from=29.9u to=30.4u
 meas tran iled_code128 avg i(vled_meter) from=42.05u to=42.55u
 meas tran iled_code192 avg i(vled_meter) from=58.4u to=58.9u
 meas tran iled_code255 avg i(vled_meter) from=77.9u to=78.4u
+rusage totaltime
 .endc

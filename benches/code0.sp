@@ -41,4 +41,5 @@ tran 5n 16u
 meas tran iled avg i(vled_meter) from=15u to=16u
 let current_lsb = iled / (1m / 255)
 print current_lsb
+rusage totaltime
 .endc

@@ -50,7 +50,7 @@ Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
 * CHANNEL
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
 Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
-Xdriver held sense led_k opamp_ref nbias ncas 0 vdda 0 driver
+Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda 0 driver
 
 * WIRE LOADS
 Cw_held held 0 20f
@@ -72,4 +72,5 @@ let change_255 = abs(held_255_end - held_255_start)
 let change_0 = abs(held_0_end - held_0_start)
 let droop_mv = 1000 * (change_255 + change_0 + abs(change_255 - change_0)) / 2
 print droop_mv
+rusage totaltime
 .endc

@@ -48,4 +48,5 @@ tran 5n 29.2u
 meas tran iled_reference avg i(vled_meter) from=28.6u to=29.1u
 let error_pct = 100 * (tran1.iled_point / iled_reference - 1)
 print error_pct
+rusage totaltime
 .endc

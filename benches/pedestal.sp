@@ -58,7 +58,7 @@ Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
 * CHANNEL
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
 Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
-Xdriver held sense led_k opamp_ref nbias ncas 0 vdda 0 driver
+Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda 0 driver
 
 * WIRE LOADS
 Cw_held held 0 20f
@@ -107,4 +107,5 @@ let pedestals[5] = pedestal_255_mv
 let spread_mv = vecmax(pedestals) - vecmin(pedestals)
 print pedestal_0_mv pedestal_1_mv pedestal_64_mv pedestal_128_mv pedestal_192_mv pedestal_255_mv
 print spread_mv
+rusage totaltime
 .endc

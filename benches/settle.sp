@@ -66,4 +66,5 @@ meas tran strobe_s when v(strobe)=0.5 rise=2
 let iled = i(vled_meter)
 set filetype=ascii
 write settle.raw iled
+rusage totaltime
 .endc

@@ -48,7 +48,7 @@ Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
 * The driver stays in, since the park switch ties the ramp node to its sense node.
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
 Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
-Xdriver held sense led_k opamp_ref nbias ncas 0 vdda 0 driver
+Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda 0 driver
 
 * WIRE LOADS
 Cw_held held 0 20f
@@ -78,4 +78,5 @@ meas tran start_high find v(held) at=3.45u
 meas tran end_high find v(held) at=13.45u
 let supply_pct = 100 * abs((end_high - start_high) / $slope_low - 1)
 print supply_pct
+rusage totaltime
 .endc

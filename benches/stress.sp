@@ -45,4 +45,5 @@ tran 5n 34u
 meas tran vgate_reset max v(xdut.xcore.xswitch.gate) from=30u to=30.6u
 set filetype=binary
 write stress.raw
+rusage totaltime
 .endc

@@ -63,4 +63,5 @@ tran 5n 34u
 meas tran ivdda avg i(vvdda) from=14u to=34u
 let ivdda_ua = -ivdda * 1e6
 print ivdda_ua
+rusage totaltime
 .endc

@@ -31,9 +31,10 @@ Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda vss reference_input
 Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vss hold_core
 
 * DRIVER
-* The sink gate is held at VSS whenever rst is high, which the safe state also forces. With
-* only the safe state, VLED rising after VDDA found the op-amp output high and flashed the LED.
-Xdriver held sense led_k opamp_ref nbias ncas rst_high vdda vss driver
+* The sink gate is held at VSS while rst and park are both high, as the control's reset and the
+* safe state set them. With only the safe state, VLED rising after VDDA found the op-amp output
+* high and flashed the LED.
+Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vss driver
 
 * WIRE LOADS
 Cw_rst rst_logic vss 20f

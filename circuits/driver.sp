@@ -3,18 +3,24 @@
 .include opamp.sp
 .include sink.sp
 
-.subckt driver held sense led_k bias nbias ncas safe vdda vss
+.subckt driver held sense led_k bias nbias ncas reset park vdda vss
 
 Xamplifier held sense gate bias release vdda vss opamp
 Xsink led_k gate sense nbias ncas vss sink
 
 * SAFE STATE
-* A high safe forces the op-amp output, and so the sink gate, to VSS.
-XMinvert_p release safe vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; minimum inverter, one gate load
-XMinvert_n release safe vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* With reset and park both high the control is held in reset, or the supply monitor forces
+* the safe state, and the op-amp output and so the sink gate go to VSS. A conversion's own
+* reset has park low and leaves the loop to follow the held node down, because a forced fall
+* of a saturated sink gate kicked the sense node 0.24 V below VSS.
+XMnand_p1 release reset vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; minimum NAND, one gate load
+XMnand_p2 release park vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+XMnand_n1 release reset nand_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMnand_n2 nand_mid park vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * WIRE LOADS
 Cw_gate gate vss 5f
 Cw_release release vss 5f
+Cw_nand_mid nand_mid vss 5f
 
 .ends driver

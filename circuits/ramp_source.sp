@@ -26,8 +26,13 @@ XMsteer_node node rampb tail tail sg13_hv_pmos w=2u l=0.5u ; under 40 mV of drop
 XMsteer_dump vss ramp tail tail sg13_hv_pmos w=2u l=0.5u ; matches the node side
 
 * PARK SWITCH
-XMpark_n node park sense vss sg13_hv_nmos w=1u l=0.5u ; under 3 kOhm up to 1.2 V
-XMpark_p node parkb sense vdda sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns
+* Slowed edges let the channel charge leave through sense while the switch still conducts.
+XRpark park park_slow vss rppd w=0.5u l=40u b=0 ; about 20 kOhm, with the capacitor about 2 ns
+XCpark park_slow vss cap_cmim w=8u l=8u ; about 0.1 pF
+XRparkb parkb parkb_slow vss rppd w=0.5u l=40u b=0 ; as for park
+XCparkb parkb_slow vss cap_cmim w=8u l=8u
+XMpark_n node park_slow sense vss sg13_hv_nmos w=1u l=0.5u ; under 3 kOhm up to 1.2 V
+XMpark_p node parkb_slow sense vdda sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns
 
 * WIRE LOADS
 Cw_mirror_gate mirror_gate vss 5f

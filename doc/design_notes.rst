@@ -32,11 +32,37 @@ Sink gate pulled down directly
    3.79 V across the input pair's drain and bulk (stress bench, typ). The safe path now lifts
    the first-stage output, so the second stage itself takes the output to VSS.
 
+Miller capacitor kicked the sink gate at power-up
+   Before VDDA rises, the sink gate floats near 0.2 V, coupled from the rise of LED_K. When
+   safe rose near VDDA 0.9 V, lifting the first-stage output in a few ns kicked the sink gate
+   to 0.57 V through the 2.4 pF Miller capacitor, and the sink passed 77 uA (powerup bench,
+   fast_hot, VLED first). The forced state now shorts the Miller capacitor first, which turns
+   the second stage into a diode that takes the output down, and a small pull-down then holds
+   the output at VSS.
+
+Light at release
+   With the Miller capacitor shorted and discharged, the output followed the first stage up to
+   its operating point at release and lit the LED (code0 bench, 0.26 LSB at typ). A weak lift
+   on the first-stage output now stays on for about 300 ns after release.
+
+Forcing made slow
+   Slowing the forced state to about 70 ns cut the kick on the sense node at a reset, but the
+   lift then acted before the short closed, and the power-up sink current came back at 17 to
+   41 uA. The forced state stays fast.
+
 VLED rising after VDDA flashed the LED
    With VDDA on, the held node at VSS and LED_K at 0 V, the sink cannot conduct, so the op-amp
    output rose to about 1.1 V. When VLED came up, the sink passed up to 0.2 mA until the loop
-   recovered. The sink gate is now held at VSS whenever rst is high, and the supply monitor's
-   safe state forces rst high.
+   recovered. The sink gate is now forced to VSS while rst and park are both high, which the
+   control's reset and the supply monitor's safe state set.
+
+Forced fall at every reset
+   The first fix forced the sink gate down whenever rst was high, so also at the reset of
+   every conversion. In the corrosion case the loop saturates with the gate near VDDA, and the
+   forced fall put about 3 pC of sink channel charge onto the sense node, which dipped to
+   -0.24 V (stress bench, fast_hot, 3.84 V across the park switch). A conversion's reset has
+   park low, so the gate is no longer forced there and the loop follows the held node down at
+   the op-amp's slew rate.
 
 Reference input
 ---------------
@@ -86,6 +112,24 @@ Enable gate kicked over VDDA
    put 3.90 V across the force inverter's PMOS (stress bench, fast_hot). The enable device now
    sits under the cascode, where its drain swings less than VDDD, and the force inverters are
    four times stronger.
+
+Switch edges
+   The level shifters' sub-ns edges kicked the hold switch's gate, the boost bottom plate and
+   the ramp node 0.1 to 0.14 V past the rails through gate overlap and channel charge. Track,
+   trackb, park and parkb now reach those switches through an RC of about 2 ns, which cut the
+   kicks to 0.03 to 0.05 V. Trackb's RC is twice as long, so the boost capacitor's bottom plate
+   reaches the ramp node before the gate connects to the top plate, which kept the bottom
+   plate from dipping 60 mV below VSS at the start of a reset. Weaker level-shifter output stages were tried too, and raised
+   their own overshoot to 3.73 V, since a weak driver holds its output less firmly against its
+   input edge.
+
+Terminal voltage at fast_hot
+   At fast_hot VDDA is 3.6 V, so a full-swing node a few millivolts past a rail already breaks
+   the 3.6 V limit. After the fixes above the stress bench reads 3.653 V there in every LED
+   case, set by the park level shifter's force inverter, whose output is kicked 53 mV above
+   VDDA when park rises. Latch and output nodes of the level shifters and the supply monitor's
+   stacked node overshoot by 30 to 50 mV on their own edges, which no sizing we tried removed.
+   The row stays open, and the four attempts are recorded in ``doc/attempts``.
 
 Benches
 -------
