@@ -1,7 +1,6 @@
 * snoramp chain: LED current at codes 0, 1, 64, 128, 192 and 255
 
 .include ../circuits/snoramp.sp
-.include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
 * The cosimulated runs loosen reltol to 1e-3 and abstol and chgtol to ten times their defaults,
@@ -9,23 +8,7 @@
 * 0.01 uA against reltol 1e-4.
 .option reltol=1e-3 abstol=1e-11 chgtol=1e-13
 
-* SUPPLIES
-* The supplies and the bench reference rise together in the first microsecond, and the channel
-* powers up through its supply monitor. An operating point of the powered channel, with its
-* latches and the reference loop, did not always converge.
-Vvdda vdda 0 pwl(0 0 1u {vdd})
-Vvddd vddd 0 pwl(0 0 1u {vddd})
-Vvled vled 0 pwl(0 0 1u {vled})
-
-* BENCH REFERENCE
-Iref 0 iref pwl(0 0 1u 8u)
-Rshunt iref 0 1meg
-Cpad_iref iref 0 2p
-
-* LED
-Vled_meter vled anode 0
-Xled anode led_k led state={ledcase}
-Cpad_led led_k 0 2p
+.include surroundings.sp
 
 * LOGIC INPUTS
 * RST_N is released at 8 us. Strobes at 12, 16.75, 21.55, 30.5, 42.65 and 59 us start codes 0, 1,
@@ -46,20 +29,8 @@ Vcode4 code4_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
 Vcode5 code5_source 0 pwl(0 0 58.5u 0 58.501u {vddd})
 Vcode6 code6_source 0 pwl(0 0 21.05u 0 21.051u {vddd} 30u {vddd} 30.001u 0 42.15u 0 42.151u {vddd})
 Vcode7 code7_source 0 pwl(0 0 30u 0 30.001u {vddd})
-Rclk clk_source clk 50
-Rrst_n rst_n_source rst_n 50
-Rstrobe strobe_source strobe 50
-Rcode0 code0_source code0 50
-Rcode1 code1_source code1 50
-Rcode2 code2_source code2 50
-Rcode3 code3_source code3 50
-Rcode4 code4_source code4 50
-Rcode5 code5_source code5 50
-Rcode6 code6_source code6 50
-Rcode7 code7_source code7 50
 
-Xdut iref clk rst_n strobe code7 code6 code5 code4 code3 code2 code1 code0 busy led_k vdda vddd 0 snoramp
-Cload_busy busy 0 50f
+.include pins.sp
 
 * MEASUREMENT
 * The LED current is averaged over the last half microsecond of each slot.
@@ -72,5 +43,5 @@ meas tran iled_code64 avg i(vled_meter) from=29.9u to=30.4u
 meas tran iled_code128 avg i(vled_meter) from=42.05u to=42.55u
 meas tran iled_code192 avg i(vled_meter) from=58.4u to=58.9u
 meas tran iled_code255 avg i(vled_meter) from=77.9u to=78.4u
-rusage totaltime
+rusage time
 .endc

@@ -1,26 +1,9 @@
 * snoramp code0: LED current at code 0 in LSB, one mismatch sample a run
 
 .include ../circuits/channel.sp
-.include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
-* SUPPLIES
-* The supplies and the bench reference rise together in the first microsecond, and the channel
-* powers up through its supply monitor. An operating point of the powered channel, with its
-* latches and the reference loop, did not always converge.
-Vvdda vdda 0 pwl(0 0 1u {vdd})
-Vvddd vddd 0 pwl(0 0 1u {vddd})
-Vvled vled 0 pwl(0 0 1u {vled})
-
-* BENCH REFERENCE
-Iref 0 iref pwl(0 0 1u 8u)
-Rshunt iref 0 1meg
-Cpad_iref iref 0 2p
-
-* LED
-Vled_meter vled anode 0
-Xled anode led_k led state={ledcase}
-Cpad_led led_k 0 2p
+.include surroundings.sp
 
 * SWITCHES
 * One code-0 conversion from 10 us.
@@ -41,5 +24,5 @@ tran 5n 16u
 meas tran iled avg i(vled_meter) from=15u to=16u
 let current_lsb = iled / (1m / 255)
 print current_lsb
-rusage totaltime
+rusage time
 .endc

@@ -1,26 +1,9 @@
 * snoramp fullscale: code-255 current at the row point against 3.3 V and 27 C
 
 .include ../circuits/channel.sp
-.include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
-* SUPPLIES
-* The supplies and the bench reference rise together in the first microsecond, and the channel
-* powers up through its supply monitor. An operating point of the powered channel, with its
-* latches and the reference loop, did not always converge.
-Vvdda vdda 0 pwl(0 0 1u {vdd})
-Vvddd vddd 0 pwl(0 0 1u {vddd})
-Vvled vled 0 pwl(0 0 1u {vled})
-
-* BENCH REFERENCE
-Iref 0 iref pwl(0 0 1u 8u)
-Rshunt iref 0 1meg
-Cpad_iref iref 0 2p
-
-* LED
-Vled_meter vled anode 0
-Xled anode led_k led state={ledcase}
-Cpad_led led_k 0 2p
+.include surroundings.sp
 
 * SWITCHES
 * One code-255 conversion from 10 us, driven as the control would drive it, with 50 ns counts.
@@ -48,5 +31,5 @@ tran 5n 29.2u
 meas tran iled_reference avg i(vled_meter) from=28.6u to=29.1u
 let error_pct = 100 * (tran1.iled_point / iled_reference - 1)
 print error_pct
-rusage totaltime
+rusage time
 .endc

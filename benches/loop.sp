@@ -61,7 +61,7 @@ foreach level 0.004 0.1 0.5 1.02 1.275
 end
 print points
 print pm_deg
-rusage totaltime
+rusage time
 .endc
 
 .end

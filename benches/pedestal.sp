@@ -107,5 +107,5 @@ let pedestals[5] = pedestal_255_mv
 let spread_mv = vecmax(pedestals) - vecmin(pedestals)
 print pedestal_0_mv pedestal_1_mv pedestal_64_mv pedestal_128_mv pedestal_192_mv pedestal_255_mv
 print spread_mv
-rusage totaltime
+rusage time
 .endc

@@ -43,5 +43,5 @@ let isink_peak_ua = vsense_peak / 1.02k * 1e6
 print isink_peak_ua
 set filetype=binary
 write stress.raw
-rusage totaltime
+rusage time
 .endc

@@ -61,7 +61,7 @@ meas ac dc_gain_db find loop_db at = 10
 let pm = 180 + phase_deg
 echo "pin_v = $pin_text"
 echo "pm_deg = $&pm"
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -78,5 +78,5 @@ meas tran start_high find v(held) at=3.45u
 meas tran end_high find v(held) at=13.45u
 let supply_pct = 100 * abs((end_high - start_high) / $slope_low - 1)
 print supply_pct
-rusage totaltime
+rusage time
 .endc

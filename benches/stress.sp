@@ -1,26 +1,9 @@
 * snoramp stress: largest voltage across any device terminal pair, codes 0, 255 and 0
 
 .include ../circuits/channel.sp
-.include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
-* SUPPLIES
-* The supplies and the bench reference rise together in the first microsecond, and the channel
-* powers up through its supply monitor. An operating point of the powered channel, with its
-* latches and the reference loop, did not always converge.
-Vvdda vdda 0 pwl(0 0 1u {vdd})
-Vvddd vddd 0 pwl(0 0 1u {vddd})
-Vvled vled 0 pwl(0 0 1u {vled})
-
-* BENCH REFERENCE
-Iref 0 iref pwl(0 0 1u 8u)
-Rshunt iref 0 1meg
-Cpad_iref iref 0 2p
-
-* LED
-Vled_meter vled anode 0
-Xled anode led_k led state={ledcase}
-Cpad_led led_k 0 2p
+.include surroundings.sp
 
 * SWITCHES
 * Code 0 from 10 us, code 255 from 12 us and code 0 again from 30 us.
@@ -45,5 +28,5 @@ tran 5n 34u
 meas tran vgate_reset max v(xdut.xcore.xswitch.gate) from=30u to=30.6u
 set filetype=binary
 write stress.raw
-rusage totaltime
+rusage time
 .endc

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before any design work, and a second reading of the plan and the
 specification added three cases. This table keeps each fault with its failing case, what we
-built against it, and the run that covers it. Runs are ``signoff run signoff/snoramp.toml``
-on the schematic, unless the row says otherwise.
+built against it, and the run that covers it. Figures come from one ``.ci/run`` on a clean
+clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +27,18 @@ on the schematic, unless the row says otherwise.
        capacitor's bottom plate leaves the ramp node with track.
      - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner); the
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
-     - see results
+     - open: 3.653 V at fast_hot, 3.355 V at typ; ``vgate_reset`` at most 2.77 V
    * - R2
      - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
        could charge the held node and drive about 2 mA into the LED.
      - blocker
      - A VDDA-domain supply monitor holds ``safe`` high until VDDD is above about 0.8 V and a
        power-on delay has passed. ``safe`` sets the rst and park shifters, clears the track and
-       ramp shifters, and through rst forces the sink gate to VSS. Forcing needs no VDDD.
+       ramp shifters, and with rst and park both high the driver forces the sink gate to VSS.
+       Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner). The overrange guard and the stopped-clock row are not built.
-     - see results
+     - partly closed: sink current at most 1.56 uA; voltage 3.634 V at fast_hot, pending
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -47,14 +48,14 @@ on the schematic, unless the row says otherwise.
        tail from an rhigh resistor on VDDA, and the loop is compensated at the gate line.
      - ``reference_margin`` (refloop), ``reference_start`` and ``reference_pin`` (refstart,
        VDDA first and IREF first, every corner).
-     - see results
+     - closed: 65.1 deg, -1.74 %, pin at most 2.32 V
    * - R4
      - An uncascoded reference copy 1.65 V above the pin ran about 9 % high through DIBL.
      - major
      - Every copy is cascoded, with its drain at the pin voltage, and built from the same
        1 uA unit as the input device.
      - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
-     - see results
+     - closed: 2.12 % at typ, fullscale within -1.29 %
    * - R5
      - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
        supply dependence.
@@ -62,21 +63,21 @@ on the schematic, unless the row says otherwise.
      - The slope bench runs reference_input and hold_core with the bench IREF source and its
        1 MOhm, at 3.0 V and 3.6 V in one deck.
      - ``slope_supply``.
-     - see results
+     - closed: 0.009 %
    * - R6
      - The fullscale deck could not run the cosimulated control twice in one process.
      - major
      - The fullscale bench drives the switches from PWL sources through the kit buffers and
        runs its two points as two transients of one deck.
      - ``fullscale`` at its twelve points.
-     - see results
+     - closed: all twelve points within -1.29 to +0.86 %
    * - R7
      - The rows implied more simulation than CI can hold.
      - major
      - Only chain, settle and supply cosimulate the control. Those three decks loosen the
        solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
      - CPU times of each bench in the README.
-     - see results
+     - closed: 6 minutes on 8 cores, chain runs at most 341 s
    * - R8
      - A strobe just before the last ramp count reached the state machine after BUSY fell and
        started a conversion.
@@ -95,7 +96,7 @@ on the schematic, unless the row says otherwise.
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - see results
+     - closed at LED_K: at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms; the power-up row still fails for R2
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.

@@ -1,0 +1,119 @@
+# snoramp
+
+snoramp is an 8-bit, 1 mA pulse-width-to-current stimulus channel for an implanted optogenetic probe, on IHP SG13G2. On each strobe it discharges a 20 pF MIM capacitor, charges it with 1.6 µA for `code` counts of a 20 MHz clock, and opens a bootstrapped switch at the last count. One count is 4.0 mV and code 255 holds 1.02 V. A two-stage Miller op-amp forces the held voltage across a 1.02 kΩ rppd resistor through an NMOS sink in the LED cathode, so the LED current is 3.92 µA per count and 1.0 mA at full scale.
+
+The ramp slope is I/C, with I a 1:5 copy of the 8 µA bench reference, so VDDA does not enter it. The technique comes from the pulse-width-modulated DAC of the doctoral thesis on a CMOS-based multi-sensor optogenetic implant (Section 4.2.6.2, Pulse Width Modulated DAC), which discharged a MOS capacitor from the supply through a long NMOS. We keep the time-to-voltage conversion and replace the MOS capacitor with MIM, the 5 V drive with a 3.3 V sink, the supply-referenced discharge with a ground-referenced constant-current ramp, and the plain switch with a bootstrapped one.
+
+Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's 3.3 V devices. The control is synthesisable SystemVerilog, cosimulated in ngspice through `d_cosim` and Icarus where the logic must act.
+
+## Block diagram
+
+```
+ IREF 8 uA --> reference_input --> ramp_ref 8 uA, opamp_ref 4 uA, boost_ref 2 uA, keeper line
+                                     |
+ CLK STROBE CODE[7:0] RST_N          v
+      |                        ramp_source (PMOS cascode 5:1, steering pair, dump, park)
+      v                              | ramp node
+ snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, boost 1.8 to 2.2 V)
+      | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
+      v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
+ level_shifter x4 (1.2 -> 3.3 V) ----+             |
+      ^ safe                                       v
+ supply_monitor (VDDA domain)        driver: opamp --> sink NMOS --> LED_K pad (2 pF)
+                                              ^         |   clamp, keeper   ^
+                                              +- sense -+- rppd 1.02 kOhm    LED to VLED
+```
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | every analog device is sg13_hv |
+| VDDD | supply | 1.08 to 1.32 V | control logic and level-shifter inputs |
+| VSS | ground | 0 V | |
+| IREF | input | 8 µA into the pin | held at 0.11 to 0.15 V; clamped near 2 V with VDDA off |
+| CLK | input | 20 MHz, VDDD levels | |
+| RST_N | input | VDDD levels | asynchronous assert, synchronous release |
+| STROBE | input | VDDD levels | a rising edge starts a conversion |
+| CODE[7:0] | input | VDDD levels | stable from 1 count before to 4 counts after the strobe edge |
+| BUSY | output | VDDD levels | high from the captured strobe to 3 counts after the hold |
+| LED_K | output | 0 to 1 mA sink | LED anode on VLED, 4.7 to 5.0 V |
+
+## Conversion sequence
+
+| Phase | Counts | rst | track | ramp | park |
+|---|---|---|---|---|---|
+| sync | 2 | 0 | 0 | 0 | 1 |
+| reset | 8 | 1 | 1 | 0 | 0 |
+| gap | 1 | 0 | 1 | 0 | 0 |
+| ramp | code | 0 | 1 | 1 | 0 |
+| hold | until the next strobe | 0 | 0 | 0 | 1 |
+
+RST_N low, and the supply monitor until VDDD is valid, force rst and park high and track and ramp low. While rst is high the sink gate is held at VSS.
+
+## Results
+
+Every figure below comes from one `.ci/run` on a clean clone (`signoff run signoff/snoramp.toml`), simulated from the schematics with the estimated wire loads, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typ (chain.error_pct) | at most 5 % | 2.12 % | typ | met |
+| function (chain.error_pct) | at most 30 % | 19.1 % | fast_hot | met |
+| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.42 µs | fast_hot | met |
+| fullscale (fullscale.error_pct) | ±5 % | −1.29 % | slow_cold, 3.6 V, 85 °C | met |
+| slope_supply (slope.supply_pct) | at most 0.5 % | 0.009 % | fast_hot | met |
+| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.653 V | fast_hot, every LED case | missed, pending |
+| phase_margin (loop.pm_deg) | at least 50° | 81.5° | fast_hot | met |
+| supply_current (supply.ivdda_ua) | at most 100 µA | 50.9 µA | typ | met |
+| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.169 mV | fast_hot | met on the schematic |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.147 mV | fast_hot | met on the schematic |
+| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 1.07 LSB | typ, samples 10 and 23 over 1 | missed, gates nothing |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.634 V | fast_hot | missed, pending |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 1.56 µA | fast_hot | met |
+| reference_margin, project (refloop.pm_deg) | at least 50° | 65.1° | fast_hot | met |
+| reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | met |
+| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | met |
+
+The rows dnl, inl, model_agreement, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`. At typ the terminal voltage is at most 3.355 V and at slow_cold 3.055 V. At fast_hot, where VDDA is 3.6 V, nodes of the level shifters and the supply monitor overshoot the rails by 30 to 50 mV on their own edges (see `doc/design_notes.rst`).
+
+The same run took these times, each ngspice run on one thread with eight at once. The whole run took 6 minutes on 8 cores.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| chain (cosimulated) | 3 | 341 s | 14.1 min |
+| settle (cosimulated) | 3 | 161 s | 6.8 min |
+| supply (cosimulated) | 1 | 95 s | 1.6 min |
+| fullscale | 12 | 45 s | 7.1 min |
+| stress | 9 | 33 s | 4.2 min |
+| powerup | 36 | 10 s | 5.2 min |
+| code0 | 30 | 14 s | 5.6 min |
+| droop | 3 | 40 s | 2.0 min |
+| pedestal | 3 | 28 s | 1.3 min |
+| slope | 3 | 18 s | 0.8 min |
+| loop, refloop, refstart | 12 | 3 s | 0.2 min |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Run the whole chain at typical and print its figures:
+
+    make chain
+
+Run the tests of the project's own measurement scripts and the RTL lint:
+
+    make test
+
+`make signoff` runs every row at every corner, and `.ci/run` does that on a clean clone after the tests. `signoff/pending` lists what is not met or not built yet, with the reason.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one subcircuit a block, and the levels `hold_core`, `driver`, `channel` and `snoramp` |
+| rtl | `snoramp_control.sv` |
+| benches | ngspice decks, one a bench, and the surroundings and logic pins that the whole-channel decks include |
+| scripts | Tcl measurements that signoff runs after a deck |
+| tests | tests of those scripts, and the bench LED model in `tests/cases` |
+| signoff | the configuration, the locked rows and the pending list |
+| doc | design notes and the design review table |
