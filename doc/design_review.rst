@@ -77,7 +77,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
      - Only chain, settle and supply cosimulate the control. Those three decks loosen the
        solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
      - CPU times of each bench in the README.
-     - closed: 6 minutes on 8 cores, chain runs at most 341 s
+     - closed: 6 minutes on 8 cores, chain runs at most 329 s
    * - R8
      - A strobe just before the last ramp count reached the state machine after BUSY fell and
        started a conversion.

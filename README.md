@@ -76,20 +76,20 @@ Every figure below comes from one `.ci/run` on a clean clone (`signoff run signo
 
 The rows dnl, inl, model_agreement, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`. At typ the terminal voltage is at most 3.355 V and at slow_cold 3.055 V. At fast_hot, where VDDA is 3.6 V, nodes of the level shifters and the supply monitor overshoot the rails by 30 to 50 mV on their own edges (see `doc/design_notes.rst`).
 
-The same run took these times, each ngspice run on one thread with eight at once. The whole run took 6 minutes on 8 cores.
+The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file its post script wrote. The whole run took 6 minutes on 8 cores.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| chain (cosimulated) | 3 | 341 s | 14.1 min |
-| settle (cosimulated) | 3 | 161 s | 6.8 min |
-| supply (cosimulated) | 1 | 95 s | 1.6 min |
-| fullscale | 12 | 45 s | 7.1 min |
-| stress | 9 | 33 s | 4.2 min |
-| powerup | 36 | 10 s | 5.2 min |
-| code0 | 30 | 14 s | 5.6 min |
-| droop | 3 | 40 s | 2.0 min |
-| pedestal | 3 | 28 s | 1.3 min |
-| slope | 3 | 18 s | 0.8 min |
+| chain (cosimulated) | 3 | 329 s | 13.4 min |
+| settle (cosimulated) | 3 | 149 s | 6.2 min |
+| supply (cosimulated) | 1 | 93 s | 1.6 min |
+| fullscale | 12 | 37 s | 6.7 min |
+| stress | 9 | 31 s | 4.1 min |
+| powerup | 36 | 12 s | 5.6 min |
+| code0 | 30 | 12 s | 5.2 min |
+| droop | 3 | 39 s | 1.9 min |
+| pedestal | 3 | 27 s | 1.3 min |
+| slope | 3 | 17 s | 0.8 min |
 | loop, refloop, refstart | 12 | 3 s | 0.2 min |
 
 ## Use
