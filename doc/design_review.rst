@@ -25,9 +25,9 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        switch ties the ramp node to the sense node from that edge to the next reset. The boost
        comes from a two-diode reference (1.8 to 2.2 V), not from VDDA, and the boost
        capacitor's bottom plate leaves the ramp node with track.
-     - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner); the
+     - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner). The
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
-     - open: 3.653 V at fast_hot, 3.355 V at typ; ``vgate_reset`` at most 2.77 V
+     - open, 3.653 V at fast_hot and 3.355 V at typ, with ``vgate_reset`` at most 2.77 V
    * - R2
      - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
        could charge the held node and drive about 2 mA into the LED.
@@ -38,7 +38,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner). The overrange guard and the stopped-clock row are not built.
-     - partly closed: sink current at most 1.56 uA; voltage 3.634 V at fast_hot, pending
+     - partly closed, with the sink current at most 1.56 uA and the voltage 3.634 V at fast_hot, pending
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -48,14 +48,14 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        tail from an rhigh resistor on VDDA, and the loop is compensated at the gate line.
      - ``reference_margin`` (refloop), ``reference_start`` and ``reference_pin`` (refstart,
        VDDA first and IREF first, every corner).
-     - closed: 65.1 deg, -1.74 %, pin at most 2.32 V
+     - closed, 65.1 deg, -1.74 % and a pin at most 2.32 V
    * - R4
      - An uncascoded reference copy 1.65 V above the pin ran about 9 % high through DIBL.
      - major
      - Every copy is cascoded, with its drain at the pin voltage, and built from the same
        1 uA unit as the input device.
      - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
-     - closed: 2.12 % at typ, fullscale within -1.29 %
+     - closed, 2.12 % at typ and fullscale within -1.29 %
    * - R5
      - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
        supply dependence.
@@ -63,21 +63,21 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
      - The slope bench runs reference_input and hold_core with the bench IREF source and its
        1 MOhm, at 3.0 V and 3.6 V in one deck.
      - ``slope_supply``.
-     - closed: 0.009 %
+     - closed, 0.009 %
    * - R6
      - The fullscale deck could not run the cosimulated control twice in one process.
      - major
      - The fullscale bench drives the switches from PWL sources through the kit buffers and
        runs its two points as two transients of one deck.
      - ``fullscale`` at its twelve points.
-     - closed: all twelve points within -1.29 to +0.86 %
+     - closed, all twelve points within -1.29 to +0.86 %
    * - R7
      - The rows implied more simulation than CI can hold.
      - major
      - Only chain, settle and supply cosimulate the control. Those three decks loosen the
        solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
      - CPU times of each bench in the README.
-     - closed: 6 minutes on 8 cores, chain runs at most 329 s
+     - closed, 6 minutes on 8 cores and chain runs of at most 329 s
    * - R8
      - A strobe just before the last ramp count reached the state machine after BUSY fell and
        started a conversion.
@@ -96,7 +96,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K: at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms; the power-up row still fails for R2
+     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms. The power-up row still fails, as in R2
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.

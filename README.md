@@ -31,7 +31,7 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | VDDA | supply | 3.0 to 3.6 V | every analog device is sg13_hv |
 | VDDD | supply | 1.08 to 1.32 V | control logic and level-shifter inputs |
 | VSS | ground | 0 V | |
-| IREF | input | 8 µA into the pin | held at 0.11 to 0.15 V; clamped near 2 V with VDDA off |
+| IREF | input | 8 µA into the pin | held at 0.11 to 0.15 V, and clamped near 2 V with VDDA off |
 | CLK | input | 20 MHz, VDDD levels | |
 | RST_N | input | VDDD levels | asynchronous assert, synchronous release |
 | STROBE | input | VDDD levels | a rising edge starts a conversion |
@@ -49,7 +49,7 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | ramp | code | 0 | 1 | 1 | 0 |
 | hold | until the next strobe | 0 | 0 | 0 | 1 |
 
-RST_N low, and the supply monitor until VDDD is valid, force rst and park high and track and ramp low. While rst is high the sink gate is held at VSS.
+RST_N low, and the supply monitor until VDDD is valid, force rst and park high and track and ramp low. While rst and park are both high, the sink gate is held at VSS.
 
 ## Results
 
