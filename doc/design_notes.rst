@@ -134,6 +134,19 @@ Terminal voltage at fast_hot
 Benches
 -------
 
+Cosimulated runs too slow
+   At reltol 1e-4 the cosimulated chain took 14 CPU-minutes at typ, against 8, because every
+   clock edge through the kit buffers cuts the time step. The three cosimulated decks now set
+   reltol to 1e-3 and abstol and chgtol to ten times their defaults. The chain took 3.4
+   CPU-minutes at typ then, and its six currents moved by at most 0.01 uA.
+
+Operating point of the whole channel
+   The operating point of the powered channel, with the level-shifter latches and the
+   reference loop, failed in 2 of 12 fullscale runs and 1 of 30 code0 samples, and fell back to
+   ngspice's transient start in the others. The whole-channel benches now raise the supplies
+   and the bench reference in their first microsecond, and the channel powers up through its
+   supply monitor.
+
 Two transients in one deck
    A measure of the first transient is gone from the current plot after ``reset``. The
    fullscale bench names it by its plot (``tran1.iled_point``) and the slope bench keeps it in
