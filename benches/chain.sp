@@ -3,10 +3,7 @@
 .include ../circuits/snoramp.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
-* The cosimulated runs loosen reltol to 1e-3 and abstol and chgtol to ten times their defaults,
-* which cuts the chain from 14 to 3.4 CPU-minutes at typ. Its six currents moved by at most
-* 0.01 uA against reltol 1e-4.
-.option reltol=1e-3 abstol=1e-11 chgtol=1e-13
+.include cosimulated.sp
 
 .include surroundings.sp
 

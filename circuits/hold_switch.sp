@@ -10,11 +10,13 @@ XMstack_bottom stack stack vss vss sg13_hv_nmos w=1.5u l=3u ; as the top diode
 
 * SLOW CONTROL EDGES
 * The level shifter's sub-ns edges kicked the small gate and bottom plate nodes past the
-* rails through gate overlap. Each control line reaches the switch through an RC of about 2 ns.
+* rails through gate overlap. Track reaches the switch through an RC of about 2 ns, and trackb
+* through one twice as long, so the bottom plate meets the ramp node before the gate meets
+* the top plate.
 XRtrack track track_slow vss rppd w=0.5u l=40u b=0 ; about 20 kOhm
 XCtrack track_slow vss cap_cmim w=8u l=8u ; about 0.1 pF
 XRtrackb trackb trackb_slow vss rppd w=0.5u l=40u b=0 ; as for track
-XCtrackb trackb_slow vss cap_cmim w=11.3u l=11.3u
+XCtrackb trackb_slow vss cap_cmim w=11.3u l=11.3u ; about 0.2 pF
 
 * BOOST CAPACITOR
 XCboost top bottom cap_cmim w=25.8u l=25.8u ; 1 pF, 30 times the gate side

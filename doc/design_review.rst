@@ -23,7 +23,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
      - blocker
      - Track and ramp fall on one clock edge (registered outputs of the control). A park
        switch ties the ramp node to the sense node from that edge to the next reset. The boost
-       comes from a two-diode reference (1.8 to 2.2 V), not from VDDA, and the boost
+       comes from a two-diode reference, not from VDDA, and the boost
        capacitor's bottom plate leaves the ramp node with track.
      - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner). The
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
@@ -96,7 +96,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms. The power-up row still fails, as in R2
+     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms of the same run. The power-up row still fails, as in R2
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.

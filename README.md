@@ -14,7 +14,7 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
  CLK STROBE CODE[7:0] RST_N          v
       |                        ramp_source (PMOS cascode 5:1, steering pair, dump, park)
       v                              | ramp node
- snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, boost 1.8 to 2.2 V)
+ snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
       | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
       v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
  level_shifter x4 (1.2 -> 3.3 V) ----+             |
@@ -31,7 +31,7 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | VDDA | supply | 3.0 to 3.6 V | every analog device is sg13_hv |
 | VDDD | supply | 1.08 to 1.32 V | control logic and level-shifter inputs |
 | VSS | ground | 0 V | |
-| IREF | input | 8 µA into the pin | held at 0.11 to 0.15 V, and clamped near 2 V with VDDA off |
+| IREF | input | 8 µA into the pin | held at 0.115 to 0.144 V over the corners (pin_v of refloop in the run below), and at most 2.32 V while VDDA is off (reference_pin) |
 | CLK | input | 20 MHz, VDDD levels | |
 | RST_N | input | VDDD levels | asynchronous assert, synchronous release |
 | STROBE | input | VDDD levels | a rising edge starts a conversion |
