@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 
-.PHONY: all rtl chain test signoff clean
+.PHONY: all rtl chain test signoff crossings clean
 
 all: rtl
 
@@ -29,3 +29,9 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# doc/crossings.rst keeps the figures.
+crossings: rtl
+	signoff run sweeps/crossings.toml

@@ -1,5 +1,12 @@
 * SOLVER
 * The cosimulated runs loosen reltol to 1e-3 and abstol and chgtol to ten times their defaults,
-* which cuts the chain from 14 to 3.4 CPU-minutes at typ. Its six currents moved by at most
+* which cut the chain from 14 to 3.4 CPU-minutes at typ. Its six currents moved by at most
 * 0.01 uA against reltol 1e-4.
 .option reltol=1e-3 abstol=1e-11 chgtol=1e-13
+
+* ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, which more than doubled
+* the cost of every clock edge. xtrtol keeps the default. The chain at fast_hot took 431 s in
+* place of 977 s, and its six currents moved by at most 0.05 uA.
+.control
+set xtrtol=7
+.endc
