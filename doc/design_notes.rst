@@ -140,6 +140,19 @@ Cosimulated runs too slow
    reltol to 1e-3 and abstol and chgtol to ten times their defaults. The chain took 3.4
    CPU-minutes at typ then, and its six currents moved by at most 0.01 uA.
 
+Chain read before settling
+   The chain averaged each code's LED current 3.5 to 4 us after its hold, where code 1 read
+   1.76 uA at typ against about 3.4 uA once settled. Each code is now read from 20 to 20.5 us
+   after its strobe, the settling time the specification allows, which makes the run 133.5 us
+   long.
+
+Trtol lowered by the cosimulation
+   The longer chain took 977 s at fast_hot, past the 10 CPU-minutes we allow a run. ngspice
+   lowers trtol from 7 to 1 in any circuit that holds an XSPICE device, and almost all of the
+   time went into the steps around the clock edges (79 s for 12 us with the clock running, 14 s
+   with it stopped). The cosimulated decks set ``xtrtol`` back to 7, and the chain then took
+   431 s at fast_hot with its six currents within 0.05 uA of the run at trtol 1.
+
 Operating point of the whole channel
    The operating point of the powered channel, with the level-shifter latches and the
    reference loop, failed in 2 of 12 fullscale runs and 1 of 30 code0 samples, and fell back to
