@@ -34,9 +34,4 @@ XCparkb parkb_slow vss cap_cmim w=8u l=8u
 XMpark_n node park_slow sense vss sg13_hv_nmos w=1u l=0.5u ; under 3 kOhm up to 1.2 V
 XMpark_p node parkb_slow sense vdda sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns
 
-* WIRE LOADS
-Cw_mirror_gate mirror_gate vss 5f
-Cw_mirror_drain mirror_drain vss 5f
-Cw_tail tail vss 5f
-
 .ends ramp_source

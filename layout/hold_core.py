@@ -1,0 +1,338 @@
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KLAYOUT, "python"),
+                os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+
+# LAYERS
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+    "Via2": 29, "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Via3": 49, "Metal4": 50, "Via4": 66,
+    "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
+}
+PIN = 2
+TEXT = 25
+
+
+# HELPERS
+def layer(layout, name, purpose=0):
+    return layout.layer(LAYERS[name], purpose)
+
+
+def device(layout, name, **params):
+    """One PCell variant of SG13_dev, sizes as strings such as '4u'."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    # A PCell that fails to draw still returns a cell, an empty one.
+    if cell is None or cell.bbox().empty():
+        raise RuntimeError(f"{name} {params} drew nothing")
+    return cell
+
+
+def place(cell, master, x, y, rotation=0, mirror=False):
+    """Place a cell and return its bounding box in um."""
+    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+    instance = cell.insert(pya.DCellInstArray(master.cell_index(), trans))
+    return instance.dbbox()
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(cell.layout(), name)).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, points, width):
+    """A Manhattan path on one metal, square ends."""
+    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(layer(cell.layout(), name)).insert(path)
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def via(cell, bottom, top, x, y, columns=1, rows=1):
+    """A kit via stack centred on (x, y), with pads of the least area on the metals between."""
+    master = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
+                    vn_columns=columns, vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
+                    vt2_columns=columns, vt2_rows=rows)
+    low = METALS.index(bottom) + 1 if bottom in METALS else 0
+    for metal in METALS[low:METALS.index(top)]:
+        if metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            rect(cell, metal, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    return place(cell, master, x, y)
+
+
+def port(cell, name, metal, x1, y1, x2, y2):
+    """A port: metal, its pin shape and the label."""
+    rect(cell, metal, x1, y1, x2, y2)
+    layout = cell.layout()
+    cell.shapes(layout.layer(LAYERS[metal], PIN)).insert(pya.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(LAYERS[metal], PIN)).insert(
+        pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+# RESET SWITCH
+def draw_reset_switch(layout):
+    cell = layout.create_cell("reset_switch")
+    place(cell, device(layout, "nmosHV", w="1.5u", l="0.45u"), 0, 0)
+    place(cell, device(layout, "ptap1", w="1u", l="1u"), 1.8, 0.25)
+
+    # GATE CONTACT
+    rect(cell, "GatPoly", 0.34, 1.68, 0.79, 1.98)
+    rect(cell, "Cont", 0.485, 1.75, 0.645, 1.91)
+
+    # WIRES
+    rect(cell, "Metal1", 0.07, -0.8, 0.23, 0.0)
+    rect(cell, "Metal1", 0.9, 0.35, 1.88, 1.15)
+
+    # PORTS
+    port(cell, "held", "Metal1", -0.2, -1.3, 0.5, -0.8)
+    port(cell, "rst", "Metal1", 0.365, 1.70, 0.765, 2.4)
+    port(cell, "vss", "Metal1", 1.88, 0.28, 2.72, 1.22)
+    return cell
+
+
+# RAMP SOURCE
+# The mirror row from left to right: d a dummy, A to E the halves of the input units, O the
+# output unit's halves.
+MIRROR_ROW = "dABCDEOOEDCBAd"
+FINGER = 5.4
+CASCODE = 5.2
+INPUT_CASCODE = 2.5
+OUTPUT_CASCODE = 51.2
+STEERING = 66.2
+PARK = 66.0
+
+
+def draw_ramp_source(layout):
+    cell = layout.create_cell("ramp_source")
+
+    # MIRROR ROW
+    # One drawn well and one thick-oxide area over the row, its tie and the park PMOS, so
+    # no notch is left between the PCells' own.
+    right = len(MIRROR_ROW) * FINGER - 0.1
+    rect(cell, "NWell", -0.62, -2.42, right, 2.62)
+    rect(cell, "ThickGateOx", -0.62, -2.45, right, 2.62)
+    place(cell, device(layout, "ntap1", w="74.8u", l="1u"), 0.04, -1.8)
+    finger = device(layout, "pmosHV", w="2u", l="4u", ng="1")
+    drains = []
+    for index, unit in enumerate(MIRROR_ROW):
+        x = index * FINGER
+        place(cell, finger, x, 0)
+        via(cell, "GatPoly", "Metal1", x + 2.34, 2.3, columns=8)
+        rect(cell, "Metal1", x + 0.07, -1.2, x + 0.23, 0)
+        if unit == "d":
+            rect(cell, "Metal1", x + 4.45, -1.2, x + 4.61, 0)
+            rect(cell, "Metal1", x + 1.0, 2.2, x + 4.61, 2.45)
+            rect(cell, "Metal1", x + 4.45, 2.0, x + 4.61, 2.45)
+            continue
+        rect(cell, "Metal1", x + 1.0, 2.2, x + 3.7, 2.45)
+        via(cell, "Metal1", "Metal2", x + 2.34, 2.325)
+        # Each drain strap drops on its bus: the gate line, or the output line above it.
+        top = 3.45 if unit == "O" else 2.5
+        rect(cell, "Metal1", x + 4.38, 2.0, x + 4.68, top)
+        via(cell, "Metal1", "Metal2", x + 4.53, top - 0.225)
+        if unit == "O":
+            drains.append(x + 4.53)
+
+    # MIRROR BUSES
+    rect(cell, "Metal2", FINGER + 1.0, 2.15, 12 * FINGER + 4.68, 2.5)
+    rect(cell, "Metal2", min(drains) - 0.15, 3.0, OUTPUT_CASCODE + 9.06, 3.45)
+    rect(cell, "Metal2", INPUT_CASCODE, 3.9, INPUT_CASCODE + 43.95 + 0.15, 4.25)
+    rect(cell, "Metal2", FINGER + 1.0, 2.15, FINGER + 1.35, 4.25)
+
+    # CASCODE WELLS
+    top = CASCODE + 4.52
+    rect(cell, "ThickGateOx", INPUT_CASCODE - 0.62, CASCODE - 0.62, STEERING + 4.3, top)
+    rect(cell, "NWell", INPUT_CASCODE - 0.62, CASCODE - 0.62, INPUT_CASCODE + 44.72, top)
+    rect(cell, "NWell", OUTPUT_CASCODE - 0.62, CASCODE - 0.62, OUTPUT_CASCODE + 11.0,
+         CASCODE + 2.62)
+    rect(cell, "NWell", STEERING - 0.62, CASCODE - 0.62, STEERING + 4.3, CASCODE + 2.62)
+
+    # INPUT CASCODES
+    x0 = INPUT_CASCODE
+    place(cell, device(layout, "pmosHV", w="20u", l="4u", ng="10"), x0, CASCODE)
+    place(cell, device(layout, "ntap1", w="44u", l="1u"), x0, CASCODE + 2.9)
+    via(cell, "Metal1", "Metal3", x0 + 0.5, CASCODE + 3.4)
+    rect(cell, "Metal3", x0 + 0.355, 4.075, x0 + 0.645, CASCODE + 3.4)
+    via(cell, "Metal2", "Metal3", x0 + 0.5, 4.075)
+    for strip in range(11):
+        x = x0 + strip * 4.38 + 0.15
+        if strip % 2 == 0:
+            rect(cell, "Metal1", x - 0.15, 3.85, x + 0.15, CASCODE)
+            via(cell, "Metal1", "Metal2", x, 4.075)
+        else:
+            rect(cell, "Metal1", x - 0.15, CASCODE + 2.0, x + 0.15, CASCODE + 2.5)
+            via(cell, "Metal1", "Metal2", x, CASCODE + 2.325)
+    for gate in range(10):
+        x = x0 + gate * 4.38 + 2.34
+        via(cell, "GatPoly", "Metal1", x, CASCODE + 2.3, columns=8)
+        via(cell, "Metal1", "Metal2", x, CASCODE + 2.325)
+    rect(cell, "Metal2", x0, CASCODE + 2.15, OUTPUT_CASCODE + 8.76, CASCODE + 2.5)
+
+    # OUTPUT CASCODE
+    x0 = OUTPUT_CASCODE
+    place(cell, device(layout, "pmosHV", w="4u", l="4u", ng="2"), x0, CASCODE)
+    place(cell, device(layout, "ntap1", w="1u", l="2u"), x0 + 9.36, CASCODE)
+    rect(cell, "Metal1", x0 + 8.83, CASCODE + 0.8, x0 + 9.6, CASCODE + 1.2)
+    for strip in (0, 2):
+        x = x0 + strip * 4.38 + 0.15
+        rect(cell, "Metal1", x - 0.15, 3.0, x + 0.15, CASCODE)
+        via(cell, "Metal1", "Metal2", x, 3.225)
+    rect(cell, "Metal1", x0 + 4.38, 4.25, x0 + 4.68, CASCODE)
+    via(cell, "Metal1", "Metal2", x0 + 4.53, 4.45)
+    for gate in range(2):
+        x = x0 + gate * 4.38 + 2.34
+        via(cell, "GatPoly", "Metal1", x, CASCODE + 2.3, columns=8)
+        via(cell, "Metal1", "Metal2", x, CASCODE + 2.325)
+
+    # STEERING PAIR
+    x0 = STEERING
+    place(cell, device(layout, "pmosHV", w="4u", l="0.5u", ng="2"), x0, CASCODE)
+    place(cell, device(layout, "ntap1", w="1u", l="2u"), x0 + 2.66, CASCODE)
+    rect(cell, "Metal1", x0 + 2.9, 4.3, x0 + 3.4, CASCODE + 0.5)
+    via(cell, "Metal1", "Metal2", x0 + 3.15, 4.45)
+    rect(cell, "Metal1", x0, 3.55, x0 + 0.3, CASCODE)
+    via(cell, "Metal1", "Metal3", x0 + 0.15, 3.7)
+    rect(cell, "Metal1", x0 + 0.88, 4.25, x0 + 1.18, CASCODE)
+    via(cell, "Metal1", "Metal2", x0 + 1.03, 4.45)
+    rect(cell, "Metal1", x0 + 1.76, 2.85, x0 + 2.06, CASCODE)
+    via(cell, "Metal1", "Metal3", x0 + 1.91, 3.0)
+    rect(cell, "Metal2", OUTPUT_CASCODE + 4.38, 4.3, x0 + 3.4, 4.6)
+    for x in (x0 + 0.59, x0 + 1.47):
+        via(cell, "GatPoly", "Metal2", x, CASCODE + 2.3)
+        rect(cell, "Metal2", x - 0.145, CASCODE + 2.2, x + 0.145, CASCODE + 4.0)
+
+    # NODE AND VSS LINES
+    rect(cell, "Metal3", x0 + 0.0, 3.55, 73.95, 3.85)
+    rect(cell, "Metal3", 73.65, -4.75, 73.95, 3.85)
+    rect(cell, "Metal3", x0 + 1.76, 2.85, 72.75, 3.15)
+    rect(cell, "Metal3", 72.45, -9.15, 72.75, 3.15)
+
+    # PARK RC
+    rppd = device(layout, "rppd", w="0.5u", l="40u", b="0")
+    place(cell, rppd, 1.0, -3.4, rotation=270)
+    place(cell, rppd, 1.0, -5.4, rotation=270)
+    capacitor = device(layout, "cmim", w="8u", l="8u")
+    place(cell, capacitor, 45.0, -13.0)
+    place(cell, capacitor, 56.0, -13.0)
+    rect(cell, "Metal5", 44.4, -13.6, 64.6, -4.4)
+    via(cell, "Metal1", "Metal5", 54.5, -9.0, columns=2, rows=2)
+    rect(cell, "Metal3", 54.5, -9.15, 72.75, -8.85)
+    for x in (49.0, 60.0):
+        rect(cell, "TopMetal1", x - 0.82, -5.5, x + 0.82, -2.08)
+    via(cell, "Metal1", "TopMetal1", 49.0, -2.9)
+    via(cell, "Metal2", "TopMetal1", 60.0, -2.9)
+    rect(cell, "Metal1", 41.13, -3.88, 41.43, -2.8)
+    rect(cell, "Metal1", 41.13, -3.0, 49.145, -2.8)
+    via(cell, "Metal1", "Metal2", 41.28, -5.65)
+    rect(cell, "Metal2", 41.135, -5.65, 41.425, -1.95)
+    rect(cell, "Metal2", 41.135, -2.25, PARK + 0.735, -1.95)
+    rect(cell, "Metal2", 59.855, -2.9, 60.145, -1.95)
+
+    # PARK SWITCH
+    rect(cell, "ThickGateOx", PARK - 0.62, -7.4, PARK + 3.2, -2.08)
+    place(cell, device(layout, "pmosHV", w="1u", l="0.5u"), PARK, -3.7)
+    place(cell, device(layout, "nmosHV", w="1u", l="0.5u"), PARK, -6.8)
+    place(cell, device(layout, "ptap1", w="1u", l="1u"), PARK + 1.9, -6.8)
+    via(cell, "GatPoly", "Metal2", PARK + 0.59, -4.0)
+    rect(cell, "Metal2", PARK + 0.445, -4.0, PARK + 0.735, -1.95)
+    via(cell, "GatPoly", "Metal2", PARK + 0.59, -7.1)
+    rect(cell, "Metal2", PARK + 0.445, -7.85, PARK + 0.735, -7.1)
+    rect(cell, "Metal2", 48.855, -7.85, PARK + 0.735, -7.55)
+    rect(cell, "Metal2", 48.855, -7.85, 49.145, -2.9)
+    rect(cell, "Metal1", PARK - 0.07, -6.8, PARK + 0.23, -2.7)
+    via(cell, "Metal1", "Metal2", PARK + 0.08, -4.6)
+    rect(cell, "Metal2", PARK + 0.08, -4.75, 73.95, -4.45)
+    via(cell, "Metal2", "Metal3", 73.8, -4.6)
+    rect(cell, "Metal1", PARK + 0.95, -6.8, PARK + 1.25, -2.7)
+    via(cell, "Metal1", "Metal3", PARK + 2.4, -6.3)
+    rect(cell, "Metal3", PARK + 2.4, -6.45, 72.75, -6.15)
+
+    # PORTS
+    port(cell, "ref", "Metal2", INPUT_CASCODE, CASCODE + 2.15, INPUT_CASCODE + 1.0, CASCODE + 2.5)
+    port(cell, "rampb", "Metal2", STEERING + 0.445, CASCODE + 3.5, STEERING + 0.735, CASCODE + 4.0)
+    port(cell, "ramp", "Metal2", STEERING + 1.325, CASCODE + 3.5, STEERING + 1.615, CASCODE + 4.0)
+    port(cell, "park", "Metal1", -0.5, -3.88, 0.87, -3.42)
+    port(cell, "parkb", "Metal1", -0.5, -5.88, 0.87, -5.42)
+    port(cell, "node", "Metal3", 73.65, -2.0, 73.95, -1.0)
+    port(cell, "sense", "Metal1", PARK + 0.95, -5.2, PARK + 1.25, -4.0)
+    port(cell, "vdda", "Metal1", 0.2, -1.77, 1.0, -0.83)
+    port(cell, "vss", "Metal3", 72.45, -2.0, 72.75, -1.0)
+    return cell
+
+
+# HOLD CAPACITOR
+UNIT = 28.8
+PITCH = 30.0
+MARGIN = 4.0
+
+
+def draw_hold_capacitor(layout):
+    cell = layout.create_cell("hold_capacitor")
+    unit = device(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    size = 5 * PITCH + UNIT
+
+    # UNITS
+    for row in range(6):
+        for column in range(6):
+            place(cell, unit, column * PITCH, row * PITCH)
+
+    # BOTTOM PLATES
+    rect(cell, "Metal5", -MARGIN, -MARGIN, size + MARGIN, size + MARGIN)
+
+    # DUMMY TOP PLATES
+    # Each ring unit's top plate reaches out over the bare bottom plane and drops to it.
+    for index in range(6):
+        low = index * PITCH + UNIT / 2 - 2.0
+        high = low + 4.0
+        for x1, y1, x2, y2 in ((low, UNIT - 1.0, high, UNIT + 2.5),
+                               (low, -2.5, high, 1.0)):
+            column_offset = 0 if y1 < 0 else 5 * PITCH
+            rect(cell, "TopMetal1", x1, y1 + column_offset, x2, y2 + column_offset)
+        for x1, y1, x2, y2 in ((UNIT - 1.0, low, UNIT + 2.5, high), (-2.5, low, 1.0, high)):
+            row_offset = 0 if x1 < 0 else 5 * PITCH
+            rect(cell, "TopMetal1", x1 + row_offset, y1, x2 + row_offset, y2)
+    for index in range(6):
+        centre = index * PITCH + UNIT / 2
+        for x, y in ((centre, -1.8), (centre, size + 1.8), (-1.8, centre), (size + 1.8, centre)):
+            for offset in (-0.9, 0.9):
+                if x in (-1.8, size + 1.8):
+                    rect(cell, "TopVia1", x - 0.21, y + offset - 0.21, x + 0.21, y + offset + 0.21)
+                else:
+                    rect(cell, "TopVia1", x + offset - 0.21, y - 0.21, x + offset + 0.21, y + 0.21)
+
+    # TOP PLATES
+    # One strap a column of active units, joined along the top edge.
+    for column in range(1, 5):
+        centre = column * PITCH + UNIT / 2
+        rect(cell, "TopMetal2", centre - 3.0, PITCH + 2.0, centre + 3.0, size + MARGIN + 6.0)
+        for row in range(1, 5):
+            for dx in (-2.0, 0.0, 2.0):
+                for dy in (-2.0, 0.0, 2.0):
+                    x, y = centre + dx, row * PITCH + UNIT / 2 + dy
+                    rect(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    port(cell, "top", "TopMetal2", PITCH + UNIT / 2 - 3.0, size + MARGIN + 1.0,
+         4 * PITCH + UNIT / 2 + 3.0, size + MARGIN + 6.0)
+    port(cell, "vss", "Metal5", -MARGIN, -MARGIN, size + MARGIN, -MARGIN + 2.0)
+    return cell
+
+
+# MAIN
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for draw in (draw_ramp_source, draw_reset_switch, draw_hold_capacitor):
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        cell.flatten(True)
+        layout.write(os.path.join(OUT, cell.name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()
