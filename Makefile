@@ -2,10 +2,11 @@
 
 SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl chain test signoff clean
+.PHONY: all rtl layout layout-picture chain test signoff clean
 
-all: rtl
+all: rtl layout
 
 # RTL
 rtl: $(BUILD)/rtl/snoramp_control.vvp
@@ -13,6 +14,15 @@ rtl: $(BUILD)/rtl/snoramp_control.vvp
 $(BUILD)/rtl/snoramp_control.vvp: rtl/snoramp_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# The hold core's drawn cells in build/gds, from the kit's PCells.
+layout:
+	$(PYTHON_EXE) layout/hold_core.py
+
+# Generator of doc/hold_core.png, the committed picture of the drawn cells.
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py doc/hold_core.png
 
 # WHOLE CHAIN AT TYPICAL
 chain: rtl
@@ -24,7 +34,7 @@ test:
 	tclsh tests/run.tcl
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

@@ -13,6 +13,10 @@ Xreset held rst vss reset_switch
 Xcapacitor held vss hold_capacitor
 
 * WIRE LOADS
-Cw_node node vss 20f
+* The drawn cells carry their own wiring; these are the wires between them. In the floorplan of
+* layout/picture.py node and held each run about 20 um, near 2 fF at the 0.1 fF/um that the
+* extracted ramp source gives for its Metal3 lines, rounded up for the vias.
+Cw_node node vss 5f
+Cw_held held vss 5f
 
 .ends hold_core
