@@ -17,7 +17,6 @@ LAYERS = {
     "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 PIN = 2
-TEXT = 25
 
 
 # HELPERS
@@ -42,14 +41,9 @@ def place(cell, master, x, y, rotation=0, mirror=False):
 
 
 def rect(cell, name, x1, y1, x2, y2):
+    """A box on one layer: a wire, a pad or a well."""
     cell.shapes(layer(cell.layout(), name)).insert(
         pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(cell, name, points, width):
-    """A Manhattan path on one metal, square ends."""
-    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
-    cell.shapes(layer(cell.layout(), name)).insert(path)
 
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -83,8 +77,7 @@ def draw_reset_switch(layout):
     place(cell, device(layout, "ptap1", w="1u", l="1u"), 1.8, 0.25)
 
     # GATE CONTACT
-    rect(cell, "GatPoly", 0.34, 1.68, 0.79, 1.98)
-    rect(cell, "Cont", 0.485, 1.75, 0.645, 1.91)
+    via(cell, "GatPoly", "Metal1", 0.565, 1.83)
 
     # WIRES
     rect(cell, "Metal1", 0.07, -0.8, 0.23, 0.0)
@@ -288,24 +281,21 @@ def draw_hold_capacitor(layout):
 
     # DUMMY TOP PLATES
     # Each ring unit's top plate reaches out over the bare bottom plane and drops to it.
-    for index in range(6):
-        low = index * PITCH + UNIT / 2 - 2.0
-        high = low + 4.0
-        for x1, y1, x2, y2 in ((low, UNIT - 1.0, high, UNIT + 2.5),
-                               (low, -2.5, high, 1.0)):
-            column_offset = 0 if y1 < 0 else 5 * PITCH
-            rect(cell, "TopMetal1", x1, y1 + column_offset, x2, y2 + column_offset)
-        for x1, y1, x2, y2 in ((UNIT - 1.0, low, UNIT + 2.5, high), (-2.5, low, 1.0, high)):
-            row_offset = 0 if x1 < 0 else 5 * PITCH
-            rect(cell, "TopMetal1", x1 + row_offset, y1, x2 + row_offset, y2)
-    for index in range(6):
-        centre = index * PITCH + UNIT / 2
-        for x, y in ((centre, -1.8), (centre, size + 1.8), (-1.8, centre), (size + 1.8, centre)):
-            for offset in (-0.9, 0.9):
-                if x in (-1.8, size + 1.8):
-                    rect(cell, "TopVia1", x - 0.21, y + offset - 0.21, x + 0.21, y + offset + 0.21)
-                else:
-                    rect(cell, "TopVia1", x + offset - 0.21, y - 0.21, x + offset + 0.21, y + 0.21)
+    for row in range(6):
+        for column in range(6):
+            centre_x, centre_y = column * PITCH + UNIT / 2, row * PITCH + UNIT / 2
+            sides = [(0, -1)] * (row == 0) + [(0, 1)] * (row == 5)
+            sides += [(-1, 0)] * (column == 0) + [(1, 0)] * (column == 5)
+            for out_x, out_y in sides:
+                edge_x, edge_y = centre_x + out_x * UNIT / 2, centre_y + out_y * UNIT / 2
+                along_x, along_y = abs(out_y), abs(out_x)
+                rect(cell, "TopMetal1", edge_x - out_x * 1.0 - along_x * 2.0,
+                     edge_y - out_y * 1.0 - along_y * 2.0, edge_x + out_x * 2.5 + along_x * 2.0,
+                     edge_y + out_y * 2.5 + along_y * 2.0)
+                for offset in (-0.9, 0.9):
+                    x = edge_x + out_x * 1.8 + along_x * offset
+                    y = edge_y + out_y * 1.8 + along_y * offset
+                    rect(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
     # TOP PLATES
     # One strap a column of active units, joined along the top edge.

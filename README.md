@@ -94,7 +94,7 @@ The same run took these times, each ngspice run on one thread with eight at once
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, Tcl, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the `klayout` module, named by `$PYTHON_EXE`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the whole chain at typical and print its figures:
 
@@ -104,13 +104,14 @@ Run the tests of the project's own measurement scripts and the RTL lint:
 
     make test
 
-`make signoff` runs every row at every corner, and `.ci/run` does that on a clean clone after the tests. `signoff/pending` lists what is not met or not built yet, with the reason.
+`make layout` writes the drawn cells of the hold core to `build/gds`, and `make layout-picture` redraws `doc/hold_core.png` from them. `make signoff` runs every row at every corner, and `.ci/run` does that on a clean clone after the tests. `signoff/pending` lists what is not met or not built yet, with the reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a block, and the levels `hold_core`, `driver`, `channel` and `snoramp` |
+| layout | `hold_core.py`, which draws the hold core's cells from the kit's PCells, and `picture.py`, which draws `doc/hold_core.png` |
 | rtl | `snoramp_control.sv` |
 | benches | ngspice decks, one a bench, and the surroundings and logic pins that the whole-channel decks include |
 | scripts | Tcl measurements that signoff runs after a deck |
