@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 
-.PHONY: all rtl chain test signoff clean
+.PHONY: all rtl layout chain test signoff clean
 
 all: rtl
 
@@ -13,6 +13,11 @@ rtl: $(BUILD)/rtl/snoramp_control.vvp
 $(BUILD)/rtl/snoramp_control.vvp: rtl/snoramp_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# The drawn hold core, one GDS a cell in build/gds.
+layout:
+	$(PYTHON_EXE) layout/hold_core.py
 
 # WHOLE CHAIN AT TYPICAL
 chain: rtl

@@ -38,12 +38,4 @@ XMgate_clear gate trackb_slow vss vss sg13_hv_nmos w=1u l=0.5u ; gate at VSS whi
 * SWITCH
 XMswitch node gate held vss sg13_hv_nmos w=1u l=0.5u ; about 3 kOhm at full scale, small for little channel charge
 
-* WIRE LOADS
-Cw_boost boost vss 5f
-Cw_stack stack vss 5f
-Cw_top top vss 5f
-Cw_bottom bottom vss 5f
-Cw_guard guard vss 5f
-Cw_gate gate vss 5f
-
 .ends hold_switch
