@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "SG13_dev"
 
 # LAYERS
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
@@ -87,6 +86,17 @@ DEVICES = [
 RAILS = {"vdda": (0.08, 14.9), "vss": (15.35, 36.9), "top": (37.9, 41.3)}
 
 
+def strip(name, side):
+    """Centre x of a device's left or right source-drain strip."""
+    _, _, w, l, x, *_ = next(device for device in DEVICES if device[0] == name)
+    return x + 0.15 if side == "left" else x + l + 0.53
+
+
+def gate_of(name):
+    _, _, w, l, x, *_ = next(device for device in DEVICES if device[0] == name)
+    return x + 0.34 + l / 2
+
+
 def draw_hold_switch(layout):
     cell = layout.create_cell("hold_switch")
     points = {}
@@ -97,8 +107,8 @@ def draw_hold_switch(layout):
     # DEVICES
     for name, device, w, l, x, left, gate, right in DEVICES:
         place(layout, cell, device, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, Y_TOP - w)
-        strips = {x + 0.15: left, x + l + 0.53: right}
-        gate_x = x + 0.34 + l / 2
+        strips = {strip(name, "left"): left, strip(name, "right"): right}
+        gate_x = gate_of(name)
         # gate contact above the active
         box(layout, cell, GATPOLY, x + 0.34, Y_TOP, x + 0.34 + l, Y_PAD + 0.15)
         via(layout, cell, 0, 1, gate_x, Y_PAD)
@@ -117,15 +127,16 @@ def draw_hold_switch(layout):
 
     # STACK LINK
     # diode stack: top source, bottom drain and gate at the gate contacts' height
-    wire(layout, cell, 1, [(17.8 + 3.53, Y_PAD), (22.2 + 1.84, Y_PAD)], STUB)
-    wire(layout, cell, 1, [(17.8 + 3.53, Y_TOP - 0.1), (17.8 + 3.53, Y_PAD)], STUB)
-    wire(layout, cell, 1, [(22.2 + 0.15, Y_TOP - 0.1), (22.2 + 0.15, Y_PAD)], STUB)
+    source, drain = strip("stack_top", "right"), strip("stack_bottom", "left")
+    wire(layout, cell, 1, [(source, Y_PAD), (gate_of("stack_bottom"), Y_PAD)], STUB)
+    for x in (source, drain):
+        wire(layout, cell, 1, [(x, Y_TOP - 0.1), (x, Y_PAD)], STUB)
 
     # NODE AND HELD
     # Both leave through the bottom edge on Metal2, away from the gate and its track.
-    node_left, node_right, held_x = 32.3 + 0.98, 34.2 + 0.15, 34.2 + 1.03
-    for strip_x, bottom in ((node_left, 3.7), (node_right, 3.2), (held_x, 3.2)):
-        wire(layout, cell, 1, [(strip_x, bottom + 0.1), (strip_x, 2.5)], STUB)
+    node_left, node_right, held_x = strip("bottom_node", "right"), strip("switch", "left"), strip("switch", "right")
+    for strip_x, w in ((node_left, 0.5), (node_right, 1.0), (held_x, 1.0)):
+        wire(layout, cell, 1, [(strip_x, Y_TOP - w + 0.1), (strip_x, 2.5)], STUB)
     wire(layout, cell, 1, [(node_left, 2.5), (node_right, 2.5)], 0.2)
     node_x = (node_left + node_right) / 2
     for x, net in ((node_x, "node"), (held_x, "held")):
@@ -152,7 +163,8 @@ def draw_hold_switch(layout):
     for name, size, x, y in (("trackb", 11.3, 0.6, 9.6), ("track", 8.0, 0.6, 22.4),
                              ("guard", 6.0, 0.6, 31.4), ("boost", 25.8, 15.5, 9.6)):
         place(layout, cell, "cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
-    # The kit's top plates are inset by 0.22 um or less, so the small ones keep 1.5 um apart.
+    # The small capacitors keep 1.5 um apart, since the kit's top plates come within 0.22 um
+    # of the MIM edge (TM1.b). This strip joins the bottom plates across the gap.
     box(layout, cell, METAL[5], 0.0, 21.4, 9.2, 21.9)
     # top plates down to their tracks
     for x, y, tab, net in ((10.9, 23.0, (10.08, 20.0, 11.72, 23.0), "trackb_slow"),
@@ -168,9 +180,10 @@ def draw_hold_switch(layout):
     wire(layout, cell, 4, [(6.0, 9.4), (15.7, 9.4), (15.7, Y_RAIL)], 0.6)
     via(layout, cell, 1, 4, 15.7, Y_RAIL, 2, 2)
     # boost capacitor: bottom plate up from its track, top plate down to the top rail
-    via(layout, cell, 2, 3, 31.915, TRACK["bottom"])
-    wire(layout, cell, 3, [(31.915, TRACK["bottom"]), (31.915, 9.4)], LINE)
-    via(layout, cell, 3, 5, 31.915, 9.4, 2, 2)
+    bottom_x = (strip("bottom_clear", "right") + strip("bottom_node", "left")) / 2
+    via(layout, cell, 2, 3, bottom_x, TRACK["bottom"])
+    wire(layout, cell, 3, [(bottom_x, TRACK["bottom"]), (bottom_x, 9.4)], LINE)
+    via(layout, cell, 3, 5, bottom_x, 9.4, 2, 2)
     box(layout, cell, METAL[6], 39.36, 0.28, 41.0, 10.5)
     via(layout, cell, 1, 6, 40.18, Y_RAIL, 2, 2)
 
