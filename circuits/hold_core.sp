@@ -14,9 +14,9 @@ Xcapacitor held vss hold_capacitor
 
 * WIRE LOADS
 * The drawn cells carry their own wiring; these are the wires between them. In the floorplan of
-* layout/picture.py node and held each run about 20 um, near 2 fF at the 0.1 fF/um that the
-* extracted ramp source gives for its Metal3 lines, rounded up for the vias.
+* layout/picture.py node runs about 55 um from the ramp source to the hold switch and held about
+* 15 um from the switch to the capacitor bus and the reset switch, at about 0.1 fF/um on Metal3.
 Cw_node node vss 5f
-Cw_held held vss 5f
+Cw_held held vss 2f
 
 .ends hold_core

@@ -52,13 +52,18 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 def via(cell, bottom, top, x, y, columns=1, rows=1):
     """A kit via stack centred on (x, y), with pads of the least area on the metals between."""
     master = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                    vn_columns=columns, vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
-                    vt2_columns=columns, vt2_rows=rows)
+                    vn_columns=columns, vn_rows=rows)
     low = METALS.index(bottom) + 1 if bottom in METALS else 0
     for metal in METALS[low:METALS.index(top)]:
         if metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
             rect(cell, metal, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
     return place(cell, master, x, y)
+
+
+def wire(cell, name, points, width):
+    """A Manhattan wire through points, with square ends half a width past the first and last."""
+    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(layer(cell.layout(), name)).insert(path.polygon())
 
 
 def port(cell, name, metal, x1, y1, x2, y2):
@@ -313,10 +318,174 @@ def draw_hold_capacitor(layout):
     return cell
 
 
+# HOLD SWITCH
+# One row of devices with their active tops on Y_TOP, rails below it and a channel of Metal2
+# tracks above it. Every terminal that leaves its device goes down to a rail or up to its track
+# on Metal1. The capacitors sit above the channel, the poly resistors under them.
+Y_TOP = 4.2
+Y_RAIL = 1.1
+RAIL = 0.7
+Y_PAD = Y_TOP + 0.45
+TRACK = {"gate": 5.3, "guard": 5.8, "boost": 6.3, "track_slow": 6.8, "trackb_slow": 7.3, "bias": 7.8, "bottom": 7.8}
+TRACK_WIDTH = 0.24
+STUB = 0.16
+LINE = 0.3
+
+# name, PCell, w, l, left of active, nets of left strip, gate and right strip
+DEVICES = [
+    # boost reference and guard pull-up in the VDDA well
+    ("bias", "pmosHV", 2.0, 4.0, 0.7, "vdda", "bias", "bias"),
+    ("copy", "pmosHV", 2.0, 4.0, 6.2, "vdda", "bias", "boost"),
+    ("guard_p", "pmosHV", 0.5, 2.0, 11.7, "vdda", "gate", "guard"),
+    # diode stack, clears and the switch on VSS
+    ("stack_top", "nmosHV", 1.5, 3.0, 17.8, "boost", "boost", "stack"),
+    ("stack_bottom", "nmosHV", 1.5, 3.0, 22.2, "stack", "stack", "vss"),
+    ("gate_clear", "nmosHV", 1.0, 0.5, 26.6, "vss", "trackb_slow", "gate"),
+    ("guard_n", "nmosHV", 0.5, 0.45, 28.5, "vss", "gate", "guard"),
+    ("bottom_clear", "nmosHV", 0.5, 0.45, 30.4, "vss", "guard", "bottom"),
+    ("bottom_node", "nmosHV", 0.5, 0.45, 32.3, "bottom", "track_slow", "node"),
+    ("switch", "nmosHV", 1.0, 0.5, 34.2, "node", "gate", "held"),
+    # charge device and gate connect in the well on the top plate
+    ("gate_connect", "pmosHV", 1.0, 0.5, 38.2, "top", "trackb_slow", "gate"),
+    ("charge", "pmosHV", 1.0, 0.5, 40.1, "top", "track_slow", "boost"),
+]
+RAILS = {"vdda": (0.08, 14.9), "vss": (15.35, 36.9), "top": (37.9, 41.3)}
+
+
+def strip(name, side):
+    """Centre x of a device's left or right source-drain strip."""
+    _, _, w, l, x, *_ = next(entry for entry in DEVICES if entry[0] == name)
+    return x + 0.15 if side == "left" else x + l + 0.53
+
+
+def gate_of(name):
+    _, _, w, l, x, *_ = next(entry for entry in DEVICES if entry[0] == name)
+    return x + 0.34 + l / 2
+
+
+def draw_hold_switch(layout):
+    cell = layout.create_cell("hold_switch")
+    points = {}
+
+    def reach(net, x, metal=1):
+        points.setdefault(net, []).append((x, metal))
+
+    # DEVICES
+    for name, kind, w, l, x, left, gate, right in DEVICES:
+        place(cell, device(layout, kind, w=f"{w}u", l=f"{l}u", ng="1"), x, Y_TOP - w)
+        strips = {strip(name, "left"): left, strip(name, "right"): right}
+        gate_x = gate_of(name)
+        # gate contact above the active
+        rect(cell, "GatPoly", x + 0.34, Y_TOP, x + 0.34 + l, Y_PAD + 0.15)
+        via(cell, "GatPoly", "Metal1", gate_x, Y_PAD)
+        for strip_x, net in strips.items():
+            if net in RAILS:
+                wire(cell, "Metal1", [(strip_x, Y_TOP - w + 0.1), (strip_x, Y_RAIL)], STUB)
+            elif net in TRACK:
+                wire(cell, "Metal1", [(strip_x, Y_TOP - 0.1), (strip_x, TRACK[net])], STUB)
+                reach(net, strip_x)
+            if net == gate:
+                # diode
+                wire(cell, "Metal1", [(strip_x, Y_PAD), (gate_x, Y_PAD)], STUB)
+        if gate in TRACK and gate not in strips.values():
+            wire(cell, "Metal1", [(gate_x, Y_PAD), (gate_x, TRACK[gate])], STUB)
+            reach(gate, gate_x)
+
+    # STACK LINK
+    # diode stack: top source, bottom drain and gate at the gate contacts' height
+    source, drain = strip("stack_top", "right"), strip("stack_bottom", "left")
+    wire(cell, "Metal1", [(source, Y_PAD), (gate_of("stack_bottom"), Y_PAD)], STUB)
+    for x in (source, drain):
+        wire(cell, "Metal1", [(x, Y_TOP - 0.1), (x, Y_PAD)], STUB)
+
+    # NODE AND HELD
+    # Both leave through the bottom edge on Metal2, away from the gate and its track.
+    node_left, node_right, held_x = strip("bottom_node", "right"), strip("switch", "left"), strip("switch", "right")
+    for strip_x, w in ((node_left, 0.5), (node_right, 1.0), (held_x, 1.0)):
+        wire(cell, "Metal1", [(strip_x, Y_TOP - w + 0.1), (strip_x, 2.5)], STUB)
+    wire(cell, "Metal1", [(node_left, 2.5), (node_right, 2.5)], 0.2)
+    node_x = (node_left + node_right) / 2
+    for x, net in ((node_x, "node"), (held_x, "held")):
+        via(cell, "Metal1", "Metal2", x, 2.5)
+        wire(cell, "Metal2", [(x, 2.5), (x, 0.12)], TRACK_WIDTH)
+        port(cell, net, "Metal2", x - 0.12, 0.0, x + 0.12, 0.6)
+
+    # RAILS AND TAPS
+    for net, (x1, x2) in RAILS.items():
+        rect(cell, "Metal1", x1, Y_RAIL - RAIL / 2, x2, Y_RAIL + RAIL / 2)
+    for x in (12.0, 38.3):
+        place(cell, device(layout, "ntap1", w="1u", l="0.78u"), x, Y_RAIL - 0.39)
+    for x in (16.3, 36.1):
+        place(cell, device(layout, "ptap1", w="0.78u", l="0.78u"), x, Y_RAIL - 0.39)
+    # one well for each body net, kept apart
+    rect(cell, "NWell", 0.08, 0.09, 15.0, Y_TOP + 0.62)
+    rect(cell, "NWell", 37.58, 0.09, 41.9, Y_TOP + 0.62)
+    rect(cell, "ThickGateOx", 0.08, 0.09, 41.9, Y_TOP + 0.62)
+    port(cell, "vdda", "Metal1", 0.08, Y_RAIL - RAIL / 2, 0.9, Y_RAIL + RAIL / 2)
+    port(cell, "vss", "Metal1", 19.6, Y_RAIL - RAIL / 2, 20.4, Y_RAIL + RAIL / 2)
+
+    # CAPACITORS
+    # The column of small capacitors has its bottom plates on VSS, merged in Metal5.
+    for name, size, x, y in (("trackb", 11.3, 0.6, 9.6), ("track", 8.0, 0.6, 22.4),
+                             ("guard", 6.0, 0.6, 31.4), ("boost", 25.8, 15.5, 9.6)):
+        place(cell, device(layout, "cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    # The small capacitors keep 1.5 um apart, since the kit's top plates come within 0.22 um
+    # of the MIM edge (TM1.b). This strip joins the bottom plates across the gap.
+    rect(cell, "Metal5", 0.0, 21.4, 9.2, 21.9)
+    # top plates down to their tracks
+    for x, y, tab, net in ((10.9, 23.0, (10.08, 20.0, 11.72, 23.0), "trackb_slow"),
+                           (12.0, 27.0, (8.0, 26.18, 12.0, 27.82), "track_slow"),
+                           (8.9, 34.3, (6.0, 33.48, 8.9, 35.12), "guard")):
+        rect(cell, "TopMetal1", *tab)
+        via(cell, "Metal3", "TopMetal1", x, y, 2, 2)
+        wire(cell, "Metal3", [(x, y), (x, TRACK[net])], LINE)
+        via(cell, "Metal2", "Metal3", x, TRACK[net])
+        reach(net, x, 3)
+    # column bottom plates to the VSS rail
+    via(cell, "Metal4", "Metal5", 6.0, 9.4, 2, 2)
+    wire(cell, "Metal4", [(6.0, 9.4), (15.7, 9.4), (15.7, Y_RAIL)], 0.6)
+    via(cell, "Metal1", "Metal4", 15.7, Y_RAIL, 2, 2)
+    # boost capacitor: bottom plate up from its track, top plate down to the top rail
+    bottom_x = (strip("bottom_clear", "right") + strip("bottom_node", "left")) / 2
+    via(cell, "Metal2", "Metal3", bottom_x, TRACK["bottom"])
+    wire(cell, "Metal3", [(bottom_x, TRACK["bottom"]), (bottom_x, 9.4)], LINE)
+    via(cell, "Metal3", "Metal5", bottom_x, 9.4, 2, 2)
+    rect(cell, "TopMetal1", 39.36, 0.28, 41.0, 10.5)
+    via(cell, "Metal1", "TopMetal1", 40.18, Y_RAIL, 2, 2)
+
+    # RESISTORS
+    # Turned to run along x, inputs at the left edge under the VSS plates.
+    for name, y in (("track", 11.0), ("trackb", 13.0)):
+        place(cell, device(layout, "rppd", w="0.5u", l="40u", b="0"), 40.8, y - 0.25, 90)
+        port(cell, name, "Metal1", 0.37, y - 0.23, 0.67, y + 0.23)
+    via(cell, "Metal1", "Metal3", 41.08, 13.0)
+    rect(cell, "Metal2", 40.93, 12.75, 41.23, 13.25)
+    wire(cell, "Metal3", [(41.08, 13.0), (41.08, TRACK["trackb_slow"])], LINE)
+    via(cell, "Metal2", "Metal3", 41.08, TRACK["trackb_slow"])
+    reach("trackb_slow", 41.08, 3)
+    via(cell, "Metal1", "Metal2", 41.08, 11.0)
+    wire(cell, "Metal2", [(41.08, 11.0), (40.0, 11.0)], TRACK_WIDTH)
+    via(cell, "Metal2", "Metal3", 40.0, 11.0)
+    wire(cell, "Metal3", [(40.0, 11.0), (40.0, TRACK["track_slow"])], LINE)
+    via(cell, "Metal2", "Metal3", 40.0, TRACK["track_slow"])
+    reach("track_slow", 40.0, 3)
+
+    # TRACKS
+    reach("bias", 0.12, 2)
+    port(cell, "bias", "Metal2", 0.0, TRACK["bias"] - TRACK_WIDTH / 2, 0.6, TRACK["bias"] + TRACK_WIDTH / 2)
+    for net, ends in points.items():
+        for x, metal in ends:
+            if metal == 1:
+                via(cell, "Metal1", "Metal2", x, TRACK[net])
+        xs = [x for x, _ in ends]
+        wire(cell, "Metal2", [(min(xs), TRACK[net]), (max(xs), TRACK[net])], TRACK_WIDTH)
+    return cell
+
+
 # MAIN
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for draw in (draw_ramp_source, draw_reset_switch, draw_hold_capacitor):
+    for draw in (draw_ramp_source, draw_hold_switch, draw_reset_switch, draw_hold_capacitor):
         layout = pya.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

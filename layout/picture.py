@@ -13,13 +13,13 @@ TEXT = (63, 0)
 
 # FLOORPLAN
 # Lower left corner of each cell in the hold core, in um. The capacitor's top-plate bus runs
-# along its upper edge; the hold switch sits on it, the ramp source to its left and the reset
-# switch to its right. A cell not drawn yet is left out.
+# along its upper edge. The hold switch sits on it with held and node leaving its lower edge,
+# the reset switch beside held, and the ramp source to the left.
 FLOORPLAN = {
     "hold_capacitor": (0.0, 0.0),
-    "ramp_source": (17.0, 206.0),
-    "hold_switch": (95.0, 192.0),
-    "reset_switch": (140.0, 191.0),
+    "ramp_source": (2.0, 214.0),
+    "hold_switch": (80.0, 198.0),
+    "reset_switch": (124.0, 198.5),
 }
 
 
