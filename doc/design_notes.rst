@@ -103,6 +103,50 @@ Bottom plate kicked by trackb
    -0.23 V whenever track rose. The guarded clear already covers either order of track and
    trackb, so we removed that switch.
 
+Layout of the hold core
+-----------------------
+
+Empty via stacks
+   The kit's ``via_stack`` PCell wants integer via counts. Given strings it drew an empty cell and
+   KLayout went on without a word. The script's ``device`` helper now refuses a PCell that drew
+   nothing.
+
+Wire loads in the drawn schematics
+   LVS refused the estimated ``Cw_*`` capacitors as ideal elements. The drawn cells dropped them,
+   and ``hold_core.sp`` keeps only the wires between the cells, from the floorplan.
+
+Wells of the ramp source
+   Each PMOS body net has its own well (R12). The rule deck grows a buried layer 1 um inside
+   every well wider than about 3 um, and ``ntap1`` draws its own, so the PCells' separate wells
+   left notches of the same net under 1.5 um (NBL.b) and wells of different nets too close
+   (NBL.d). We draw one NWell rectangle a body net, wells of different nets 3.3 um apart, and the
+   wells and thick-oxide areas 0.62 um past every tie (NW.e1, TGO.a). One ThickGateOx area
+   covers each device row, which closed the gaps between the PCells' own (TGO.b, TGO.e).
+
+Latch-up spacing of the input cascodes
+   The 44 um cascode device, tied at one end, had its middle 22 um from a tie against 20 um
+   (LU.a). A tie strip now runs along the top of its well.
+
+Least metal areas
+   Single-cut via stacks left pads of 0.06 um2 on the metals between (M1.d to M4.d). The ``via``
+   helper pads each of them to the least area. In the hold switch a Metal1 to Metal3 stack left a
+   lone Metal2 of 0.058 um2, and a 2 x 2 stack's Metal1 stood 10 nm past a 0.6 um rail (M1.b),
+   so the rails are 0.7 um tall.
+
+MIM spacing
+   The TopVia2 cuts on the hold capacitor at 1.5 um pitch left 0.6 um of space against 1.06 um
+   (TV2.b), so they sit at 2.0 um pitch. The cmim PCell insets its TopMetal1 plate by a different
+   amount at each size, so the hold switch's small capacitors stood 1.4 um apart at the plates
+   against 1.64 um (TM1.b). They are 1.5 um apart at the MIM edges, with a Metal5 strip joining
+   their bottom plates, and the boost capacitor's top-plate tab lines up with the plate's edge
+   (TM1.a).
+
+Merged via stacks
+   The ramp source and hold switch were drawn apart and joined into one script. The joined
+   ``via`` helper first set the TopVia1 counts of a stack as well as its lower vias, which grew
+   the hold switch's 2 x 2 stacks to TopMetal1 and broke TM1.b three times. It sets only the
+   lower counts now, and the joined hold switch matches its first drawing shape for shape.
+
 Level shifter
 -------------
 
