@@ -8,24 +8,64 @@ XMtail1 tail bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; two units, 8 uA tail
 XMtail2 tail bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 
 * INPUT PAIR
-XMinp first_out inp tail vdda sg13_hv_pmos w=8u l=2u ng=1 ; bulk at VDDA lifts the pair for inputs at VSS, so gate to bulk reaches VDDA
-XMinn first_mirror inn tail vdda sg13_hv_pmos w=8u l=2u ng=1
+* Eight 40 um2 units a side give about 0.32 mV of offset sigma. At W/L 80 a side the pair sits
+* near weak inversion, about 80 uS, which keeps the load's share of the offset small. Its gate to
+* bulk capacitance adds about 0.4 pF to the held node and lowers the LSB by about 1.8 %.
+XMinp1 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2 ; bulk at VDDA lifts the pair for inputs at VSS, so gate to bulk reaches VDDA
+XMinp2 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp3 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp4 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp5 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp6 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp7 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinp8 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn1 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn2 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn3 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn4 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn5 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn6 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn7 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+XMinn8 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
 
 * MIRROR LOAD
-XMload_diode first_mirror first_mirror vss vss sg13_hv_nmos w=2u l=4u ng=1 ; 4 uA, long L for gain
-XMload first_out first_mirror vss vss sg13_hv_nmos w=2u l=4u ng=1
+* Four 48 um2 units a side at W/L 1/3 in all, so the load's gm is a fifth of the pair's and
+* its offset share about 0.15 mV.
+XMload_diode1 first_mirror first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1 ; 4 uA a side, first stage output near 1.1 V
+XMload_diode2 first_mirror first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload_diode3 first_mirror first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload_diode4 first_mirror first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload1 first_out first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload2 first_out first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload3 first_out first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
+XMload4 first_out first_mirror vss vss sg13_hv_nmos w=2u l=24u ng=1
 
 * SECOND STAGE
-XMdrive1 out first_out vss vss sg13_hv_nmos w=2u l=4u ng=1 ; five load units, 20 uA, no systematic offset
-XMdrive2 out first_out vss vss sg13_hv_nmos w=2u l=4u ng=1
-XMdrive3 out first_out vss vss sg13_hv_nmos w=2u l=4u ng=1
-XMdrive4 out first_out vss vss sg13_hv_nmos w=2u l=4u ng=1
-XMdrive5 out first_out vss vss sg13_hv_nmos w=2u l=4u ng=1
+XMdrive1 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1 ; five units of the load's current density, 20 uA, no systematic offset
+XMdrive2 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
+XMdrive3 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
+XMdrive4 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
+XMdrive5 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
 XMsource1 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; five bias units, 20 uA
 XMsource2 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 XMsource3 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 XMsource4 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 XMsource5 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
+
+* OUTPUT FLOOR
+* With the held node at or just below VSS the sink is off and the loop is open. Without a floor
+* the output fell until the drivers left saturation and the Miller capacitor charged with it, so
+* the next small code spent 10 to 20 us slewing it back with only its own few mV of input. A
+* small pair compares the output with a replica of the sink's threshold and, once the output is
+* below it, feeds the first stage's diode side, which holds the output about 0.15 V below the
+* gate voltage of code 1. The sink then passes tens of nA, and the output sits well above the
+* floor at every code from 1 up, where the pair is off.
+XMfloor_source floor_reference bias vdda vdda sg13_hv_pmos w=0.5u l=25u ng=1 ; about 20 nA
+XMfloor_replica floor_reference floor_reference vss vss sg13_hv_nmos w=120u l=0.6u ng=12 ; twelve of the sink's 10 um fingers at 1/40 of its code-1 current density
+XCfloor floor_reference vss cap_cmim w=20u l=20u ; 0.6 pF keeps the high-impedance reference still
+XMfloor_tail floor_tail bias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA, several times what the first stage needs at the floor
+XMfloor_out first_mirror out floor_tail vdda sg13_hv_pmos w=1u l=1u ng=1 ; a 64th of the reference side, so the floor sits below the reference
+XMfloor_reference vss floor_reference floor_tail vdda sg13_hv_pmos w=64u l=1u ng=16
 
 * FORCED LOW
 * Lifting the first stage output kicked the output up through the Miller capacitor, and
@@ -46,8 +86,8 @@ XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
 XMlift first_out release_late vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 ; about 10 uA, 0.1 V across the shorted null resistor
 
 * COMPENSATION
-XRnull first_out miller vss rppd w=0.5u l=20u b=0 ; about 10 kOhm, zero into the left half plane
-XCmiller miller out cap_cmim w=40u l=40u ; 2.4 pF, near 1.8 MHz with the pair
+XRnull first_out miller vss rppd w=0.5u l=60u b=0 ; about 30 kOhm, over twice 1/gm of the second stage, so the zero sits near crossover
+XCmiller miller out cap_cmim w=49u l=49u ; 3.6 pF, crossover 2.3 to 4.3 MHz at full scale
 
 * WIRE LOADS
 Cw_tail tail vss 5f
@@ -61,5 +101,7 @@ Cw_bias bias vss 20f
 Cw_release release vss 20f
 Cw_hold hold vss 5f
 Cw_release_late release_late vss 5f
+Cw_floor_reference floor_reference vss 5f
+Cw_floor_tail floor_tail vss 5f
 
 .ends opamp

@@ -1,0 +1,40 @@
+* snoramp steps: code 1 after code 0, LED current step in LSB 20 us after the code-1 strobe
+
+.include ../circuits/channel.sp
+.param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
+
+.include surroundings.sp
+
+* SWITCHES
+* Code 0 is strobed at 10 us and held for 30 us, so the loop reaches its code-0 state, and
+* code 1 is strobed at 40 us. Each strobe is followed by 2 counts of sync, 8 of reset, 1 of gap
+* and code counts of ramp, 50 ns each, as the control sets them.
+Vrst rst_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.5u {vddd} 10.501u 0 40.1u 0 40.101u {vddd}
++ 40.5u {vddd} 40.501u 0)
+Vtrack track_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.55u {vddd} 10.551u 0 40.1u 0 40.101u {vddd}
++ 40.6u {vddd} 40.601u 0)
+Vramp ramp_drive 0 pwl(0 0 40.55u 0 40.551u {vddd} 40.6u {vddd} 40.601u 0)
+Vpark park_drive 0 pwl(0 {vddd} 10.1u {vddd} 10.101u 0 10.55u 0 10.551u {vddd} 40.1u {vddd}
++ 40.101u 0 40.6u 0 40.601u {vddd})
+Rrst rst_drive rst 50
+Rtrack track_drive track 50
+Rramp ramp_drive ramp 50
+Rpark park_drive park 50
+Xdut iref rst track ramp park led_k vdda vddd 0 channel
+
+* MEASUREMENT
+* Code 0 is averaged over the 2 us before the code-1 strobe, and code 1 over the 0.5 us that
+* end 20 us after it. The offset is the sense node less the held node over the same 0.5 us.
+.control
+save i(vled_meter) v(xdut.sense) v(xdut.held)
+tran 5n 60u
+meas tran iled_code0 avg i(vled_meter) from=38u to=40u
+meas tran iled_code1 avg i(vled_meter) from=59.5u to=60u
+let code1_lsb = (iled_code1 - iled_code0) / (1m / 255)
+print code1_lsb
+let offset = v(xdut.sense) - v(xdut.held)
+meas tran offset_v avg offset from=59.5u to=60u
+let offset_mv = 1000 * offset_v
+print offset_mv
+rusage time
+.endc
