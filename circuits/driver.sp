@@ -17,7 +17,7 @@ XMnand_p1 release reset vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; minimum NAND, 
 XMnand_p2 release park vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 XMnand_n1 release reset nand_mid vss sg13_hv_nmos w=1u l=4u ng=1 ; weak, so the overlap of reset rising and park falling at each conversion's start stays a small dip
 XMnand_n2 nand_mid park vss vss sg13_hv_nmos w=1u l=4u ng=1
-XCrelease release vss cap_cmim w=8u l=8u ; about 0.1 pF, forcing takes about 15 ns
+XCrelease release vss cap_cmim w=8u l=8u ; about 0.1 pF, forcing still takes under 8 ns
 
 * WIRE LOADS
 Cw_gate gate vss 5f
