@@ -24,14 +24,19 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 
 * MEASUREMENT
 * Code 0 is averaged over the 2 us before the code-1 strobe, and code 1 over the 0.5 us that
-* end 20 us after it. The offset is the sense node less the held node over the same 0.5 us.
+* end 20 us after it, and for the record also 5 and 10 us after it. The offset is the sense node
+* less the held node over the last 0.5 us.
 .control
 save i(vled_meter) v(xdut.sense) v(xdut.held)
 tran 5n 60u
 meas tran iled_code0 avg i(vled_meter) from=38u to=40u
 meas tran iled_code1 avg i(vled_meter) from=59.5u to=60u
+meas tran iled_5us avg i(vled_meter) from=44.5u to=45u
+meas tran iled_10us avg i(vled_meter) from=49.5u to=50u
 let code1_lsb = (iled_code1 - iled_code0) / (1m / 255)
-print code1_lsb
+let step_5us_lsb = (iled_5us - iled_code0) / (1m / 255)
+let step_10us_lsb = (iled_10us - iled_code0) / (1m / 255)
+print code1_lsb step_5us_lsb step_10us_lsb
 let offset = v(xdut.sense) - v(xdut.held)
 meas tran offset_v avg offset from=59.5u to=60u
 let offset_mv = 1000 * offset_v
