@@ -53,13 +53,12 @@ XMsource4 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 XMsource5 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 
 * OUTPUT FLOOR
-* With the held node at or just below VSS the sink is off and the loop is open. Without a floor
-* the output fell until the drivers left saturation and the Miller capacitor charged with it, so
-* the next small code spent 10 to 20 us slewing it back with only its own few mV of input. A
-* small pair compares the output with a replica of the sink's threshold and, once the output is
-* below it, feeds the first stage's diode side, which holds the output about 0.15 V below the
-* gate voltage of code 1. The sink then passes tens of nA, and the output sits well above the
-* floor at every code from 1 up, where the pair is off.
+* At code 0 the held node sits just below VSS, the sink is off and the loop is open. The output
+* then fell until the drivers left saturation, and code 1 had only its own few mV of input to
+* slew the Miller capacitor back. A small pair compares the output with a replica of the sink's
+* threshold and, once the output is below it, feeds the first stage's diode side. This holds
+* the output about 0.15 V below the gate voltage of code 1, where the sink passes tens of nA,
+* and the pair is off from code 1 up.
 XMfloor_source floor_reference bias vdda vdda sg13_hv_pmos w=0.5u l=25u ng=1 ; about 20 nA
 XMfloor_replica floor_reference floor_reference vss vss sg13_hv_nmos w=120u l=0.6u ng=12 ; twelve of the sink's 10 um fingers at 1/40 of its code-1 current density
 XCfloor floor_reference vss cap_cmim w=20u l=20u ; 0.6 pF keeps the high-impedance reference still
