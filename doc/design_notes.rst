@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each failure we met while building the first cut of the channel, with its cause and the fix.
-Figures come from schematic runs of the benches named.
+Each failure we met while building the channel and drawing its hold core, with its cause and the
+fix. Figures come from schematic runs of the benches named, unless a note says otherwise.
 
 Driver
 ------
@@ -63,6 +63,48 @@ Forced fall at every reset
    -0.24 V (stress bench, fast_hot, 3.84 V across the park switch). A conversion's reset has
    park low, so the gate is no longer forced there and the loop follows the held node down at
    the op-amp's slew rate.
+
+Code 1 late after code 0
+   The reset and the hold switch leave code 0 about 0.4 mV below VSS, so the sink is off and
+   the loop is open. The op-amp output fell until the drivers left saturation and the Miller
+   capacitor charged with it, and code 1 had only its own 3.6 mV of input through a 27 uS pair
+   to slew 2.4 pF back. At slow_cold code 1 stood 0.18 LSB above code 0 10 us after its strobe
+   (steps bench). A small pair now compares the output with a replica of the sink's fingers at
+   1/40 of the code-1 current density and feeds the first stage's diode side below it, which
+   holds the output about 0.15 V below the code-1 gate voltage. Code 1 then stood 0.69 LSB
+   above code 0 5 us after its strobe at slow_cold.
+
+Offset swallowed code 1
+   The 16 um2 pair and 8 um2 loads gave 2.8 mV of offset sigma, so in 10 of 30 samples at typ
+   code 1 stood under 0.5 LSB above code 0 and in 8 it never appeared (steps bench). Eight
+   40 um2 units a side near weak inversion and four 48 um2 loads a side at W/L 1/3 cut the
+   sigma to 0.33 mV. The pair's gate-to-bulk capacitance adds about 0.4 pF to the held node,
+   which lowers the gain by about 1.8 % (function_typ moved from 2.12 to 3.96 % on the
+   schematic chain at typ).
+
+Slope with the larger pair
+   slope_supply rose from 0.009 % to 0.111 % at fast_hot, still well inside its limit. The
+   larger input pair hangs about 0.4 pF of gate capacitance on the held node with its bulk on
+   VDDA, so that capacitance moves with VDDA. We take this to be the cause and have not yet
+   separated it by a run of its own.
+
+Phase margin with the larger pair
+   The larger loads put a mirror pole near 4 MHz, and with gm tripled the margin fell to 51 deg
+   at fast_hot (loop bench). A 3.6 pF Miller capacitor and a 30 kOhm null resistor, over twice
+   1/gm of the second stage, brought it to 84 deg.
+
+Release pulse at every conversion
+   Reset rises as park falls at each conversion's start, and their 1 ns overlap pulsed the
+   forced state. The short dumped the Miller capacitor onto the output, which lifted the sink
+   gate 70 mV and lit 1.2 uA for microseconds at code 0 (code0 bench, typ). Long NAND
+   pull-downs filtered the pulse, but their gate edges kicked the middle node 0.6 V below VSS,
+   4.31 V on the stress bench at fast_hot. A minimum NAND with 55 fF on its output, then
+   50 kOhm and 0.1 pF, leaves a 0.16 V dip and keeps the stress figure at 3.653 V.
+
+Light at release after power-up
+   With the floor, the first stage output sits lower in the forced state, and at the control's
+   release after power-up the sink passes up to 34 uA for about 20 ns (code0 bench, typ). The
+   first cut passed 67 uA there. No row covers this release yet.
 
 Reference input
 ---------------
@@ -146,6 +188,13 @@ Merged via stacks
    ``via`` helper first set the TopVia1 counts of a stack as well as its lower vias, which grew
    the hold switch's 2 x 2 stacks to TopMetal1 and broke TM1.b three times. It sets only the
    lower counts now, and the joined hold switch matches its first drawing shape for shape.
+
+Bottom plate below VSS on the extracted switch
+   With the hold switch extracted, the stress bench's worst pair moved to the clear device of the
+   boost capacitor's bottom plate. The plate dips about 70 mV below VSS as a reset starts while
+   the device's gate is at VDDA, 3.669 V at fast_hot, where the schematic's worst pair was a
+   level shifter's at 3.653 V. We have not yet found the coupling that moves the plate. The row
+   stays open with the other overshoots at VDDA 3.6 V.
 
 Level shifter
 -------------
