@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed once before any design work, and a second reading of the plan and the
-specification added three cases. This table keeps each fault with its failing case, what we
-built against it, and the run that covers it. Figures come from one ``.ci/run`` on a clean
-clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row says otherwise.
+specification added three cases. The plan's layout, model, control bench and flow had a review
+of their own (R12 to R16), and so did the first whole channel (R17 and R18). This table keeps
+each fault with its failing case, what we built against it, and the run that covers it. Figures
+come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
+``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
+from their schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        capacitor's bottom plate leaves the ramp node with track.
      - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner). The
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
-     - open, 3.653 V at fast_hot and 3.355 V at typ, with ``vgate_reset`` at most 2.77 V
+     - open, 3.669 V at fast_hot and 3.375 V at typ, with ``vgate_reset`` at most 2.72 V
    * - R2
      - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
        could charge the held node and drive about 2 mA into the LED.
@@ -115,3 +118,66 @@ clone (``signoff run signoff/snoramp.toml``), on the schematic, unless the row s
        conversion.
      - Listed as ``overrange_guard`` and ``stopped_clock`` in the pending list.
      - open (listed)
+   * - R12
+     - One n-well for the whole ramp source merges the PMOS bodies (VDDA, mirror_gate,
+       mirror_drain, tail), so LVS fails on the clean layout and a layout fault can catch
+       nothing.
+     - major
+     - One drawn well for each body net, wells of different nets 3.3 um apart. The common
+       centroid lives in the mirror row, in the VDDA well.
+     - ``lvs`` of ramp_source in ``signoff/hold_core.toml``, and the layout fault
+       ``tests/faults/mirror_strap.patch``.
+     - closed, ramp_source passes DRC and LVS, and ``mirror_strap`` fails ``lvs:ramp_source`` in
+       the faults check
+   * - R13
+     - A fault planted in a drawn cell's schematic never reaches the simulation, which runs the
+       netlist extracted from the GDS, and a slope table built from level crossings crashes on
+       a stalled ramp.
+     - major
+     - The model's fault will change the layout script and the schematic together and rebuild
+       with ``make layout``. The slope table will be sampled at fixed times.
+     - The model bench and its fault are not built yet.
+     - open (listed as ``model`` and ``fault_circuit_model``)
+   * - R14
+     - An overrange trip fixed in LED current sits at a held voltage of 1.46 V at slow_cold,
+       which puts the hold-switch gate at 3.61 V.
+     - major
+     - The trip will be a held voltage between about 1.16 and 1.35 V from a reference that does
+       not scale with rppd.
+     - Not built.
+     - open (listed as ``overrange_guard`` and ``stopped_clock``)
+   * - R15
+     - A control bench that checks the held voltage against code x 4.0 mV fails on the clean
+       design, which has about 2 % gain error at typ.
+     - major
+     - The bench will check counts, phases, BUSY and dropped strobes, and the held voltage
+       against the model's own endpoint line.
+     - Not built.
+     - open (listed as ``logic``)
+   * - R16
+     - The plan's CPU budget left out several benches and came to about 385 CPU-minutes.
+     - major
+     - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes.
+     - The bench times in the README, from each clean-clone run.
+     - closed, 15 minutes and 109 CPU-minutes for the whole run on 8 cores, and the longest
+       cosimulated run (chain, slow_cold) 543 s
+   * - R17
+     - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
+       cold slow corner, and with mismatch its offset could swallow code 1.
+     - major
+     - The op-amp's input pair is eight 40 um2 units a side and its loads four 48 um2 units a side,
+       which cut the offset sigma from 2.8 to 0.37 mV. A small pair against a replica of the
+       sink holds the op-amp output about 0.15 V below the code-1 gate voltage at code 0, so
+       the loop never saturates deeply and the sink passes only tens of nA there.
+     - ``code1_step`` and ``code1_step_mismatch`` (steps bench, every corner and 30 mismatch
+       samples at typ), and the stretch row ``code0_current``.
+     - closed, code1_step at least 0.705 LSB (slow_cold), code1_step_mismatch at least
+       0.654 LSB, code0_current at most 0.164 LSB over 30 samples
+   * - R18
+     - The chain read each code 3.5 to 4 us after its hold, so code 1 read 1.76 uA at typ against
+       about 3.4 uA settled.
+     - minor
+     - The chain reads every code from 20 to 20.5 us after its strobe. The cosimulated decks keep
+       ngspice's trtol at 7, so the longer run stays within 10 CPU-minutes.
+     - ``function_typ`` and ``function`` (chain).
+     - closed, function_typ 4.49 % at typ and function 20.1 % at slow_cold

@@ -53,44 +53,56 @@ RST_N low, and the supply monitor until VDDD is valid, force rst and park high a
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (`signoff run signoff/snoramp.toml`), simulated from the schematics with the estimated wire loads, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model does not exist yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typ (chain.error_pct) | at most 5 % | 2.12 % | typ | met |
-| function (chain.error_pct) | at most 30 % | 19.1 % | fast_hot | met |
-| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.42 µs | fast_hot | met |
-| fullscale (fullscale.error_pct) | ±5 % | −1.29 % | slow_cold, 3.6 V, 85 °C | met |
-| slope_supply (slope.supply_pct) | at most 0.5 % | 0.009 % | fast_hot | met |
-| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.653 V | fast_hot, every LED case | missed, pending |
-| phase_margin (loop.pm_deg) | at least 50° | 81.5° | fast_hot | met |
-| supply_current (supply.ivdda_ua) | at most 100 µA | 50.9 µA | typ | met |
-| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.169 mV | fast_hot | met on the schematic |
-| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.147 mV | fast_hot | met on the schematic |
-| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 1.07 LSB | typ, samples 10 and 23 over 1 | missed, gates nothing |
-| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.634 V | fast_hot | missed, pending |
-| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 1.56 µA | fast_hot | met |
-| reference_margin, project (refloop.pm_deg) | at least 50° | 65.1° | fast_hot | met |
-| reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | met |
-| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typ (chain.error_pct) | at most 5 % | 4.49 % | typ | hold core extracted | met |
+| function (chain.error_pct) | at most 30 % | 20.1 % | slow_cold | hold core extracted | met |
+| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.35 µs | fast_hot | hold core extracted | met |
+| fullscale (fullscale.error_pct) | ±5 % | −1.33 % | slow_cold, 3.0 V, 85 °C | hold core extracted | met |
+| slope_supply (slope.supply_pct) | at most 0.5 % | 0.111 % | fast_hot | hold core extracted | met |
+| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.669 V | fast_hot, LED case 0 | hold core extracted | missed, pending |
+| phase_margin (loop.pm_deg) | at least 50° | 84.0° | fast_hot | schematic | met |
+| supply_current (supply.ivdda_ua) | at most 100 µA | 51.4 µA | typ | hold core extracted | met |
+| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.160 mV | fast_hot | hold core extracted | met |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.118 mV | fast_hot | hold core extracted | met |
+| core_pedestal, hold core (pedestal.spread_mv) | at most 2 mV | 0.124 mV | fast_hot | hold core extracted | met |
+| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.164 LSB | typ, sample 4 | hold core extracted | met |
+| code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.705 LSB | slow_cold | hold core extracted | met |
+| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.654 LSB | typ, sample 13 | hold core extracted | met |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.634 V | fast_hot | hold core extracted | missed, pending |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.36 µA | slow_cold | hold core extracted | met |
+| reference_margin, project (refloop.pm_deg) | at least 50° | 65.1° | fast_hot | schematic | met |
+| reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | schematic | met |
+| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | schematic | met |
 
-The rows dnl, inl, model_agreement, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`. At typ the terminal voltage is at most 3.355 V and at slow_cold 3.055 V. At fast_hot, where VDDA is 3.6 V, nodes of the level shifters and the supply monitor overshoot the rails by 30 to 50 mV on their own edges (see `doc/design_notes.rst`).
+The rows dnl, inl, model_agreement, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`. At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
 
-The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file its post script wrote. The whole run took 6 minutes on 8 cores.
+The driver's input-referred offset, read by the steps bench as the sense node less the held node with code 1 settled, has a sigma of 0.37 mV over the 30 mismatch samples of code1_step_mismatch at typ (mean 0.01 mV, −0.70 to +0.70 mV). The hold core's configuration passes DRC and LVS for all four cells, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
+
+![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
+
+The figures at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and each process with the other passives) come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`.
+
+The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file it wrote. The whole `.ci/run` took 15 minutes and 109 CPU-minutes on 8 cores.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| chain (cosimulated) | 3 | 329 s | 13.4 min |
-| settle (cosimulated) | 3 | 149 s | 6.2 min |
-| supply (cosimulated) | 1 | 93 s | 1.6 min |
-| fullscale | 12 | 37 s | 6.7 min |
-| stress | 9 | 31 s | 4.1 min |
-| powerup | 36 | 12 s | 5.6 min |
-| code0 | 30 | 12 s | 5.2 min |
-| droop | 3 | 39 s | 1.9 min |
-| pedestal | 3 | 27 s | 1.3 min |
-| slope | 3 | 17 s | 0.8 min |
-| loop, refloop, refstart | 12 | 3 s | 0.2 min |
+| chain (cosimulated) | 3 | 543 s | 24.5 min |
+| steps | 33 | 66 s | 26.5 min |
+| fullscale | 12 | 64 s | 11.6 min |
+| powerup | 36 | 21 s | 9.8 min |
+| code0 | 30 | 19 s | 8.5 min |
+| stress | 9 | 59 s | 8.2 min |
+| settle (cosimulated) | 3 | 157 s | 7.1 min |
+| droop | 3 | 77 s | 3.7 min |
+| pedestal, in each configuration | 6 | 49 s | 4.6 min |
+| supply (cosimulated) | 1 | 133 s | 2.2 min |
+| slope | 3 | 32 s | 1.5 min |
+| loop, refloop, refstart | 12 | 8 s | 0.5 min |
+
+The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node, which lowers the gain by about 1.8 %, and the extracted wiring of the drawn core adds more.
 
 ## Use
 
@@ -104,7 +116,7 @@ Run the tests of the project's own measurement scripts and the RTL lint:
 
     make test
 
-`make layout` writes the drawn cells of the hold core to `build/gds`, and `make layout-picture` redraws `doc/hold_core.png` from them. `make signoff` runs every row at every corner, and `.ci/run` does that on a clean clone after the tests. `signoff/pending` lists what is not met or not built yet, with the reason.
+`make layout` writes the drawn cells of the hold core to `build/gds`, and `make layout-picture` redraws `doc/hold_core.png` from them. `make signoff` runs every row of the channel at every corner, and `.ci/run` runs both configurations in `signoff/` on a clean clone after the tests, with the planted faults. `make crossings` runs the crossings of the ranges, which CI leaves out. `signoff/pending` lists what is not met or not built yet, with the reason.
 
 ## Files
 
@@ -115,6 +127,7 @@ Run the tests of the project's own measurement scripts and the RTL lint:
 | rtl | `snoramp_control.sv` |
 | benches | ngspice decks, one a bench, and the surroundings and logic pins that the whole-channel decks include |
 | scripts | Tcl measurements that signoff runs after a deck |
-| tests | tests of those scripts, and the bench LED model in `tests/cases` |
-| signoff | the configuration, the locked rows and the pending list |
-| doc | design notes and the design review table |
+| tests | tests of those scripts, the bench LED model in `tests/cases`, and the planted faults in `tests/faults` |
+| signoff | the configurations of the channel and the hold core, their locked rows and the pending list |
+| sweeps | `crossings.toml`, the configuration that `make crossings` runs outside CI |
+| doc | design notes, the design review table, the crossings and the picture of the hold core |
