@@ -235,16 +235,19 @@ Cosimulated runs too slow
 
 Chain read before settling
    The chain averaged each code's LED current 3.5 to 4 us after its hold, where code 1 read
-   1.76 uA at typ against about 3.4 uA once settled. Each code is now read from 20 to 20.5 us
-   after its strobe, the settling time the specification allows, which makes the run 133.5 us
-   long.
+   1.76 uA at typ against about 3.4 uA once settled. Each code is now read from 20 to 20.3 us
+   after its strobe, the settling time the specification allows, which makes the run 131.3 us
+   long. The bench clock starts half a microsecond before RST_N is released.
 
 Trtol lowered by the cosimulation
    The longer chain took 977 s at fast_hot, past the 10 CPU-minutes we allow a run. ngspice
    lowers trtol from 7 to 1 in any circuit that holds an XSPICE device, and almost all of the
    time went into the steps around the clock edges (79 s for 12 us with the clock running, 14 s
    with it stopped). The cosimulated decks set ``xtrtol`` back to 7, and the chain then took
-   431 s at fast_hot with its six currents within 0.05 uA of the run at trtol 1.
+   431 s at fast_hot with its six currents within 0.05 uA of the run at trtol 1. Raising xtrtol
+   to 15 or 30 saved nothing, since the steps then follow the clock's breakpoints. With the
+   larger op-amp the clean-clone run took 612 s at slow_cold, so the clock now starts at 7.5 us
+   and each code is read for 0.3 us, and the run took 542 s there.
 
 Operating point of the whole channel
    The operating point of the powered channel, with the level-shifter latches and the

@@ -166,8 +166,8 @@ from their schematics, unless the row says otherwise.
        cold slow corner, and with mismatch its offset could swallow code 1.
      - major
      - The op-amp's input pair is eight 40 um2 units a side and its loads four 48 um2 units a side,
-       which cut the offset sigma from 2.8 to 0.37 mV. A small pair against a replica of the
-       sink holds the op-amp output about 0.15 V below the code-1 gate voltage at code 0, so
+       which cut the offset sigma from about 2.8 mV (steps bench on the first op-amp, typ) to
+       0.37 mV. A small pair against a replica of the sink holds the op-amp output about 0.15 V below the code-1 gate voltage at code 0, so
        the loop never saturates deeply and the sink passes only tens of nA there.
      - ``code1_step`` and ``code1_step_mismatch`` (steps bench, every corner and 30 mismatch
        samples at typ), and the stretch row ``code0_current``.
@@ -177,7 +177,7 @@ from their schematics, unless the row says otherwise.
      - The chain read each code 3.5 to 4 us after its hold, so code 1 read 1.76 uA at typ against
        about 3.4 uA settled.
      - minor
-     - The chain reads every code from 20 to 20.5 us after its strobe. The cosimulated decks keep
+     - The chain reads every code from 20 to 20.3 us after its strobe. The cosimulated decks keep
        ngspice's trtol at 7, so the longer run stays within 10 CPU-minutes.
      - ``function_typ`` and ``function`` (chain).
      - closed, function_typ 4.49 % at typ and function 20.1 % at slow_cold
