@@ -41,7 +41,7 @@ from their schematics, unless the row says otherwise.
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner). The overrange guard and the stopped-clock row are not built.
-     - partly closed, with the sink current at most 1.56 uA and the voltage 3.634 V at fast_hot, pending
+     - partly closed, with the sink current at most 2.36 uA and the voltage 3.634 V at fast_hot, pending
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -58,7 +58,7 @@ from their schematics, unless the row says otherwise.
      - Every copy is cascoded, with its drain at the pin voltage, and built from the same
        1 uA unit as the input device.
      - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
-     - closed, 2.12 % at typ and fullscale within -1.29 %
+     - closed, 4.49 % at typ and fullscale within -1.33 %
    * - R5
      - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
        supply dependence.
@@ -66,21 +66,21 @@ from their schematics, unless the row says otherwise.
      - The slope bench runs reference_input and hold_core with the bench IREF source and its
        1 MOhm, at 3.0 V and 3.6 V in one deck.
      - ``slope_supply``.
-     - closed, 0.009 %
+     - closed, 0.111 %
    * - R6
      - The fullscale deck could not run the cosimulated control twice in one process.
      - major
      - The fullscale bench drives the switches from PWL sources through the kit buffers and
        runs its two points as two transients of one deck.
      - ``fullscale`` at its twelve points.
-     - closed, all twelve points within -1.29 to +0.86 %
+     - closed, all twelve points within -1.33 to +0.88 %
    * - R7
      - The rows implied more simulation than CI can hold.
      - major
      - Only chain, settle and supply cosimulate the control. Those three decks loosen the
        solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
      - CPU times of each bench in the README.
-     - closed, 6 minutes on 8 cores and chain runs of at most 329 s
+     - closed, 15 minutes on 8 cores and chain runs of at most 543 s
    * - R8
      - A strobe just before the last ramp count reached the state machine after BUSY fell and
        started a conversion.
@@ -99,7 +99,7 @@ from their schematics, unless the row says otherwise.
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms of the same run. The power-up row still fails, as in R2
+     - closed at LED_K, at most 2.96 V with VLED first in the rupture case, read from the powerup waveforms of the same run. The power-up row still fails, as in R2
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.

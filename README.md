@@ -102,7 +102,7 @@ The same run took these times, each ngspice run on one thread with eight at once
 | slope | 3 | 32 s | 1.5 min |
 | loop, refloop, refstart | 12 | 8 s | 0.5 min |
 
-The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node, which lowers the gain by about 1.8 %, and the extracted wiring of the drawn core adds more.
+The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
 
 ## Use
 
