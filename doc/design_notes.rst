@@ -247,7 +247,9 @@ Trtol lowered by the cosimulation
    431 s at fast_hot with its six currents within 0.05 uA of the run at trtol 1. Raising xtrtol
    to 15 or 30 saved nothing, since the steps then follow the clock's breakpoints. With the
    larger op-amp the clean-clone run took 612 s at slow_cold, so the clock now starts at 7.5 us
-   and each code is read for 0.3 us, and the run took 542 s there.
+   and each code is read for 0.3 us, and the run took 542 s there. A later clean-clone run of
+   the same revision took 678 s, so the chain still needs a cheaper form, for example its six
+   codes split over two processes.
 
 Operating point of the whole channel
    The operating point of the powered channel, with the level-shifter latches and the

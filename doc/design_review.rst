@@ -159,8 +159,9 @@ from their schematics, unless the row says otherwise.
      - major
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes.
      - The bench times in the README, from each clean-clone run.
-     - closed, 15 minutes and 109 CPU-minutes for the whole run on 8 cores, and the longest
-       cosimulated run (chain, slow_cold) 543 s
+     - open, 15 minutes and 109 CPU-minutes for the whole run on 8 cores with the longest
+       cosimulated run (chain, slow_cold) at 543 s, but a later clean-clone run of the same
+       revision took 18 minutes, with that chain run at 678 s, past 10 CPU-minutes
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.

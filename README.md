@@ -102,7 +102,7 @@ The same run took these times, each ngspice run on one thread with eight at once
 | slope | 3 | 32 s | 1.5 min |
 | loop, refloop, refstart | 12 | 8 s | 0.5 min |
 
-The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
+A later clean-clone run of the same circuits and benches gave the same figures but ran slower, 18 minutes and 130 CPU-minutes, with the chain at slow_cold taking 678 s. So the chain sits near its budget of 10 CPU-minutes a run and passes it on a busy machine. Its `minutes` of 12 still held. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
 
 ## Use
 
