@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-picture chain test signoff crossings clean
+.PHONY: all rtl layout layout-picture chain model-parameters test signoff crossings clean
 
 all: rtl layout
 
@@ -27,6 +27,16 @@ layout-picture: layout
 # WHOLE CHAIN AT TYPICAL
 chain: rtl
 	signoff sim $(SIGNOFF_CONFIG) chain --corner typ
+
+# NOMINAL MODEL PARAMETERS
+# Generator of tests/cases/model_typical.txt, the parameters that the control bench gives the
+# model: the model bench's own block run at typ.
+MODEL_RUN := $(BUILD)/model-parameters
+model-parameters: layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner typ --out $(MODEL_RUN)
+	{ echo "# Written by make model-parameters: the parameters that model/bench.tcl took from its"; \
+	  echo "# block run at typ, with the hold core extracted."; \
+	  cat $(MODEL_RUN)/spec/model/typ/parameters.txt; } > tests/cases/model_typical.txt
 
 # TESTS
 test:
