@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-picture chain test signoff crossings clean
+.PHONY: all rtl layout layout-picture chain flow test signoff crossings clean
 
 all: rtl layout
 
@@ -27,6 +27,12 @@ layout-picture: layout
 # WHOLE CHAIN AT TYPICAL
 chain: rtl
 	signoff sim $(SIGNOFF_CONFIG) chain --corner typ
+
+# FLOW
+# The stock OpenROAD flow of the control and its timing at the slow and fast corners, as the
+# flow bench runs it.
+flow:
+	tclsh flow/run.tcl $(BUILD)/flow
 
 # TESTS
 test:
