@@ -267,3 +267,55 @@ Parameters used only in ``.if``
    signoff checks that a deck uses each parameter that a row sets, and does not look inside
    ``.if`` lines. The LED model now takes its case as an instance parameter, ``state={ledcase}``,
    and the powerup bench writes its supply order into the source times.
+
+Control flow
+------------
+
+The control goes through the stock OpenROAD flow on sg13g2_stdcell at 20 MHz, by
+``tclsh flow/run.tcl`` (``make flow``, or the flow bench of ``signoff/snoramp.toml``). The die
+is 141.12 by 147.42 um, with a core of 100.8 by 102.06 um (27 rows), the smallest that the
+platform's power ring takes. The routed block holds these cells, by the flow's final report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Count
+     - Area
+   * - Registers (sg13g2_dfrbpq_1)
+     - 31
+     - 1519 um²
+   * - Combinational gates and inverters
+     - 99
+     - 1002 um²
+   * - Clock buffers and the tree's dummy load
+     - 10
+     - 136 um²
+   * - Port, fanout and hold buffers
+     - 42
+     - 504 um²
+
+The cells fill 31% of the core. After the tree, 14 endpoints missed hold by up to 0.33 ns, the
+worst at the code register's inputs, and the repair after the tree put in 22 hold buffers.
+The whole run took 77 s on 2 cores (85 CPU-seconds), with the DRC deck and both timing
+sessions. OpenSTA reads the routed netlist with the flow's extracted parasitics, one corner in
+each session, with 5% derate early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 9.627 ns
+     - 9.848 ns
+   * - Hold slack
+     - 0.364 ns
+     - 0.095 ns
+
+Setup is worst on the 10 ns bound of RST_N and STROBE to their first register. At the slow
+corner the code inputs keep 23.6 ns beyond their 25 ns input delay, the register paths 48.0 ns
+and the outputs 38.9 ns. Detailed routing, the antenna check, the electrical rules of the
+final report and the kit's DRC deck without its chip-level density rules found no violation.
+These figures come from ``signoff sim signoff/snoramp.toml flow --corner typ``.
