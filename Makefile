@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-picture chain model-parameters flow test signoff crossings clean
+.PHONY: all rtl layout layout-picture plots chain model-parameters flow test signoff crossings clean
 
 all: rtl layout
 
@@ -23,6 +23,20 @@ layout:
 # Generator of doc/hold_core.png, the committed picture of the drawn cells.
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py doc/hold_core.png
+
+# PLOTS
+# Generator of the datasheet's plots in doc/, from runs of their own in build/plots.
+PLOTS := $(BUILD)/plots
+plots: rtl layout-picture
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	signoff sim $(SIGNOFF_CONFIG) model --corner typ --out $(PLOTS)/model
+	signoff sim $(SIGNOFF_CONFIG) settle --corner typ --out $(PLOTS)/settle
+	signoff sim $(SIGNOFF_CONFIG) droop --corner fast_hot --out $(PLOTS)/droop
+	signoff sim $(SIGNOFF_CONFIG) steps --corner typ --out $(PLOTS)/steps
+	tclsh plots/data.tcl $(PLOTS)
+	for plot in transfer linearity settle droop steps; do \
+	    gnuplot -e "folder='$(PLOTS)'; output='doc/$$plot.png'" plots/$$plot.gp || exit 1; \
+	done
 
 # WHOLE CHAIN AT TYPICAL
 chain: rtl

@@ -72,5 +72,7 @@ let change_255 = abs(held_255_end - held_255_start)
 let change_0 = abs(held_0_end - held_0_start)
 let droop_mv = 1000 * (change_255 + change_0 + abs(change_255 - change_0)) / 2
 print droop_mv
+* For the datasheet's plot
+write droop.raw v(held)
 rusage time
 .endc

@@ -41,5 +41,7 @@ let offset = v(xdut.sense) - v(xdut.held)
 meas tran offset_v avg offset from=59.5u to=60u
 let offset_mv = 1000 * offset_v
 print offset_mv
+* For the datasheet's plot
+write steps.raw i(vled_meter)
 rusage time
 .endc

@@ -241,7 +241,8 @@ proc model::write_parameters {path scalars tables} {
 }
 
 # LINEARITY
-# held is a dict of code and held voltage holding every code 0 to 255.
+# held is a dict of code and held voltage holding every code 0 to 255. Besides the worst DNL
+# and INL, the result holds each code's, as the lists dnl_codes (from code 1) and inl_codes.
 proc model::linearity {held} {
     for {set code 0} {$code < 256} {incr code} {
         if {![dict exists $held $code]} {
@@ -253,14 +254,15 @@ proc model::linearity {held} {
     if {$lsb <= 0} {
         error "code 255 holds no more than code 0"
     }
-    set dnl 0.0
-    set inl 0.0
+    set dnl_codes {}
+    set inl_codes {0.0}
     for {set code 1} {$code < 256} {incr code} {
-        set step [expr {([lindex $values $code] - [lindex $values [expr {$code - 1}]]) / $lsb}]
-        set dnl [expr {max($dnl, abs($step - 1.0))}]
-        set inl [expr {max($inl, abs(([lindex $values $code] - [lindex $values 0]) / $lsb - $code))}]
+        lappend dnl_codes [expr {([lindex $values $code] - [lindex $values [expr {$code - 1}]]) / $lsb - 1.0}]
+        lappend inl_codes [expr {([lindex $values $code] - [lindex $values 0]) / $lsb - $code}]
     }
-    return [dict create dnl $dnl inl $inl lsb $lsb]
+    set dnl [tcl::mathfunc::max {*}[lmap value $dnl_codes {expr {abs($value)}}]]
+    set inl [tcl::mathfunc::max {*}[lmap value $inl_codes {expr {abs($value)}}]]
+    return [dict create dnl $dnl inl $inl lsb $lsb dnl_codes $dnl_codes inl_codes $inl_codes]
 }
 
 # Worst difference between model and transistors over the codes both hold, in LSB.

@@ -209,6 +209,15 @@ test linearity-missing-step {a code that repeats its neighbour gives a DNL of 1}
     format %.3f [dict get [model::linearity $held] dnl]
 } -result 1.000
 
+test linearity-codes {each code's DNL and INL land at their own code} -body {
+    set held [line 4e-3 0]
+    dict set held 100 [dict get $held 99]
+    set result [model::linearity $held]
+    list [llength [dict get $result dnl_codes]] [llength [dict get $result inl_codes]] \
+        [format %.3f [lindex [dict get $result dnl_codes] 99]] [format %.3f [lindex [dict get $result dnl_codes] 100]] \
+        [format %.3f [lindex [dict get $result inl_codes] 100]]
+} -result {255 256 -1.000 1.000 -1.000}
+
 test linearity-bow {a bow of 2 LSB at mid-scale gives an INL of 2} -body {
     set held [dict create]
     for {set code 0} {$code < 256} {incr code} {
