@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-picture chain model-parameters test signoff crossings clean
+.PHONY: all rtl layout layout-picture chain model-parameters logic test signoff crossings clean
 
 all: rtl layout
 
@@ -37,6 +37,10 @@ model-parameters: layout
 	{ echo "# Written by make model-parameters: the parameters that model/bench.tcl took from its"; \
 	  echo "# block run at typ, with the hold core extracted."; \
 	  cat $(MODEL_RUN)/spec/model/typ/parameters.txt; } > tests/cases/model_typical.txt
+
+# CONTROL BENCH AND RESET TEST
+logic:
+	tclsh logic/run.tcl $(BUILD)/logic
 
 # TESTS
 test:
