@@ -9,7 +9,7 @@ module control_bench;
   localparam int ResetCounts = 8;
   localparam int GapCounts = 1;
   localparam int TailCounts = 3;
-  localparam int Sequence = ResetCounts + GapCounts + TailCounts;  // counts of a conversion besides its ramp
+  localparam int FixedCounts = ResetCounts + GapCounts + TailCounts;  // counts of a conversion besides its ramp
   localparam int HeldGap = 16;  // least idle counts after BUSY for the held node to reach its sample
   localparam int RandomConversions = 300;
   localparam int ResetEvery = 12;  // random conversions between resets in a ramp
@@ -305,13 +305,14 @@ module control_bench;
 
   // STIMULUS
   // Strobe high for 2 to longest counts
-  function automatic longint width(input int longest);
+  function automatic longint strobe_width(input int longest);
     return draw(2 * int'(Period), longest * int'(Period));
   endfunction
 
   longint strobe_fall = -Period * 10;  // when STROBE last fell
   int dropped_in[4] = '{0, 0, 0, 0};  // in reset, gap, ramp and the tail of BUSY
   int resets = 0;
+  int strobes = 0;  // strobes that must convert
 
   // A strobe that must start a conversion of value. With window set, CODE takes value exactly
   // 1 count before the strobe edge and changes again exactly 4 counts after it. Returns the
@@ -322,14 +323,14 @@ module control_bench;
     int start;
     strobe_time = edge_time(count) + strobe_offset();
 
-    // STROBE LOW FOR 3 COUNTS
+    // STROBE LOW FOR 3 COUNTS, CODE SET IN TIME
     while (strobe_time < strobe_fall + 3 * Period || strobe_time - 2 * Period <= now()) begin
       count++;
       strobe_time += Period;
     end
 
     start = count + 3;
-    busy_end = start + Sequence + value;
+    busy_end = start + FixedCounts + value;
     wait_until(strobe_time - 2 * Period);
     code = window ? value ^ 8'(draw(1, 255)) : value;
     if (window) begin
@@ -338,6 +339,7 @@ module control_bench;
     end
     wait_until(strobe_time);
     strobe = 1'b1;
+    strobes++;
     expect_start.push_back(start);
     expect_code.push_back(value);
     expect_check.push_back(check);
@@ -363,7 +365,7 @@ module control_bench;
   task automatic drop_strobe(input longint accepted, input int busy_end, input int value);
     longint low, strobe_time, change, fall;
     int start, phase, first, last, seen;
-    start = busy_end - Sequence - value;
+    start = busy_end - FixedCounts - value;
     phase = draw(0, 3);
     if (phase == 2 && value == 0) phase = 3;
     case (phase)
@@ -422,7 +424,7 @@ module control_bench;
   // Returns the first count at which a strobe must convert normally again.
   task automatic reset_in_ramp(input int busy_end, input int value, output int next);
     int start, low_count;
-    start = busy_end - Sequence - value;
+    start = busy_end - FixedCounts - value;
     low_count = start + ResetCounts + GapCounts + draw(0, value - 1);
     wait_until(edge_time(low_count) + draw(1000, 20000));
     rst_n = 1'b0;
@@ -461,11 +463,11 @@ module control_bench;
     for (int i = 0; i < RandomConversions; i++) begin
       if (i % ResetEvery == 5) begin
         value = draw(8, 255);
-        convert(next, value[7:0], draw(0, 1), width(8), 1'b0, 1'b0, strobe_time, busy_end);
+        convert(next, value[7:0], draw(0, 1), strobe_width(8), 1'b0, 1'b0, strobe_time, busy_end);
         reset_in_ramp(busy_end, value, next);
         next += draw(0, 10);
         value = draw(0, 255);
-        convert(next, value[7:0], 1'b1, width(8), 1'b1, 1'b0, strobe_time, busy_end);
+        convert(next, value[7:0], 1'b1, strobe_width(8), 1'b1, 1'b0, strobe_time, busy_end);
         next = busy_end + HeldGap + draw(0, 20);
       end else begin
         value = draw(0, 255);
@@ -473,7 +475,7 @@ module control_bench;
         check = wait_counts >= HeldGap;
         drop = draw(0, 1) == 0;
         // A short strobe leaves room for a dropped one in the reset phase.
-        convert(next, value[7:0], 1'b1, width(drop ? 3 : 8), check, 1'b0, strobe_time, busy_end);
+        convert(next, value[7:0], 1'b1, strobe_width(drop ? 3 : 8), check, 1'b0, strobe_time, busy_end);
         if (drop) drop_strobe(strobe_time, busy_end, value);
         next = busy_end + wait_counts;
       end
@@ -484,6 +486,9 @@ module control_bench;
     if (expect_start.size() != 0) fail($sformatf("%0d strobes still waiting", expect_start.size()));
     if (active || state != Idle) fail($sformatf("the last conversion did not end, %s", levels_text()));
     if (sample_time.size() != 0) fail($sformatf("%0d held samples not taken", sample_time.size()));
+    if (conversion != strobes || completed + abandoned != conversion)
+      fail($sformatf("%0d strobes, %0d conversions started, %0d completed, %0d abandoned",
+          strobes, conversion, completed, abandoned));
     $display("checked %0d conversions (%0d completed, %0d abandoned), %0d held voltages, %0d resets in a ramp",
         conversion, completed, abandoned, held_checks, resets);
     $display("dropped strobes %0d in reset, %0d in the gap, %0d in the ramp, %0d in the tail of BUSY",
