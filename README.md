@@ -77,7 +77,7 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | schematic | met |
 | reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | schematic | met |
 
-The rows dnl, inl, model_agreement, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`. At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
+The rows dnl, inl, model_agreement and the flow rows have no bench yet and stand in `signoff/pending`. The logic rows came after that run. Their bench `logic` (`make logic`) runs the self-checking control bench around the model with the nominal parameters of `tests/cases/model_typical.txt`, and the reset test of the control alone, in Icarus. `signoff sim signoff/snoramp.toml logic --corner typ` gave 0 failures (logic_bench) and 0 unknown outputs (logic_reset), and the planted counter fault gave 553 failures. At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
 
 The driver's input-referred offset, read by the steps bench as the sense node less the held node with code 1 settled, has a sigma of 0.37 mV over the 30 mismatch samples of code1_step_mismatch at typ (mean 0.01 mV, −0.70 to +0.70 mV). The hold core's configuration passes DRC and LVS for all four cells, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
