@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/snoramp.toml
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout layout-picture plots chain model-parameters flow test signoff crossings clean
+.PHONY: all rtl layout layout-picture plots chain model-parameters flow logic test signoff crossings clean
 
 all: rtl layout
 
@@ -57,6 +57,10 @@ model-parameters: layout
 # flow bench runs it.
 flow:
 	tclsh flow/run.tcl $(BUILD)/flow
+
+# CONTROL BENCH AND RESET TEST
+logic:
+	tclsh logic/run.tcl $(BUILD)/logic
 
 # TESTS
 test:
