@@ -435,8 +435,9 @@ module control_bench;
     low_count += draw(1, 10);
     wait_until(edge_time(low_count) + draw(1000, 20000));
     rst_n = 1'b1;
-    // The strobe synchroniser is held until the second clock edge after the release.
-    next = low_count + 2;
+    // The strobe synchroniser is held at ones until the second clock edge after the release, and
+    // a strobe counts only once it has been seen low at the third.
+    next = low_count + 3;
   endtask
 
   initial begin : stimulus
@@ -480,6 +481,22 @@ module control_bench;
         next = busy_end + wait_counts;
       end
     end
+
+    // STROBE HIGH THROUGH A RESET
+    // A level is no edge, so a strobe still high when RST_N is released must start nothing.
+    value = draw(0, 255);
+    fork
+      convert(next, value[7:0], 1'b0, (FixedCounts + value + 40) * Period, 1'b0, 1'b0, strobe_time, busy_end);
+      begin
+        wait (strobe === 1'b1);
+        @(negedge busy);
+        #(3 * Period / 1000.0);
+        rst_n = 1'b0;
+        #(3 * Period / 1000.0);
+        rst_n = 1'b1;
+      end
+    join
+    next = busy_end + 50;
 
     // END
     wait_until(edge_time(next + HeldGap + 8));

@@ -37,11 +37,12 @@ module snoramp_control (
   assign reset = !reset_sync[1];
 
   // STROBE SYNCHRONISER
+  // Held at ones in reset, so that a strobe still high when RST_N is released is no edge.
   logic [2:0] strobe_sync;
   logic       strobe_edge;
 
   always_ff @(posedge clk or posedge reset) begin
-    if (reset) strobe_sync <= '0;
+    if (reset) strobe_sync <= '1;
     else strobe_sync <= {strobe_sync[1:0], strobe};
   end
 
