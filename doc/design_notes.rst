@@ -268,6 +268,63 @@ Parameters used only in ``.if``
    ``.if`` lines. The LED model now takes its case as an instance parameter, ``state={ledcase}``,
    and the powerup bench writes its supply order into the source times.
 
+Model
+-----
+
+The model bench (``model/bench.tcl``) runs one block run of the channel with PWL-driven switches
+at its corner, writes the model's parameters from it, runs the model over every code in Icarus
+and runs five codes on the transistors. Its figures here come from
+``signoff sim signoff/snoramp.toml model`` at the corner named, with the hold core extracted.
+
+Edges integrated under the new switch state
+   The first model moved its held node on a fixed tick and let each delayed switch edge change
+   the state at once, so the part of a tick before an edge ran under the state after it. With a
+   10 ns tick code 1 held 0.08 mV more than with a 1 ns tick, which is 1 ns of ramp. Each edge
+   now brings the held node up to its own time under the old state before it acts, and the two
+   ticks then agreed within 10 uV at codes 0, 1, 254 and 255 (model sweep with a hand-written
+   parameter file).
+
+Code 0's hold step spread over the low codes
+   The pedestal table first held code 0's hold step (+0.19 mV at typ, where no ramp count runs
+   and the steering pair never moves) beside the ramped codes' (−0.12 mV at code 32). Between
+   them the model gave code 1 a step of about +0.18 mV and held 0.29 mV above the transistors.
+   Code 0 now has its own parameter, ``pedestal_zero``, and the table holds ramped codes only.
+   Code 1 then agreed within 0.013 mV, and the model's DNL at typ went from 0.016 to 0.097 LSB,
+   which is the transistors' own short step from code 0 to code 1.
+
+The reset depends on the code before
+   In the five-code transistor run each conversion follows the one before after 1.2 us of hold,
+   while the driver is still settling. The level after reset then fell from −0.22 mV (after
+   code 1) to −0.40 mV (after code 192), and the first 20 counts of the code-255 ramp lost
+   0.62 mV against the block run's ramp. The model keeps no memory of the code before, so this
+   is its largest difference from the transistors, 0.20 LSB at code 255 at typ. We left it, since
+   it is well inside the 1 LSB of model_agreement.
+
+Icarus and the parameter reader
+   ``table`` is a keyword, and a ``case`` on a string compared operands of different widths in
+   vvp at run time. The reader uses ``lookup`` and a chain of string compares.
+
+A plain switch stalls only the last codes
+   With the boost capacitor's bottom plate on VSS (``tests/faults/plain_switch.patch``) the
+   switch gate stays near 1.76 V at fast_hot, the ramp source leaves its compliance near code
+   235, and code 255 holds 31.6 mV (7.5 LSB) low (pedestal bench at fast_hot on a patched copy).
+   The local slope falls to 0.48 of the clean one only over codes 248 to 254, so the model's DNL
+   on the patched copy is 0.570 LSB against the 0.5 LSB limit, and its INL 7.18 LSB. The catch
+   is narrow but holds with fixed seeds, and no single slip in the drawn cells that we tried (a
+   boost capacitor of a tenth of its area, the park switch's PMOS gate on the wrong line) moved
+   the top codes more. Turning the boost reference into one diode stops the ramp at every code
+   at fast_hot, which fails far more than the model.
+
+Control
+-------
+
+A strobe high through a reset started a conversion
+   The strobe synchroniser was reset to zeros, so a STROBE still high when RST_N was released
+   looked like a rising edge and started a conversion. It is now reset to ones, so a level is no
+   edge. A strobe then counts only once it has been seen low at a clock edge after the release,
+   which is the third edge after RST_N rises. The control bench holds a strobe high through a
+   reset and checks that nothing starts, and with the old reset that check failed.
+
 Control flow
 ------------
 

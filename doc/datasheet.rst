@@ -1,0 +1,471 @@
+snoramp
+=======
+
+8-bit, 1 mA pulse-width-to-current stimulus channel, IHP SG13G2
+----------------------------------------------------------------
+
+snoramp drives one LED of an implanted optogenetic probe with a held current set by an 8-bit
+code. On each strobe it discharges a 20 pF MIM capacitor, charges it with 1.6 uA for ``code``
+counts of the 20 MHz clock and opens a bootstrapped switch at the last count. A two-stage Miller
+op-amp copies the held voltage across a 1.02 kOhm rppd resistor through an NMOS sink in the LED
+cathode. One count is nominally 4.0 mV and 3.92 uA, and code 255 is 1.0 mA.
+
+The ramp rate is the reference current over the capacitance, so VDDA enters it only through the
+mirror's output resistance. Every analog device is a 3.3 V device of the kit. The control is
+synthesisable SystemVerilog on sg13g2_stdcell, with level shifters to the 3.3 V switches.
+
+The figures in this datasheet come from one ``.ci/run`` on a clean clone (``signoff run`` of
+``signoff/snoramp.toml``, which runs every bench at the corners below), unless a figure names
+another run. The column Source says what was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - extracted
+     - ramp source, hold switch, reset switch and hold capacitor from their layout (capacitance
+       only), every other block from its schematic with estimated wire loads
+   * - schematic
+     - every block from its schematic with estimated wire loads
+   * - model
+     - the real-number model, with parameters from the model bench's block run at that corner
+       (itself extracted)
+   * - flow
+     - the routed control block from the stock OpenROAD flow, with its extracted parasitics
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDDA
+     - VDDD
+     - VLED
+     - Temperature
+     - Passives
+   * - typ
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 4.85 V
+     - 27 °C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 4.7 V
+     - −20 °C
+     - worst case (rppd and MIM high)
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 5.0 V
+     - 85 °C
+     - best case
+
+Block diagram
+-------------
+
+::
+
+   IREF 8 uA --> reference_input --> ramp_ref 8 uA, opamp_ref 4 uA, boost_ref 2 uA, keeper line
+                                       |
+   CLK STROBE CODE[7:0] RST_N          v
+        |                        ramp_source (PMOS cascode 5:1, steering pair, dump, park)
+        v                              | ramp node
+   snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
+        | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
+        v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
+   level_shifter x4 (1.2 -> 3.3 V) ----+             |
+        ^ safe                                       v
+   supply_monitor (VDDA domain)        driver: opamp --> sink NMOS --> LED_K pad (2 pF)
+                                                ^         |   clamp, keeper   ^
+                                                +- sense -+- rppd 1.02 kOhm    LED to VLED
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog blocks and level-shifter outputs
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - control logic and level-shifter inputs
+   * - VSS
+     - ground
+     - 0 V
+     - one ground, tied to the substrate
+   * - IREF
+     - input
+     - 8 uA into the pin
+     - from a source of 1 MOhm or more
+   * - CLK
+     - input
+     - 20 MHz, VDDD levels
+     - one count is one period
+   * - RST_N
+     - input
+     - VDDD levels
+     - asynchronous assert, synchronous release
+   * - STROBE
+     - input
+     - VDDD levels
+     - a rising edge starts a conversion, asynchronous to CLK, once STROBE has been low at a
+       clock edge after RST_N is released
+   * - CODE[7:0]
+     - input
+     - VDDD levels
+     - stable from 1 count before to 4 counts after the strobe edge
+   * - BUSY
+     - output
+     - VDDD levels
+     - high from the captured strobe to 3 counts after the hold
+   * - LED_K
+     - output
+     - 0 to 1 mA sink
+     - LED cathode, with the anode on VLED of 4.7 to 5.0 V
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are the lowest figure over the three corners, the figure at typ and
+the highest over the three corners. The row is the one that judges the figure in
+``signoff/snoramp.toml`` or its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Row
+   * - LED current, code 255
+     - 20 us after the strobe
+     - 0.799
+     - 0.955
+     - 1.159
+     - mA
+     - extracted
+     - function
+   * - LED current, code 0
+     - 20 us after the strobe
+     - 0.245
+     - 0.260
+     - 0.618
+     - uA
+     - extracted
+     - function
+   * - Current step, code 1 after code 0
+     - 20 us after the strobe
+     - 0.705
+     - 0.847
+     - 0.952
+     - LSB
+     - extracted
+     - code1_step
+   * - DNL
+     - all 256 codes
+     - 0.015
+     - 0.097
+     - 0.193
+     - LSB
+     - model
+     - dnl
+   * - INL
+     - all 256 codes, endpoint line
+     - 0.104
+     - 0.152
+     - 0.251
+     - LSB
+     - model
+     - inl
+   * - Model against transistors
+     - held voltage, codes 1, 64, 128, 192, 255
+     - 0.143
+     - 0.205
+     - 0.217
+     - LSB
+     - model
+     - model_agreement
+   * - Settling time, code 255 after code 0
+     - from the strobe to within 1 LSB
+     - 13.32
+     - 13.33
+     - 13.35
+     - us
+     - extracted
+     - settle
+   * - Full-scale change
+     - VDDA 3.0 to 3.6 V, −20 to 85 °C, against 3.3 V and 27 °C
+     - −1.33
+     -
+     - +0.88
+     - %
+     - extracted
+     - fullscale
+   * - Ramp slope change
+     - VDDA 3.0 to 3.6 V
+     - 0.076
+     - 0.088
+     - 0.111
+     - %
+     - extracted
+     - slope_supply
+   * - Held voltage droop
+     - 200 us at 85 °C, codes 0 and 255
+     - 0.035
+     - 0.035
+     - 0.160
+     - mV
+     - extracted
+     - droop
+   * - Pedestal spread
+     - codes 0, 1, 64, 128, 192, 255
+     - 0.092
+     - 0.107
+     - 0.118
+     - mV
+     - extracted
+     - pedestal_spread
+   * - Driver phase margin
+     - normal LED, 2 pF pad, 1 LSB to 1.25 mA
+     - 84.0
+     - 91.4
+     - 95.4
+     - deg
+     - schematic
+     - phase_margin
+   * - VDDA current
+     - LED excluded, converting
+     -
+     - 51.4
+     -
+     - uA
+     - extracted
+     - supply_current
+   * - IREF pin voltage
+     - 8 uA, 1 MOhm source
+     - 0.115
+     - 0.128
+     - 0.144
+     - V
+     - schematic
+     - reference_margin
+   * - Largest voltage on a device
+     - codes 0, 255, 0, each LED case, VLED 5.0 V
+     - 3.079
+     - 3.375
+     - 3.669
+     - V
+     - extracted
+     - terminal_voltage
+   * - Setup slack of the control
+     - 20 MHz, 5 % derate
+     - 9.627
+     -
+     - 9.848
+     - ns
+     - flow
+     - setup_slack_slow, setup_slack_fast
+   * - Hold slack of the control
+     - 20 MHz, 5 % derate
+     - 0.095
+     -
+     - 0.364
+     - ns
+     - flow
+     - hold_slack_slow, hold_slack_fast
+
+The largest device voltage misses its 3.6 V limit at fast_hot, where VDDA is 3.6 V and nodes
+that switch rail to rail overshoot the rails on their own edges. The row stands in
+``signoff/pending``. The IREF pin figure is the pin voltage that the refloop bench prints at each
+corner. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
+at 1.32 V and −40 °C.
+
+Conversion timing
+-----------------
+
+Counts are CLK periods of 50 ns. A conversion of code n takes n + 11 counts from the captured
+strobe to the hold, so code 255 holds 13.3 us after the strobe and its LED current is within
+1 LSB 13.35 us after it at the slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Counts
+     - rst
+     - track
+     - ramp
+     - park
+     - Held node
+   * - sync
+     - 2
+     - 0
+     - 0
+     - 0
+     - 1
+     - holds the last value
+   * - reset
+     - 8
+     - 1
+     - 1
+     - 0
+     - 0
+     - discharged to VSS with the ramp node
+   * - gap
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - at VSS, reset switch off
+   * - ramp
+     - code
+     - 0
+     - 1
+     - 1
+     - 0
+     - rises about 3.8 mV a count at typ
+   * - hold
+     - until the next strobe
+     - 0
+     - 0
+     - 0
+     - 1
+     - held
+
+BUSY falls 3 counts after the hold. A strobe that rises while BUSY is high is dropped. RST_N low,
+and the supply monitor until VDDD is valid, force rst and park high and track and ramp low at
+once, so the capacitor is discharged and the LED is dark. The control bench in
+``logic/control_bench.sv`` checks this sequence on the model.
+
+Offset and full-scale error before trim
+---------------------------------------
+
+Nothing is trimmed. The full-scale error is the code-255 current against 1.0 mA, and the offset
+is the code-0 current, both read 20 us after their strobe by the chain bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 255
+     - Full-scale error
+     - LSB
+   * - typ
+     - 0.260 uA
+     - 3.55 uA
+     - 0.955 mA
+     - −4.49 %
+     - 3.74 uA
+   * - slow_cold
+     - 0.245 uA
+     - 3.04 uA
+     - 0.799 mA
+     - −20.1 %
+     - 3.13 uA
+   * - fast_hot
+     - 0.618 uA
+     - 4.32 uA
+     - 1.159 mA
+     - +15.9 %
+     - 4.54 uA
+
+The full-scale error follows the MIM capacitance and the rppd resistance, which move together
+by about ±10 % between the kit's passive corners. Over supply and temperature at one process
+corner the full scale moves by at most 1.33 %. The op-amp's input-referred offset has a sigma of
+0.37 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
+below 0.164 LSB over the same 30 samples (code0 bench).
+
+Plots
+-----
+
+These plots come from ``make plots``, which runs the model bench and the settle and steps
+benches at typ and the droop bench at fast_hot, each with the hold core extracted, and draws
+them with gnuplot. The layout picture comes from ``make layout-picture`` (KLayout).
+
+.. figure:: transfer.png
+
+   Held voltage against code at typ, from the model over all 256 codes and from the transistors
+   at codes 1, 64, 128, 192 and 255 (model bench).
+
+.. figure:: linearity.png
+
+   DNL and INL of the model at typ against its endpoint line (model bench).
+
+.. figure:: settle.png
+
+   LED current after a code-255 strobe that follows code 0, at typ (settle bench, cosimulated
+   control).
+
+.. figure:: droop.png
+
+   Held voltage over 200 us after code 255 at fast_hot and 85 °C (droop bench).
+
+.. figure:: steps.png
+
+   LED current as code 1 follows code 0 held for 30 us, at typ (steps bench).
+
+.. figure:: hold_core.png
+
+   The drawn hold core.
+
+Changes from the 0.35 um design
+-------------------------------
+
+The technique comes from the pulse-width-modulated DAC of the doctoral thesis on a CMOS-based
+multi-sensor optogenetic implant (Section 4.2.6.2, Pulse Width Modulated DAC). There a MOS
+capacitor was charged to VDD during a reset pulse and then discharged through an NMOS for a set
+pulse, and the voltage left on it drove the LED's drive transistor directly. We keep the
+conversion of a counted time into a held voltage and change four things.
+
+MOS capacitor to MIM
+   A MOS capacitor's value moves with its voltage, so equal times gave unequal steps across
+   the range. The MIM capacitor's value hardly moves, and what is left is the ramp source's
+   and the junctions' own dependence on the held voltage. The model's slope table at typ moves
+   by about 1 % over 0 to 1.2 V, mostly in the first 20 counts, and the INL is 0.15 LSB at typ
+   and at most 0.25 LSB over the corners (model bench).
+
+5 V drive to a 3.3 V sink
+   The source design drove the LED with 5 V devices. snoramp leaves the LED anode on its own
+   4.7 to 5.0 V rail and sinks the current in the cathode with a 3.3 V NMOS, whose source sits
+   on the sense resistor, so the current is set by the held voltage and the resistor rather than
+   by a device's gate drive. A keeper and a diode stack hold a dark cathode near 3 V (2.96 V on
+   LED_K at typ, read from the powerup bench's waveforms). Every device stays below 3.6 V at
+   typ (3.375 V) and slow_cold (3.079 V), but at fast_hot the largest device voltage is 3.669 V,
+   and that row is still open.
+
+Discharge from the supply to a ground-referenced ramp
+   The source design's discharge current followed VDD, so the full-scale time moved from
+   800 ns at 5 V to 1300 ns at 3.3 V (Section 4.2.6.2, Figure 4.29), a change of 63 % for a 34 %
+   change of supply. snoramp starts every conversion from VSS and ramps with a copy of the bench
+   reference, so the slope moves by at most 0.111 % from 3.0 to 3.6 V (slope_supply, fast_hot).
+
+Plain switch to bootstrapped switch
+   A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
+   keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
+   code (spread at most 0.118 mV) and the ramp passes up to full scale. With the boost
+   capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
+   0.570 LSB and an INL of 7.18 LSB, against 0.015 and 0.104 LSB for the bootstrapped switch,
+   because the ramp slows over the last 30 codes, to half its slope in the last few. That run is the planted fault
+   ``tests/faults/plain_switch.patch`` on a copy of the project.

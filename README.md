@@ -34,7 +34,7 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | IREF | input | 8 µA into the pin | held at 0.115 to 0.144 V over the corners (pin_v of refloop in the run below), and at most 2.32 V while VDDA is off (reference_pin) |
 | CLK | input | 20 MHz, VDDD levels | |
 | RST_N | input | VDDD levels | asynchronous assert, synchronous release |
-| STROBE | input | VDDD levels | a rising edge starts a conversion |
+| STROBE | input | VDDD levels | a rising edge starts a conversion, once STROBE has been low at a clock edge after RST_N is released |
 | CODE[7:0] | input | VDDD levels | stable from 1 count before to 4 counts after the strobe edge |
 | BUSY | output | VDDD levels | high from the captured strobe to 3 counts after the hold |
 | LED_K | output | 0 to 1 mA sink | LED anode on VLED, 4.7 to 5.0 V |
