@@ -181,7 +181,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - extracted
      - code1_step
    * - DNL
-     - all 256 codes
+     - largest over all 256 codes
      - 0.015
      - 0.097
      - 0.193
@@ -189,7 +189,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - model
      - dnl
    * - INL
-     - all 256 codes, endpoint line
+     - largest over all 256 codes, endpoint line
      - 0.104
      - 0.152
      - 0.251
@@ -267,7 +267,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - 0.144
      - V
      - schematic
-     - reference_margin
+     - none (refloop bench)
    * - Largest voltage on a device
      - codes 0, 255, 0, each LED case, VLED 5.0 V
      - 3.079
@@ -278,17 +278,17 @@ the highest over the three corners. The row is the one that judges the figure in
      - terminal_voltage
    * - Setup slack of the control
      - 20 MHz, 5 % derate
-     - 9.627
+     - 9.633
      -
-     - 9.848
+     - 9.850
      - ns
      - flow
      - setup_slack_slow, setup_slack_fast
    * - Hold slack of the control
      - 20 MHz, 5 % derate
-     - 0.095
+     - 0.107
      -
-     - 0.364
+     - 0.394
      - ns
      - flow
      - hold_slack_slow, hold_slack_fast
@@ -296,7 +296,7 @@ the highest over the three corners. The row is the one that judges the figure in
 The largest device voltage misses its 3.6 V limit at fast_hot, where VDDA is 3.6 V and nodes
 that switch rail to rail overshoot the rails on their own edges. The row stands in
 ``signoff/pending``. The IREF pin figure is the pin voltage that the refloop bench prints at each
-corner. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
+corner, which no row judges. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
 at 1.32 V and −40 °C.
 
 Conversion timing
@@ -440,14 +440,14 @@ pulse, and the voltage left on it drove the LED's drive transistor directly. We 
 conversion of a counted time into a held voltage and change four things.
 
 MOS capacitor to MIM
-   A MOS capacitor's value moves with its voltage, so equal times gave unequal steps across
-   the range. The MIM capacitor's value hardly moves, and what is left is the ramp source's
+   A MOS capacitor's value moves with its voltage, most of all where the gate sweeps through
+   depletion, so equal times give unequal steps. The MIM capacitor's value hardly moves, and what is left is the ramp source's
    and the junctions' own dependence on the held voltage. The model's slope table at typ moves
    by about 1 % over 0 to 1.2 V, mostly in the first 20 counts, and the INL is 0.15 LSB at typ
    and at most 0.25 LSB over the corners (model bench).
 
 5 V drive to a 3.3 V sink
-   The source design drove the LED with 5 V devices. snoramp leaves the LED anode on its own
+   The source design drove the LED with 5 V devices (Section 4.2.2). snoramp leaves the LED anode on its own
    4.7 to 5.0 V rail and sinks the current in the cathode with a 3.3 V NMOS, whose source sits
    on the sense resistor, so the current is set by the held voltage and the resistor rather than
    by a device's gate drive. A keeper and a diode stack hold a dark cathode near 3 V (2.96 V on
@@ -466,6 +466,8 @@ Plain switch to bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
    code (spread at most 0.118 mV) and the ramp passes up to full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
-   0.570 LSB and an INL of 7.18 LSB, against 0.015 and 0.104 LSB for the bootstrapped switch,
-   because the ramp slows over the last 30 codes, to half its slope in the last few. That run is the planted fault
-   ``tests/faults/plain_switch.patch`` on a copy of the project.
+   0.570 LSB and an INL of 7.18 LSB, against 0.015 and 0.104 LSB for the bootstrapped switch.
+   These figures come from the faults check of the same ``.ci/run``, which applies
+   ``tests/faults/plain_switch.patch`` to a copy of the project. On such a copy the pedestal
+   bench at fast_hot shows why: the ramp slows over the last 30 codes, to half its slope in the
+   last few, and code 255 holds 31.6 mV low.

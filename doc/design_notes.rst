@@ -343,20 +343,20 @@ platform's power ring takes. The routed block holds these cells, by the flow's f
      - 31
      - 1519 um²
    * - Combinational gates and inverters
-     - 99
-     - 1002 um²
+     - 100
+     - 1007 um²
    * - Clock buffers and the tree's dummy load
      - 10
      - 136 um²
    * - Port, fanout and hold buffers
-     - 42
-     - 504 um²
+     - 44
+     - 528 um²
 
 The cells fill 31% of the core. After the tree, 14 endpoints missed hold by up to 0.33 ns, the
-worst at the code register's inputs, and the repair after the tree put in 22 hold buffers.
-The whole run took 77 s on 2 cores (85 CPU-seconds), with the DRC deck and both timing
-sessions. OpenSTA reads the routed netlist with the flow's extracted parasitics, one corner in
-each session, with 5% derate early and late.
+worst at the code register's inputs, and the repair after the tree put in 23 hold buffers.
+The whole run took 78 s on 2 cores, with the DRC deck and both timing sessions. OpenSTA reads
+the routed netlist with the flow's extracted parasitics, one corner in each session, with 5%
+derate early and late.
 
 .. list-table::
    :header-rows: 1
@@ -365,14 +365,13 @@ each session, with 5% derate early and late.
      - Slow corner
      - Fast corner
    * - Setup slack
-     - 9.627 ns
-     - 9.848 ns
+     - 9.633 ns
+     - 9.850 ns
    * - Hold slack
-     - 0.364 ns
-     - 0.095 ns
+     - 0.394 ns
+     - 0.107 ns
 
-Setup is worst on the 10 ns bound of RST_N and STROBE to their first register. At the slow
-corner the code inputs keep 23.6 ns beyond their 25 ns input delay, the register paths 48.0 ns
-and the outputs 38.9 ns. Detailed routing, the antenna check, the electrical rules of the
-final report and the kit's DRC deck without its chip-level density rules found no violation.
-These figures come from ``signoff sim signoff/snoramp.toml flow --corner typ``.
+Setup is worst on the 10 ns bound of RST_N and STROBE to their first register. Detailed
+routing, the antenna check, the electrical rules of the final report and the kit's DRC deck
+without its chip-level density rules found no violation. These figures come from the flow bench
+of the clean-clone ``.ci/run`` whose figures the README gives.

@@ -134,10 +134,12 @@ from their schematics, unless the row says otherwise.
        netlist extracted from the GDS, and a slope table built from level crossings crashes on
        a stalled ramp.
      - major
-     - The model's fault will change the layout script and the schematic together and rebuild
-       with ``make layout``. The slope table will be sampled at fixed times.
-     - The model bench and its fault are not built yet.
-     - open (listed as ``model`` and ``fault_circuit_model``)
+     - The fault ``tests/faults/plain_switch.patch`` changes ``circuits/hold_switch.sp`` and
+       ``layout/hold_core.py`` together, so LVS still matches, and its build runs
+       ``make layout``. The model bench samples the held node once a count over a fixed
+       320-count ramp and includes the extracted cells before ``circuits/channel.sp``.
+     - ``dnl`` (model bench) in the faults check of ``signoff/snoramp.toml``.
+     - closed, the plain switch gives a DNL of 0.570 LSB at fast_hot against 0.015 LSB clean
    * - R14
      - An overrange trip fixed in LED current sits at a held voltage of 1.46 V at slow_cold,
        which puts the hold-switch gate at 3.61 V.
@@ -150,18 +152,23 @@ from their schematics, unless the row says otherwise.
      - A control bench that checks the held voltage against code x 4.0 mV fails on the clean
        design, which has about 2 % gain error at typ.
      - major
-     - The bench will check counts, phases, BUSY and dropped strobes, and the held voltage
-       against the model's own endpoint line.
-     - Not built.
-     - open (listed as ``logic``)
+     - ``logic/control_bench.sv`` checks counts, phases, BUSY and dropped strobes, and the held
+       voltage against the model's own endpoint line, with the nominal parameters of
+       ``tests/cases/model_typical.txt`` (written by ``make model-parameters``).
+     - ``logic_bench`` and ``logic_reset`` (logic bench), and the fault
+       ``tests/faults/counter_code.patch``.
+     - closed, 0 failures over 582 conversions with held voltages at most 0.152 LSB from the
+       line, 0 unknown outputs, and 554 failures with the counter fault
    * - R16
      - The plan's CPU budget left out several benches and came to about 385 CPU-minutes.
      - major
-     - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes.
+     - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
+       and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, 15 minutes and 109 CPU-minutes for the whole run on 8 cores with the longest
-       cosimulated run (chain, slow_cold) at 543 s, but a later clean-clone run of the same
-       revision took 18 minutes, with that chain run at 678 s, past 10 CPU-minutes
+     - open, the whole run with the model, logic and flow benches and four faults took 22 minutes
+       and about 128 CPU-minutes on 8 cores, the model bench at most 228 s a corner and the
+       chain at slow_cold 545 s, but an earlier clean-clone run of the same circuits had that
+       chain run at 678 s, past 10 CPU-minutes (listed as ``chain_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.

@@ -4,7 +4,7 @@ snoramp is an 8-bit, 1 mA pulse-width-to-current stimulus channel for an implant
 
 The ramp slope is I/C, with I a 1:5 copy of the 8 µA bench reference, so VDDA does not enter it. The technique comes from the pulse-width-modulated DAC of the doctoral thesis on a CMOS-based multi-sensor optogenetic implant (Section 4.2.6.2, Pulse Width Modulated DAC), which discharged a MOS capacitor from the supply through a long NMOS. We keep the time-to-voltage conversion and replace the MOS capacitor with MIM, the 5 V drive with a 3.3 V sink, the supply-referenced discharge with a ground-referenced constant-current ramp, and the plain switch with a bootstrapped one.
 
-Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's 3.3 V devices. The control is synthesisable SystemVerilog, cosimulated in ngspice through `d_cosim` and Icarus where the logic must act.
+Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's 3.3 V devices. The control is synthesisable SystemVerilog, cosimulated in ngspice through `d_cosim` and Icarus where the logic must act, and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the channel, around the same control, takes its parameters from block runs at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ RST_N low, and the supply monitor until VDDD is valid, force rst and park high a
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model does not exist yet.
+Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and five-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -76,8 +76,22 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | reference_margin, project (refloop.pm_deg) | at least 50° | 65.1° | fast_hot | schematic | met |
 | reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | schematic | met |
 | reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | schematic | met |
+| dnl (model.dnl_lsb) | at most 0.5 LSB | 0.193 LSB | slow_cold | model | met |
+| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.251 LSB | slow_cold | model | met |
+| model_agreement (model.agree_lsb) | at most 1 LSB | 0.217 LSB | fast_hot | model against hold core extracted | met |
+| logic_bench (logic.failures) | 0 | 0 | typ | model and RTL | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | typ | RTL | met |
+| flow_violations (flow.violations) | 0 | 0 | flow | routed control | met |
+| setup_slack_slow (flow.setup_slack_slow_ns) | at least 0 | 9.633 ns | slow, 5 % derate | routed control | met |
+| hold_slack_slow (flow.hold_slack_slow_ns) | at least 0 | 0.394 ns | slow, 5 % derate | routed control | met |
+| setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
+| hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
 
-The rows dnl, inl, model_agreement and the flow rows have no bench yet and stand in `signoff/pending`. The logic rows came after that run. Their bench `logic` (`make logic`) runs the self-checking control bench around the model with the nominal parameters of `tests/cases/model_typical.txt`, and the reset test of the control alone, in Icarus. `signoff sim signoff/snoramp.toml logic --corner typ` gave 0 failures (logic_bench) and 0 unknown outputs (logic_reset), and the planted counter fault gave 553 failures. At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
+At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
+
+The model bench (`model/bench.tcl`) runs one block run of the channel with PWL-driven switches at its corner: a 320-count ramp for the slope table and the switch delays, four codes for the pedestals, long holds for the droop, and code 255 after code 0 for the driver. It writes those figures into its run folder as the model's parameters, runs the model (`model/snoramp_model.sv`) over every code in Icarus, and runs the transistors at codes 1, 64, 128, 192 and 255. Each corner took at most 228 s. The logic bench (`logic/control_bench.sv` and `logic/reset_test.sv`) checked 582 conversions of the model with its nominal parameters (`tests/cases/model_typical.txt`, written by `make model-parameters`), 130 dropped strobes and 25 resets in a ramp, and its held voltages lay at most 0.152 LSB from the model's endpoint line. The flow bench (`flow/run.tcl`) routes the control at 20 MHz in a core of 100.8 by 102.06 µm and times it at the slow corner (1.08 V, 125 °C) and the fast corner (1.32 V, −40 °C).
+
+The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size gives 25.6° at fast_hot (phase_margin), the hold switch made plain gives a DNL of 0.570 LSB at fast_hot (dnl), the ramp counter loaded with the code gives 554 failures (logic_bench), and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
 The driver's input-referred offset, read by the steps bench as the sense node less the held node with code 1 settled, has a sigma of 0.37 mV over the 30 mismatch samples of code1_step_mismatch at typ (mean 0.01 mV, −0.70 to +0.70 mV). The hold core's configuration passes DRC and LVS for all four cells, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
@@ -85,28 +99,31 @@ The driver's input-referred offset, read by the steps bench as the sense node le
 
 The figures at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and each process with the other passives) come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`.
 
-The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file it wrote. The whole `.ci/run` took 15 minutes and 109 CPU-minutes on 8 cores.
+The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file it wrote. The whole `.ci/run` took 22 minutes and about 128 CPU-minutes on 8 cores, of which the faults check took 6 minutes at the end.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| chain (cosimulated) | 3 | 543 s | 24.5 min |
-| steps | 33 | 66 s | 26.5 min |
-| fullscale | 12 | 64 s | 11.6 min |
-| powerup | 36 | 21 s | 9.8 min |
-| code0 | 30 | 19 s | 8.5 min |
-| stress | 9 | 59 s | 8.2 min |
-| settle (cosimulated) | 3 | 157 s | 7.1 min |
-| droop | 3 | 77 s | 3.7 min |
-| pedestal, in each configuration | 6 | 49 s | 4.6 min |
-| supply (cosimulated) | 1 | 133 s | 2.2 min |
-| slope | 3 | 32 s | 1.5 min |
-| loop, refloop, refstart | 12 | 8 s | 0.5 min |
+| steps | 33 | 60 s | 25.8 min |
+| chain (cosimulated) | 3 | 545 s | 24.5 min |
+| fullscale | 12 | 69 s | 12.2 min |
+| model (command, block run, Icarus, five codes) | 3 | 228 s | 9.7 min |
+| powerup | 36 | 21 s | 9.0 min |
+| code0 | 30 | 20 s | 8.5 min |
+| settle (cosimulated) | 3 | 171 s | 7.6 min |
+| stress | 9 | 55 s | 7.2 min |
+| pedestal, in each configuration | 6 | 51 s | 4.5 min |
+| droop | 3 | 72 s | 3.4 min |
+| supply (cosimulated) | 1 | 131 s | 2.2 min |
+| slope | 3 | 34 s | 1.5 min |
+| flow (command, 2 cores) | 1 | 78 s | 1.3 min |
+| loop, refloop, refstart, logic | 13 | 15 s | 0.7 min |
+| faults (three models, three loops, one logic) | 7 | 205 s | 9.7 min |
 
-A later clean-clone run of the same circuits and benches gave the same figures but ran slower, 18 minutes and 130 CPU-minutes, with the chain at slow_cold taking 678 s. So the chain sits near its budget of 10 CPU-minutes a run and passes it on a busy machine. Its `minutes` of 12 still held. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
+The chain at slow_cold took 545 s here, 542 s and 678 s in two earlier clean-clone runs of the same circuits, so it sits near its budget of 10 CPU-minutes a run and a busy machine can push it past it. Its `minutes` of 12 still held. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, Tcl, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the `klayout` module, named by `$PYTHON_EXE`. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, Tcl, Yosys, OpenROAD and OpenSTA, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the `klayout` module, named by `$PYTHON_EXE`. `make plots` also needs gnuplot, and installs Debian's gnuplot-nox where it is missing. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the whole chain at typical and print its figures:
 
@@ -116,7 +133,7 @@ Run the tests of the project's own measurement scripts and the RTL lint:
 
     make test
 
-`make layout` writes the drawn cells of the hold core to `build/gds`, and `make layout-picture` redraws `doc/hold_core.png` from them. `make signoff` runs every row of the channel at every corner, and `.ci/run` runs both configurations in `signoff/` on a clean clone after the tests, with the planted faults. `make crossings` runs the crossings of the ranges, which CI leaves out. `signoff/pending` lists what is not met or not built yet, with the reason.
+`make layout` writes the drawn cells of the hold core to `build/gds`, and `make layout-picture` redraws `doc/hold_core.png` from them. `make logic` runs the control bench and the reset test, and `make flow` the stock OpenROAD flow of the control with its timing. `make model-parameters` runs the model bench at typ and writes its parameters to `tests/cases/model_typical.txt`, the nominal file of the control bench. `make plots` runs the model bench and the settle, steps and droop benches and draws the datasheet's plots in `doc/`. `make signoff` runs every row of the channel at every corner, and `.ci/run` runs both configurations in `signoff/` on a clean clone after the tests, with the planted faults. `make crossings` runs the crossings of the ranges, which CI leaves out. `signoff/pending` lists what is not met or not built yet, with the reason.
 
 ## Files
 
@@ -125,9 +142,13 @@ Run the tests of the project's own measurement scripts and the RTL lint:
 | circuits | one subcircuit a block, and the levels `hold_core`, `driver`, `channel` and `snoramp` |
 | layout | `hold_core.py`, which draws the hold core's cells from the kit's PCells, and `picture.py`, which draws `doc/hold_core.png` |
 | rtl | `snoramp_control.sv` |
+| model | `snoramp_model.sv`, the real-number model around the control, `sweep.sv`, which runs it over every code, and `bench.tcl`, the model bench |
+| logic | the control bench around the model, the reset test of the control, and `run.tcl`, which runs both |
+| flow | the configuration, constraints and hooks of the stock OpenROAD flow, and `run.tcl`, which runs it and times the result |
+| plots | the gnuplot scripts of the datasheet's plots and `data.tcl`, which takes their columns from the runs |
 | benches | ngspice decks, one a bench, and the surroundings and logic pins that the whole-channel decks include |
-| scripts | Tcl measurements that signoff runs after a deck |
-| tests | tests of those scripts, the bench LED model in `tests/cases`, and the planted faults in `tests/faults` |
+| scripts | Tcl measurements that signoff runs after a deck, and those of the model, logic and flow benches |
+| tests | tests of those scripts, the bench LED model and the model's nominal parameters in `tests/cases`, and the planted faults in `tests/faults` |
 | signoff | the configurations of the channel and the hold core, their locked rows and the pending list |
 | sweeps | `crossings.toml`, the configuration that `make crossings` runs outside CI |
-| doc | design notes, the design review table, the crossings and the picture of the hold core |
+| doc | the datasheet and its plots, design notes, the design review table, the crossings and the picture of the hold core |
