@@ -447,13 +447,14 @@ MOS capacitor to MIM
    and at most 0.25 LSB over the corners (model bench).
 
 5 V drive to a 3.3 V sink
-   The source design drove the LED with 5 V devices (Section 4.2.2). snoramp leaves the LED anode on its own
-   4.7 to 5.0 V rail and sinks the current in the cathode with a 3.3 V NMOS, whose source sits
-   on the sense resistor, so the current is set by the held voltage and the resistor rather than
-   by a device's gate drive. A keeper and a diode stack hold a dark cathode near 3 V (2.96 V on
-   LED_K at typ, read from the powerup bench's waveforms). Every device stays below 3.6 V at
-   typ (3.375 V) and slow_cold (3.079 V), but at fast_hot the largest device voltage is 3.669 V,
-   and that row is still open.
+   The source design drove the LED with 5 V devices (Section 4.2.2). snoramp leaves the LED
+   anode on its own 4.7 to 5.0 V rail and sinks the current in the cathode with a 3.3 V NMOS,
+   whose source sits on the sense resistor, so the current is set by the held voltage and the
+   resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
+   below 3.2 V with VLED at 5.0 V, from 2.92 to 2.99 V at typ and at most 3.19 V at fast_hot
+   with the normal LED (LED_K in the powerup runs of the same ``.ci/run``, hold core
+   extracted). Every device stays below 3.6 V at typ (3.375 V) and slow_cold (3.079 V), but at
+   fast_hot the largest device voltage is 3.669 V, and that row is still open.
 
 Discharge from the supply to a ground-referenced ramp
    The source design's discharge current followed VDD, so the full-scale time moved from

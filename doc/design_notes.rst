@@ -375,3 +375,18 @@ Setup is worst on the 10 ns bound of RST_N and STROBE to their first register. D
 routing, the antenna check, the electrical rules of the final report and the kit's DRC deck
 without its chip-level density rules found no violation. These figures come from the flow bench
 of the clean-clone ``.ci/run`` whose figures the README gives.
+
+Core corner off the row grid
+   A core whose lower edge sat at 20.16 um is not a whole number of the 3.78 um rows, so the
+   floorplan moved it to 22.68 um (IFP-0028). The core's corner now sits at 22.68 um, six rows
+   up, and the die top at 147.42 um.
+
+A driver without parasitics
+   ``report_parasitic_annotation`` counted the clock tree's dummy load ``clkload0``, whose output
+   drives no net, as a driver without parasitics, and the timing script stopped on it. The script
+   now counts only unannotated drivers of a net.
+
+Density rules on the bare block
+   The platform's KLayout deck gave 15 errors on the routed block, all global or windowed density
+   rules, because the block has no fill. They are rules of the whole chip, met after its fill, so
+   the flow script runs the deck with ``densityRules=false``, which gave no error.

@@ -168,7 +168,9 @@ module snoramp_model (
 
   // SWITCHES AFTER THE LEVEL SHIFTERS
   // Each edge reaches its switch after the level shifter's delay. The held node is brought up to
-  // the edge under the old switch state before the new one acts.
+  // the edge under the old switch state before the new one acts. An edge that comes within the
+  // delay of the one before it is missed, which the control never does: it moves each line at
+  // most once a count.
   always @(rst) begin : rst_edge
     logic level;
     level = rst;

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval flow {}
 
 # READING
@@ -16,13 +18,6 @@ proc flow::count {value what} {
         error "$what is not a count: '$value'"
     }
     return [scan $value %d]
-}
-
-proc flow::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$what is not a number: '$value'"
-    }
-    return [expr {double($value)}]
 }
 
 # The value of the last line of text that pattern matches, with its one group.
@@ -128,7 +123,7 @@ proc flow::worst_slack {report check} {
         if {[llength $words] < 5} {
             error "garbled path in the timing report: '$line'"
         }
-        set slack [number [lindex $words end-1] "the slack of [lindex $words 0]"]
+        set slack [measure::number [lindex $words end-1] "the slack of [lindex $words 0]"]
         if {($slack < 0) != ($verdict eq "VIOLATED")} {
             error "slack and verdict disagree in the timing report: '$line'"
         }

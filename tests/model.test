@@ -67,6 +67,32 @@ test mean-window {the mean of a ramp over a window is its middle} -body {
 } -result 2.000000
 
 # PARAMETERS
+# A logic edge at 1 us on a 1.2 V drive and a 3.3 V output that follows it 3 ns later on a rise
+# and 5 ns later on a fall at 2 us.
+proc delay_waveforms {} {
+    set times {}
+    set drive {}
+    set output {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend drive [expr {$step > 1000 && $step <= 2000 ? 1.2 : 0.0}]
+        lappend output [expr {$step > 1003 && $step <= 2005 ? 3.3 : 0.0}]
+    }
+    return [list $times $drive $output]
+}
+
+test delay-known {the rising and the falling delay are told apart} -body {
+    lassign [delay_waveforms] times drive output
+    list [format %.1f [expr {1e9 * [model::delay $times $drive $output 1e-6 rise 1.2 3.3]}]] \
+        [format %.1f [expr {1e9 * [model::delay $times $drive $output 2e-6 fall 1.2 3.3]}]]
+} -result {3.0 5.0}
+
+test delay-missing {an output that never moves fails} -body {
+    lassign [delay_waveforms] times drive output
+    model::delay $times $drive [lmap value $output {expr {0.0}}] 1e-6 rise 1.2 3.3
+} -returnCodes error -match glob -result {no rise*}
+
 # A held node that rests at -1 mV, steps by 0.2 mV at the steering edge, then ramps at
 # 80 kV/s until 0.1 V and 40 kV/s above it, over a 40-count ramp.
 proc ramp_waveform {} {
