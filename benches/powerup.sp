@@ -43,5 +43,20 @@ let isink_peak_ua = vsense_peak / 1.02k * 1e6
 print isink_peak_ua
 set filetype=binary
 write stress.raw
+
+* RAIL START
+* VSW 2 us after VDDA reaches 3.0 V, or its final value where that is lower, against VSW at
+* the end of the run.
+meas tran vdda_final find v(vdda) at=11.9u
+let threshold = 2.999
+if vdda_final < 3.0
+  let threshold = vdda_final - 0.001
+end
+meas tran vdda_ready when v(vdda)=$&threshold rise=1
+let check_time = vdda_ready + 2u
+meas tran vsw_check find v(xdut.vsw) at=$&check_time
+meas tran vsw_final find v(xdut.vsw) at=11.9u
+let rail_start_pct = 100 * abs(vsw_check / vsw_final - 1)
+print rail_start_pct
 rusage time
 .endc

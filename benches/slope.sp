@@ -4,6 +4,7 @@
 .include ../circuits/reference_input.sp
 .include ../circuits/driver.sp
 .include ../circuits/level_shifter.sp
+.include ../circuits/switch_rail.sp
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
@@ -39,15 +40,16 @@ Xbuffer_ramp ramp_logic ramp_pin vddd 0 sg13g2_buf_2
 Xbuffer_park park_logic park_pin vddd 0 sg13g2_buf_2
 
 * LEVEL SHIFTERS
-Xshift_rst rst_logic rst rst_low 0 0 vddd vdda 0 level_shifter
-Xshift_track track_logic track track_low 0 0 vddd vdda 0 level_shifter
-Xshift_ramp ramp_logic ramp ramp_low 0 0 vddd vdda 0 level_shifter
-Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
+Xrail vdda vsw 0 switch_rail
+Xshift_rst rst_logic rst rst_low 0 0 vddd vsw 0 level_shifter
+Xshift_track track_logic track track_low 0 0 vddd vsw 0 level_shifter
+Xshift_ramp ramp_logic ramp ramp_low 0 0 vddd vsw 0 level_shifter
+Xshift_park park_logic park park_low 0 0 vddd vsw 0 level_shifter
 
 * CHANNEL
 * The driver stays in, since the park switch ties the ramp node to its sense node.
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
-Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
+Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda vsw 0 hold_core
 Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda 0 driver
 
 * WIRE LOADS

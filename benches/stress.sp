@@ -26,7 +26,19 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 .control
 tran 5n 34u
 meas tran vgate_reset max v(xdut.xcore.xswitch.gate) from=30u to=30.6u
+
 set filetype=binary
 write stress.raw
+
+* SWITCHING RAIL
+* The level is the highest VSW once VDDA is up, the dropout VDDA less VSW over the conversions,
+* and the ripple the span of VSW over them.
+meas tran vsw_max_v max v(xdut.vsw) from=2u to=34u
+let drop = v(vdda) - v(xdut.vsw)
+meas tran rail_drop_v avg drop from=10u to=34u
+meas tran vsw_high max v(xdut.vsw) from=10u to=34u
+meas tran vsw_low min v(xdut.vsw) from=10u to=34u
+let rail_ripple_mv = 1000 * (vsw_high - vsw_low)
+print rail_ripple_mv
 rusage time
 .endc

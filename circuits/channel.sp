@@ -5,6 +5,7 @@
 .include driver.sp
 .include level_shifter.sp
 .include supply_monitor.sp
+.include switch_rail.sp
 
 .subckt channel iref rst track ramp park led_k vdda vddd vss
 
@@ -14,21 +15,24 @@ Xbuffer_track track_logic track vddd vss sg13g2_buf_2
 Xbuffer_ramp ramp_logic ramp vddd vss sg13g2_buf_2
 Xbuffer_park park_logic park vddd vss sg13g2_buf_2
 
+* SWITCHING RAIL
+Xrail vdda vsw vss switch_rail
+
 * SAFE STATE
-Xmonitor vddd vdda vss ok safe supply_monitor
+Xmonitor vddd vsw vss ok safe supply_monitor
 
 * LEVEL SHIFTERS
 * The safe state sets rst and park and clears track and ramp.
-Xshift_rst rst_logic rst_high rst_low safe vss vddd vdda vss level_shifter
-Xshift_track track_logic track_high track_low vss safe vddd vdda vss level_shifter
-Xshift_ramp ramp_logic ramp_high ramp_low vss safe vddd vdda vss level_shifter
-Xshift_park park_logic park_high park_low safe vss vddd vdda vss level_shifter
+Xshift_rst rst_logic rst_high rst_low safe vss vddd vsw vss level_shifter
+Xshift_track track_logic track_high track_low vss safe vddd vsw vss level_shifter
+Xshift_ramp ramp_logic ramp_high ramp_low vss safe vddd vsw vss level_shifter
+Xshift_park park_logic park_high park_low safe vss vddd vsw vss level_shifter
 
 * REFERENCE
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda vss reference_input
 
 * HOLD CORE
-Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vss hold_core
+Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vsw vss hold_core
 
 * DRIVER
 * The sink gate is held at VSS while rst and park are both high, as the control's reset and the
@@ -49,5 +53,6 @@ Cw_nbias nbias vss 20f
 Cw_ncas ncas vss 20f
 Cw_held held vss 20f
 Cw_sense sense vss 20f
+Cw_vsw vsw vss 20f
 
 .ends channel

@@ -5,10 +5,10 @@
 .include reset_switch.sp
 .include hold_capacitor.sp
 
-.subckt hold_core ref bias ramp rampb track trackb park parkb rst held sense vdda vss
+.subckt hold_core ref bias ramp rampb track trackb park parkb rst held sense vdda vsw vss
 
-Xsource ref ramp rampb park parkb node sense vdda vss ramp_source
-Xswitch node held track trackb bias vdda vss hold_switch
+Xsource ref ramp rampb park parkb node sense vdda vsw vss ramp_source
+Xswitch node held track trackb bias vdda vsw vss hold_switch
 Xreset held rst vss reset_switch
 Xcapacitor held vss hold_capacitor
 

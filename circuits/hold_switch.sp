@@ -1,6 +1,6 @@
 * hold_switch
 
-.subckt hold_switch node held track trackb bias vdda vss
+.subckt hold_switch node held track trackb bias vdda vsw vss
 
 * BOOST REFERENCE
 XMbias bias bias vdda vdda sg13_hv_pmos w=2u l=4u ; diode for the 2 uA sink
@@ -24,9 +24,11 @@ XMcharge top track_slow boost top sg13_hv_pmos w=1u l=0.5u ; well on the top pla
 XMbottom_node bottom track_slow node vss sg13_hv_nmos w=0.5u l=0.45u ; bottom plate follows the ramp node while track is high
 
 * BOTTOM PLATE RESET
+* The guard runs from VSW, since the bottom plate dips below VSS at a reset while the guard
+* holds the clear device on.
 * The bottom plate returns to VSS only once the gate is low, so it cannot pull the
 * ramp node down while the switch still conducts, whichever of track and trackb comes first.
-XMguard_p guard gate vdda vdda sg13_hv_pmos w=0.5u l=2u ; weak, so the guard trips near one threshold
+XMguard_p guard gate vsw vsw sg13_hv_pmos w=0.5u l=2u ; weak, so the guard trips near one threshold
 XMguard_n guard gate vss vss sg13_hv_nmos w=0.5u l=0.45u ; stronger than the pull-up, little overlap to kick the guard
 XCguard guard vss cap_cmim w=6u l=6u ; 55 fF keeps the gate's edges from kicking the guard past the rails
 XMbottom_clear bottom guard vss vss sg13_hv_nmos w=0.5u l=0.45u ; clears 1 pF in tens of ns, little channel charge

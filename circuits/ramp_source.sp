@@ -1,6 +1,6 @@
 * ramp_source
 
-.subckt ramp_source ref ramp rampb park parkb node sense vdda vss
+.subckt ramp_source ref ramp rampb park parkb node sense vdda vsw vss
 
 * MIRROR INPUT
 * Five units take the 8 uA, so each carries the 1.6 uA of the output unit.
@@ -32,6 +32,6 @@ XCpark park_slow vss cap_cmim w=8u l=8u ; about 0.1 pF
 XRparkb parkb parkb_slow vss rppd w=0.5u l=40u b=0 ; as for park
 XCparkb parkb_slow vss cap_cmim w=8u l=8u
 XMpark_n node park_slow sense vss sg13_hv_nmos w=1u l=0.5u ; under 3 kOhm up to 1.2 V
-XMpark_p node parkb_slow sense vdda sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns
+XMpark_p node parkb_slow sense vsw sg13_hv_pmos w=1u l=0.5u ; pulls the node back from the mirror's compliance if a ramp overruns, well on VSW since the node reaches VSS
 
 .ends ramp_source

@@ -57,9 +57,10 @@ XMbias_pdiode amplifier_pbias amplifier_pbias vdda vdda sg13_hv_pmos w=4u l=2u n
 XRbias amplifier_pbias vss vss rhigh w=0.5u l=1000u b=0 ; 3 MOhm
 
 * AMPLIFIER
+* The pair's wells sit on its tail, since both gates sit near VSS.
 XMtail amplifier_tail amplifier_pbias vdda vdda sg13_hv_pmos w=8u l=2u ng=2 ; 1.6 uA for slew rate
-XMinput_pin amplifier_mirror iref amplifier_tail vdda sg13_hv_pmos w=4u l=4u ng=1 ; strong inversion keeps gm low for its current
-XMinput_replica nbias replica_low amplifier_tail vdda sg13_hv_pmos w=4u l=4u ng=1
+XMinput_pin amplifier_mirror iref amplifier_tail amplifier_tail sg13_hv_pmos w=4u l=4u ng=1 ; strong inversion keeps gm low for its current
+XMinput_replica nbias replica_low amplifier_tail amplifier_tail sg13_hv_pmos w=4u l=4u ng=1
 XMload_diode amplifier_mirror amplifier_mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 ; sits near the gate line, for low offset
 XMload_mirror nbias amplifier_mirror vss vss sg13_hv_nmos w=20u l=1u ng=2
 

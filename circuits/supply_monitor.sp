@@ -1,38 +1,38 @@
 * supply_monitor
 
-.subckt supply_monitor vddd vdda vss ok safe
+.subckt supply_monitor vddd vsw vss ok safe
 
 * BIAS
-XMbias_diode bias_pgate bias_pgate vdda vdda sg13_hv_pmos w=2u l=2u ng=1 ; 0.3 uA
+XMbias_diode bias_pgate bias_pgate vsw vsw sg13_hv_pmos w=2u l=2u ng=1 ; 0.3 uA
 XRbias bias_pgate vss vss rhigh w=0.5u l=2700u b=0 ; 8 MOhm
 
 * VDDD DETECTOR
 * The sense device needs about 0.83 V on its gate to sink the 80 nA load.
-XMload detect bias_pgate vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 ; 80 nA, a quarter of the bias
-XMhysteresis_source hysteresis_mid bias_pgate vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 ; 20 nA more while not ok
-XMhysteresis_switch detect ok hysteresis_mid vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
+XMload detect bias_pgate vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ; 80 nA, a quarter of the bias
+XMhysteresis_source hysteresis_mid bias_pgate vsw vsw sg13_hv_pmos w=0.5u l=8u ng=1 ; 20 nA more while not ok
+XMhysteresis_switch detect ok hysteresis_mid vsw sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMsense detect vddd vss vss sg13_hv_nmos w=0.5u l=12u ng=1 ; long, so VDDD must pass the threshold well
 
 * POWER-ON DELAY
-* The delay capacitor discharges into VDDA through the charging device's drain
-* junction when VDDA drops, so the delay restarts after a brown-out.
-XMdelay_source delay bias_pgate vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 ; 40 nA
+* The delay capacitor discharges into VSW through the charging device's drain
+* junction when VSW drops, so the delay restarts after a brown-out.
+XMdelay_source delay bias_pgate vsw vsw sg13_hv_pmos w=0.5u l=4u ng=1 ; 40 nA
 XCdelay delay vss cap_cmim w=10u l=10u ; 0.15 pF, 2 to 6 us to the inverter threshold
 
 * LOGIC
-XMdetect_inv_p vddd_high detect vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 ; long to limit crossing current
+XMdetect_inv_p vddd_high detect vsw vsw sg13_hv_pmos w=0.5u l=4u ng=1 ; long to limit crossing current
 XMdetect_inv_n vddd_high detect vss vss sg13_hv_nmos w=0.5u l=4u ng=1
-XMdelay_inv_p delay_bar delay vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 ; long to limit crossing current
+XMdelay_inv_p delay_bar delay vsw vsw sg13_hv_pmos w=0.5u l=4u ng=1 ; long to limit crossing current
 XMdelay_inv_n delay_bar delay vss vss sg13_hv_nmos w=0.5u l=4u ng=1
-XMdelay_buf_p delay_done delay_bar vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
+XMdelay_buf_p delay_done delay_bar vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMdelay_buf_n delay_done delay_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * SAFE IS NOT (VDDD HIGH AND DELAY DONE)
-XMsafe_p1 safe vddd_high vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; drives four level shifters and the driver
-XMsafe_p2 safe delay_done vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+XMsafe_p1 safe vddd_high vsw vsw sg13_hv_pmos w=2u l=0.45u ng=1 ; drives four level shifters and the driver
+XMsafe_p2 safe delay_done vsw vsw sg13_hv_pmos w=2u l=0.45u ng=1
 XMsafe_n1 safe vddd_high safe_mid vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMsafe_n2 safe_mid delay_done vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMok_p ok safe vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
+XMok_p ok safe vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1
 XMok_n ok safe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * WIRE LOADS

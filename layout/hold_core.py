@@ -208,9 +208,9 @@ def draw_ramp_source(layout):
 
     # NODE AND VSS LINES
     rect(cell, "Metal3", x0 + 0.0, 3.55, 73.95, 3.85)
-    rect(cell, "Metal3", 73.65, -4.75, 73.95, 3.85)
+    rect(cell, "Metal3", 73.65, -8.65, 73.95, 3.85)
     rect(cell, "Metal3", x0 + 1.76, 2.85, 72.75, 3.15)
-    rect(cell, "Metal3", 72.45, -9.15, 72.75, 3.15)
+    rect(cell, "Metal3", 72.45, -10.15, 72.75, 3.15)
 
     # PARK RC
     rppd = device(layout, "rppd", w="0.5u", l="40u", b="0")
@@ -234,23 +234,27 @@ def draw_ramp_source(layout):
     rect(cell, "Metal2", 59.855, -2.9, 60.145, -1.95)
 
     # PARK SWITCH
-    rect(cell, "ThickGateOx", PARK - 0.62, -7.4, PARK + 3.2, -2.08)
-    place(cell, device(layout, "pmosHV", w="1u", l="0.5u"), PARK, -3.7)
-    place(cell, device(layout, "nmosHV", w="1u", l="0.5u"), PARK, -6.8)
-    place(cell, device(layout, "ptap1", w="1u", l="1u"), PARK + 1.9, -6.8)
-    via(cell, "GatPoly", "Metal2", PARK + 0.59, -4.0)
-    rect(cell, "Metal2", PARK + 0.445, -4.0, PARK + 0.735, -1.95)
-    via(cell, "GatPoly", "Metal2", PARK + 0.59, -7.1)
-    rect(cell, "Metal2", PARK + 0.445, -7.85, PARK + 0.735, -7.1)
-    rect(cell, "Metal2", 48.855, -7.85, PARK + 0.735, -7.55)
-    rect(cell, "Metal2", 48.855, -7.85, 49.145, -2.9)
-    rect(cell, "Metal1", PARK - 0.07, -6.8, PARK + 0.23, -2.7)
-    via(cell, "Metal1", "Metal2", PARK + 0.08, -4.6)
-    rect(cell, "Metal2", PARK + 0.08, -4.75, 73.95, -4.45)
-    via(cell, "Metal2", "Metal3", 73.8, -4.6)
-    rect(cell, "Metal1", PARK + 0.95, -6.8, PARK + 1.25, -2.7)
-    via(cell, "Metal1", "Metal3", PARK + 2.4, -6.3)
-    rect(cell, "Metal3", PARK + 2.4, -6.45, 72.75, -6.15)
+    # The PMOS has a well of its own on VSW, below the mirror row's well by the least p-well
+    # width between wells on different nets.
+    rect(cell, "ThickGateOx", PARK - 0.62, -11.12, PARK + 3.2, -5.78)
+    rect(cell, "NWell", PARK - 0.62, -8.02, PARK + 3.52, -5.78)
+    place(cell, device(layout, "pmosHV", w="1u", l="0.5u"), PARK, -7.4)
+    place(cell, device(layout, "ntap1", w="1u", l="1u"), PARK + 1.9, -7.4)
+    place(cell, device(layout, "nmosHV", w="1u", l="0.5u"), PARK, -10.5)
+    place(cell, device(layout, "ptap1", w="1u", l="1u"), PARK + 1.9, -10.5)
+    via(cell, "GatPoly", "Metal2", PARK + 0.59, -7.7)
+    rect(cell, "Metal2", PARK + 0.445, -7.7, PARK + 0.735, -1.95)
+    via(cell, "GatPoly", "Metal2", PARK + 0.59, -10.8)
+    rect(cell, "Metal2", PARK + 0.445, -11.55, PARK + 0.735, -10.8)
+    rect(cell, "Metal2", 48.855, -11.55, PARK + 0.735, -11.25)
+    rect(cell, "Metal2", 48.855, -11.55, 49.145, -2.9)
+    rect(cell, "Metal1", PARK - 0.07, -10.5, PARK + 0.23, -6.4)
+    via(cell, "Metal1", "Metal2", PARK + 0.08, -8.5)
+    rect(cell, "Metal2", PARK + 0.08, -8.65, 73.95, -8.35)
+    via(cell, "Metal2", "Metal3", 73.8, -8.5)
+    rect(cell, "Metal1", PARK + 0.95, -10.5, PARK + 1.25, -6.4)
+    via(cell, "Metal1", "Metal3", PARK + 2.4, -10.0)
+    rect(cell, "Metal3", PARK + 2.25, -10.15, 72.75, -9.85)
 
     # PORTS
     port(cell, "ref", "Metal2", INPUT_CASCODE, CASCODE + 2.15, INPUT_CASCODE + 1.0, CASCODE + 2.5)
@@ -259,8 +263,9 @@ def draw_ramp_source(layout):
     port(cell, "park", "Metal1", -0.5, -3.88, 0.87, -3.42)
     port(cell, "parkb", "Metal1", -0.5, -5.88, 0.87, -5.42)
     port(cell, "node", "Metal3", 73.65, -2.0, 73.95, -1.0)
-    port(cell, "sense", "Metal1", PARK + 0.95, -5.2, PARK + 1.25, -4.0)
+    port(cell, "sense", "Metal1", PARK + 0.95, -8.9, PARK + 1.25, -7.7)
     port(cell, "vdda", "Metal1", 0.2, -1.77, 1.0, -0.83)
+    port(cell, "vsw", "Metal1", PARK + 2.0, -7.2, PARK + 2.8, -6.6)
     port(cell, "vss", "Metal3", 72.45, -2.0, 72.75, -1.0)
     return cell
 
@@ -333,10 +338,9 @@ LINE = 0.3
 
 # name, PCell, w, l, left of active, nets of left strip, gate and right strip
 DEVICES = [
-    # boost reference and guard pull-up in the VDDA well
+    # boost reference in the VDDA well
     ("bias", "pmosHV", 2.0, 4.0, 0.7, "vdda", "bias", "bias"),
     ("copy", "pmosHV", 2.0, 4.0, 6.2, "vdda", "bias", "boost"),
-    ("guard_p", "pmosHV", 0.5, 2.0, 11.7, "vdda", "gate", "guard"),
     # diode stack, clears and the switch on VSS
     ("stack_top", "nmosHV", 1.5, 3.0, 17.8, "boost", "boost", "stack"),
     ("stack_bottom", "nmosHV", 1.5, 3.0, 22.2, "stack", "stack", "vss"),
@@ -348,8 +352,10 @@ DEVICES = [
     # charge device and gate connect in the well on the top plate
     ("gate_connect", "pmosHV", 1.0, 0.5, 38.2, "top", "trackb_slow", "gate"),
     ("charge", "pmosHV", 1.0, 0.5, 40.1, "top", "track_slow", "boost"),
+    # guard pull-up in the VSW well
+    ("guard_p", "pmosHV", 0.5, 2.0, 44.5, "vsw", "gate", "guard"),
 ]
-RAILS = {"vdda": (0.08, 14.9), "vss": (15.35, 36.9), "top": (37.9, 41.3)}
+RAILS = {"vdda": (0.08, 14.9), "vss": (15.35, 36.9), "top": (37.9, 41.3), "vsw": (44.1, 47.6)}
 
 
 def strip(name, side):
@@ -413,16 +419,18 @@ def draw_hold_switch(layout):
     # RAILS AND TAPS
     for net, (x1, x2) in RAILS.items():
         rect(cell, "Metal1", x1, Y_RAIL - RAIL / 2, x2, Y_RAIL + RAIL / 2)
-    for x in (12.0, 38.3):
+    for x in (12.0, 38.3, 45.9):
         place(cell, device(layout, "ntap1", w="1u", l="0.78u"), x, Y_RAIL - 0.39)
     for x in (16.3, 36.1):
         place(cell, device(layout, "ptap1", w="0.78u", l="0.78u"), x, Y_RAIL - 0.39)
     # one well for each body net, kept apart
     rect(cell, "NWell", 0.08, 0.09, 15.0, Y_TOP + 0.62)
     rect(cell, "NWell", 37.58, 0.09, 41.9, Y_TOP + 0.62)
-    rect(cell, "ThickGateOx", 0.08, 0.09, 41.9, Y_TOP + 0.62)
+    rect(cell, "NWell", 43.88, 0.09, 48.0, Y_TOP + 0.62)
+    rect(cell, "ThickGateOx", 0.08, 0.09, 48.0, Y_TOP + 0.62)
     port(cell, "vdda", "Metal1", 0.08, Y_RAIL - RAIL / 2, 0.9, Y_RAIL + RAIL / 2)
     port(cell, "vss", "Metal1", 19.6, Y_RAIL - RAIL / 2, 20.4, Y_RAIL + RAIL / 2)
+    port(cell, "vsw", "Metal1", 46.9, Y_RAIL - RAIL / 2, 47.6, Y_RAIL + RAIL / 2)
 
     # CAPACITORS
     # The column of small capacitors has its bottom plates on VSS, merged in Metal5.

@@ -336,14 +336,26 @@ proc measure::terminal_vectors {devices} {
     return [lsort -unique $wanted]
 }
 
-# Largest voltage between any two terminals of any kit device, over the whole run.
-# Returns {volts instance pair time}.
-proc measure::terminal_stress {devices waveform} {
+# Largest voltage between any two terminals of any kit device, over the whole run. With models,
+# only devices of those models are judged. Returns {volts instance pair time}.
+proc measure::terminal_stress {devices waveform {models {}}} {
     set columns [dict get $waveform columns]
     set times [dict get $columns time]
     set worst [list -1.0 {} {} {}]
     set zero [lrepeat [llength $times] 0.0]
     set seen [dict create]
+    if {[llength $models]} {
+        set chosen {}
+        foreach device $devices {
+            if {[lindex $device 1] in $models} {
+                lappend chosen $device
+            }
+        }
+        if {![llength $chosen]} {
+            error "no device of [join $models {, }] found under the top level"
+        }
+        set devices $chosen
+    }
     if {![llength $devices]} {
         error "no kit device found under the top level"
     }

@@ -8,9 +8,12 @@ if {[catch {
     set devices [measure::devices $netlist]
     set waveform [measure::read_raw [file join $folder stress.raw] [measure::terminal_vectors $devices]]
     lassign [measure::terminal_stress $devices $waveform] volts instance pair time
+    lassign [measure::terminal_stress $devices $waveform {sg13_lv_nmos sg13_lv_pmos}] thin_volts thin_instance thin_pair thin_time
 } message]} {
     puts stderr "terminal_stress: $message"
     exit 1
 }
 puts "worst pair: $instance between $pair at [format %.4g $time] s"
 puts [format "vmax_v = %.4f" $volts]
+puts "worst thin-oxide pair: $thin_instance between $thin_pair at [format %.4g $thin_time] s"
+puts [format "lv_vmax_v = %.4f" $thin_volts]

@@ -229,4 +229,28 @@ test stress-ports {a subcircuit called with the wrong node count fails} -body {
     measure::devices [measure::read_netlist [list $bad]]
 } -returnCodes error -match glob -result {*connects 1 nodes to pair, which has 2 ports}
 
+# THIN-OXIDE STRESS
+set thin_deck [file join $cases stress_thin_deck.sp]
+set thin_names {time v(n_a) v(n_b) v(n_g)}
+set thin_models {sg13_lv_nmos sg13_lv_pmos}
+
+test thin-known {only the thin-oxide device is judged, though the thick one sees more} -body {
+    set path [write_raw $scratch/t1.raw $thin_names {{0 0 0 0} {1e-9 3.3 1.1 1.2} {2e-9 3.0 1.6 0.2}}]
+    measure::terminal_stress [measure::devices [measure::read_netlist [list $thin_deck]]] [measure::read_raw $path] $thin_models
+} -result {1.6 xmthin {n_b 0} 2e-9}
+
+test thin-either-order {the worst thin pair is picked whichever time comes first} -body {
+    set devices [measure::devices [measure::read_netlist [list $thin_deck]]]
+    set first [write_raw $scratch/t2.raw $thin_names {{0 0 1.4 -0.1} {1e-9 0 0.5 0.9}}]
+    set second [write_raw $scratch/t3.raw $thin_names {{0 0 0.5 0.9} {1e-9 0 1.4 -0.1}}]
+    lassign [measure::terminal_stress $devices [measure::read_raw $first] $thin_models] volts_a - pair_a
+    lassign [measure::terminal_stress $devices [measure::read_raw $second] $thin_models] volts_b - - time_b
+    list $volts_a $pair_a $volts_b $time_b
+} -result {1.5 {n_b n_g} 1.5 1e-9}
+
+test thin-none {a deck without thin-oxide devices fails} -body {
+    set path [write_raw $scratch/t4.raw $stress_names {{0 0 0 0 0}}]
+    measure::terminal_stress [measure::devices [measure::read_netlist [list $deck]]] [measure::read_raw $path] $thin_models
+} -returnCodes error -result {no device of sg13_lv_nmos, sg13_lv_pmos found under the top level}
+
 cleanupTests
