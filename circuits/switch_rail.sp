@@ -1,0 +1,108 @@
+* switch_rail
+
+.subckt rail_regulator vdda vsw feedback vss
+
+* BANDGAP CORE
+* The two NMOS take equal currents at equal gate-source voltages, so the difference of the
+* emitter voltages, kT/q ln 8, lies across Rptat and sets the core current.
+XPcore_a core_a core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; 0.25 uA unit, long for output resistance
+XPcore_b core_pgate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
+XNcore_a core_a core_a emitter_a vss sg13_hv_nmos w=4u l=4u ng=1 ; weak inversion, long against DIBL
+XNcore_b core_pgate core_a ptat_top vss sg13_hv_nmos w=4u l=4u ng=1
+XRptat ptat_top emitter_b vss rhigh w=0.5u l=95u b=0 ; about 280 kOhm, 54 mV at 0.19 uA
+XQa vss vss emitter_a pnpMPA
+XQb1 vss vss emitter_b pnpMPA ; eight units against one
+XQb2 vss vss emitter_b pnpMPA
+XQb3 vss vss emitter_b pnpMPA
+XQb4 vss vss emitter_b pnpMPA
+XQb5 vss vss emitter_b pnpMPA
+XQb6 vss vss emitter_b pnpMPA
+XQb7 vss vss emitter_b pnpMPA
+XQb8 vss vss emitter_b pnpMPA
+
+* REFERENCE OUTPUT
+XPreference reference core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
+XRreference reference emitter_c vss rhigh w=0.5u l=884u b=0 ; about 2.6 MOhm
+XQc vss vss emitter_c pnpMPA
+
+* START-UP
+* The core has a second, nearly stable state with the emitters near 0.5 V and only nA of
+* current. While VSW lags VDDA the leaker lifts start, and the kick device pulls the PMOS gate
+* line into the NMOS diode until the core current, copied by the sense device, takes start
+* down. The sense compares currents, since the diode voltage of the stuck state is close to
+* the running one. With VSW up the leaker is off and start sits at VSS.
+XPleak start vsw vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ; about 0.5 uA with VSW at VSS
+XNsense start nbias vss vss sg13_hv_nmos w=8u l=4u ng=1 ; eight units of the core current
+XNkick core_pgate start core_a vss sg13_hv_nmos w=1u l=1u ng=1
+
+* BIAS
+XPbias nbias core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
+XNbias nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
+XNtail1 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; two units, 0.5 uA
+XNtail2 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
+
+* ERROR AMPLIFIER
+XNfeedback mirror feedback tail vss sg13_hv_nmos w=8u l=2u ng=1
+XNreference amplifier reference tail vss sg13_hv_nmos w=8u l=2u ng=1
+XPmirror mirror mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+XPload amplifier mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+XRgain amplifier replica vss rhigh w=0.5u l=250u b=0 ; about 0.75 MOhm, gain near 6
+
+* REPLICA
+XPreplica_pass replica_mid replica_mid vdda vdda sg13_hv_pmos w=1.2u l=0.45u ng=1 ; pass density at 5 uA
+XPreplica_follower replica replica replica_mid replica_mid sg13_hv_pmos w=1u l=1u ng=1 ; follower density
+XNreplica replica nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
+
+* FOLLOWER
+* The boost copies the feedback side of the amplifier, so the pull-up doubles as VSW passes
+* its level. A fixed source alone slewed the pass gate too slowly to stop VSW during the
+* supply ramp.
+XPfollower_source gate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
+XPfollower_boost gate mirror vdda vdda sg13_hv_pmos w=4u l=2u ng=1 ; twice the feedback side
+XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1
+
+* PASS DEVICE
+XPpass vsw gate vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+
+* DECOUPLING
+XCdecouple1 vsw vss cap_cmim w=90u l=90u ; 12.5 pF
+XCdecouple2 vsw vss cap_cmim w=90u l=90u
+XCdecouple3 vsw vss cap_cmim w=90u l=90u
+XCdecouple4 vsw vss cap_cmim w=90u l=90u
+
+* WIRE LOADS
+Cw_vsw vsw vss 20f
+Cw_core_a core_a vss 5f
+Cw_core_pgate core_pgate vss 5f
+Cw_reference reference vss 5f
+Cw_nbias nbias vss 5f
+Cw_start start vss 5f
+Cw_tail tail vss 5f
+Cw_mirror mirror vss 5f
+Cw_amplifier amplifier vss 5f
+Cw_replica replica vss 5f
+Cw_gate gate vss 5f
+
+.ends rail_regulator
+
+.subckt rail_divider vsw feedback vss
+
+* DIVIDER
+XRtop vsw feedback vss rhigh w=0.5u l=2080u b=0 ; eight units of 0.77 MOhm
+XRbottom feedback vss vss rhigh w=0.5u l=1300u b=0 ; five units
+* The capacitors keep the divider's ratio up to high frequency against the input gate.
+XCtop vsw feedback cap_cmim w=15.5u l=15.5u ; 0.36 pF
+XCbottom feedback vss cap_cmim w=16u l=16u ; 0.4 pF, with the input gate the ratio of the resistors
+
+* WIRE LOADS
+Cw_feedback feedback vss 5f
+
+.ends rail_divider
+
+.subckt switch_rail vdda vsw vss
+
+* The divider is a subcircuit of its own so that the loop bench can break the loop at its tap.
+Xregulator vdda vsw feedback vss rail_regulator
+Xdivider vsw feedback vss rail_divider
+
+.ends switch_rail
