@@ -30,9 +30,14 @@ XQc vss vss emitter_c pnpMPA
 * current. While VSW lags VDDA the leaker lifts start, and the kick device pulls the PMOS gate
 * line into the NMOS diode until the core current, copied by the sense device, takes start
 * down. The sense compares currents, since the diode voltage of the stuck state is close to
-* the running one. With VSW up the leaker is off and start sits at VSS.
-XPleak start vsw vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ; about 0.5 uA with VSW at VSS
-XNsense start nbias vss vss sg13_hv_nmos w=8u l=4u ng=1 ; eight units of the core current
+* the running one. With VSW up the first leaker is off. A stuck core with VSW near VDDA needs
+* the pass gate low, which the second leaker sees, so no stuck state is left. In dropout the
+* second leaker draws a few 0.1 uA against the sense. The diode holds start a little above
+* VSS, since a VSW edge kicked it below VSS through the leakers' gates, and their wells are on VDDA.
+XPleak_rail start vsw vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 ; about 0.5 uA with VSW at VSS
+XPleak_gate start gate vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ; on only with the pass gate a threshold below VDDA
+XNsense start_low nbias vss vss sg13_hv_nmos w=8u l=4u ng=1 ; eight units of the core current
+XNstart_diode start start start_low vss sg13_hv_nmos w=0.5u l=1u ng=1 ; keeps start about 0.1 V off VSS
 XNkick core_pgate start core_a vss sg13_hv_nmos w=1u l=1u ng=1
 
 * BIAS
@@ -77,6 +82,7 @@ Cw_core_pgate core_pgate vss 5f
 Cw_reference reference vss 5f
 Cw_nbias nbias vss 5f
 Cw_start start vss 5f
+Cw_start_low start_low vss 5f
 Cw_tail tail vss 5f
 Cw_mirror mirror vss 5f
 Cw_amplifier amplifier vss 5f
