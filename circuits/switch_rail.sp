@@ -23,6 +23,7 @@ XQb8 vss vss emitter_b pnpMPA
 * REFERENCE OUTPUT
 XPreference reference core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
 XRreference reference emitter_c vss rhigh w=0.5u l=884u b=0 ; about 2.6 MOhm
+XCreference reference vss cap_cmim w=5u l=5u ; 40 fF
 XQc vss vss emitter_c pnpMPA
 
 * START-UP
@@ -69,6 +70,14 @@ XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1
 * PASS DEVICE
 XPpass vsw gate vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
 
+* OVERSHOOT DUMP
+* With no load only the divider discharges VSW, and the overshoot of a supply ramp stayed for
+* tens of us. The dump turns on once the feedback side carries three quarters of the tail,
+* about 0.1 V above the level, and is off in regulation, so it plays no part in the loop.
+XPdump_copy dump_gate mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1 ; copy of the feedback side
+XNdump_threshold dump_gate nbias vss vss sg13_hv_nmos w=1.5u l=4u ng=1 ; three quarters of the tail
+XNdump vsw dump_gate vss vss sg13_hv_nmos w=1u l=1u ng=1 ; about 0.1 mA fully on
+
 * DECOUPLING
 XCdecouple1 vsw vss cap_cmim w=90u l=90u ; 12.5 pF
 XCdecouple2 vsw vss cap_cmim w=90u l=90u
@@ -88,6 +97,7 @@ Cw_mirror mirror vss 5f
 Cw_amplifier amplifier vss 5f
 Cw_replica replica vss 5f
 Cw_gate gate vss 5f
+Cw_dump_gate dump_gate vss 5f
 
 .ends rail_regulator
 
