@@ -5,12 +5,12 @@
 * BANDGAP CORE
 * The two NMOS take equal currents at equal gate-source voltages, so the difference of the
 * emitter voltages, kT/q ln 8, lies across Rptat and sets the core current.
-XPcore_a core_a core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; 0.25 uA unit, long for output resistance
+XPcore_a core_a core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; the 0.19 uA unit of every copy
 XPcore_b core_pgate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
 XNcore_a core_a core_a emitter_a vss sg13_hv_nmos w=4u l=4u ng=1 ; weak inversion, long against DIBL
 XNcore_b core_pgate core_a ptat_top vss sg13_hv_nmos w=4u l=4u ng=1
 XRptat ptat_top emitter_b vss rhigh w=0.5u l=95u b=0 ; about 280 kOhm, 54 mV at 0.19 uA
-XQa vss vss emitter_a pnpMPA
+XQa vss vss emitter_a pnpMPA ; kit substrate PNP, base and collector on VSS
 XQb1 vss vss emitter_b pnpMPA ; eight units against one
 XQb2 vss vss emitter_b pnpMPA
 XQb3 vss vss emitter_b pnpMPA
@@ -21,9 +21,12 @@ XQb7 vss vss emitter_b pnpMPA
 XQb8 vss vss emitter_b pnpMPA
 
 * REFERENCE OUTPUT
+* The supply ramp drives the PMOS gate line, so the copies run high while VDDA rises and the
+* reference overshot by 70 mV, which VSW followed to 3.45 V with no load. The capacitor slows
+* the reference enough to ride that out and still settles it within 2 us at slow and cold.
 XPreference reference core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
 XRreference reference emitter_c vss rhigh w=0.5u l=884u b=0 ; about 2.6 MOhm
-XCreference reference vss cap_cmim w=5u l=5u ; 40 fF
+XCreference reference vss cap_cmim w=5u l=5u ; 40 fF, see below
 XQc vss vss emitter_c pnpMPA
 
 * START-UP
@@ -44,17 +47,20 @@ XNkick core_pgate start core_a vss sg13_hv_nmos w=1u l=1u ng=1
 * BIAS
 XPbias nbias core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
 XNbias nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
-XNtail1 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; two units, 0.5 uA
+XNtail1 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; two units
 XNtail2 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
 
 * ERROR AMPLIFIER
 XNfeedback mirror feedback tail vss sg13_hv_nmos w=8u l=2u ng=1
 XNreference amplifier reference tail vss sg13_hv_nmos w=8u l=2u ng=1
-XPmirror mirror mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1
-XPload amplifier mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+XPmirror mirror mirror vdda vdda sg13_hv_pmos w=1u l=1u ng=1
+XPload amplifier mirror vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 XRgain amplifier replica vss rhigh w=0.5u l=250u b=0 ; about 0.75 MOhm, gain near 6
 
 * REPLICA
+* The gain resistor returns the amplifier output to the voltage that the follower and the
+* pass device need at 5 uA, so the amplifier is balanced near mid load at every corner and
+* supply, and its low gain keeps its output pole above the loop's crossover.
 XPreplica_pass replica_mid replica_mid vdda vdda sg13_hv_pmos w=1.2u l=0.45u ng=1 ; pass density at 5 uA
 XPreplica_follower replica replica replica_mid replica_mid sg13_hv_pmos w=1u l=1u ng=1 ; follower density
 XNreplica replica nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
@@ -64,22 +70,27 @@ XNreplica replica nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
 * its level. A fixed source alone slewed the pass gate too slowly to stop VSW during the
 * supply ramp.
 XPfollower_source gate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
-XPfollower_boost gate mirror vdda vdda sg13_hv_pmos w=4u l=2u ng=1 ; twice the feedback side
-XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1
+XPfollower_boost gate mirror vdda vdda sg13_hv_pmos w=2u l=1u ng=1 ; twice the feedback side
+XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1 ; well on its source, so it has no body effect
 
 * PASS DEVICE
-XPpass vsw gate vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+XPpass vsw gate vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4 ; under 60 mV of dropout at 30 uA, slow and cold
 
 * OVERSHOOT DUMP
 * With no load only the divider discharges VSW, and the overshoot of a supply ramp stayed for
 * tens of us. The dump turns on once the feedback side carries three quarters of the tail,
 * about 0.1 V above the level, and is off in regulation, so it plays no part in the loop.
-XPdump_copy dump_gate mirror vdda vdda sg13_hv_pmos w=2u l=2u ng=1 ; copy of the feedback side
-XNdump_threshold dump_gate nbias vss vss sg13_hv_nmos w=1.5u l=4u ng=1 ; three quarters of the tail
-XNdump vsw dump_gate vss vss sg13_hv_nmos w=1u l=1u ng=1 ; about 0.1 mA fully on
+* The copy's gate swings with the mirror and kicked a dump gate held at VSS below VSS, with
+* the copy's source on VDDA. The floor diode holds the gate about 0.5 V up, and the source
+* diode keeps the dump off there.
+XPdump_copy dump_gate mirror vdda vdda sg13_hv_pmos w=1u l=1u ng=1 ; copy of the feedback side
+XNdump_floor dump_gate dump_gate dump_floor vss sg13_hv_nmos w=1u l=1u ng=1
+XNdump_threshold dump_floor nbias vss vss sg13_hv_nmos w=1.5u l=4u ng=1 ; three quarters of the tail
+XNdump vsw dump_gate dump_source vss sg13_hv_nmos w=1u l=1u ng=1 ; about 0.1 mA fully on
+XNdump_source dump_source dump_source vss vss sg13_hv_nmos w=4u l=1u ng=1
 
 * DECOUPLING
-XCdecouple1 vsw vss cap_cmim w=90u l=90u ; 12.5 pF
+XCdecouple1 vsw vss cap_cmim w=90u l=90u ; 12.5 pF, four hold a 2 pC edge to about 40 mV
 XCdecouple2 vsw vss cap_cmim w=90u l=90u
 XCdecouple3 vsw vss cap_cmim w=90u l=90u
 XCdecouple4 vsw vss cap_cmim w=90u l=90u
@@ -98,14 +109,16 @@ Cw_amplifier amplifier vss 5f
 Cw_replica replica vss 5f
 Cw_gate gate vss 5f
 Cw_dump_gate dump_gate vss 5f
+Cw_dump_floor dump_floor vss 5f
+Cw_dump_source dump_source vss 5f
 
 .ends rail_regulator
 
 .subckt rail_divider vsw feedback vss
 
 * DIVIDER
-XRtop vsw feedback vss rhigh w=0.5u l=2080u b=0 ; eight units of 0.77 MOhm
-XRbottom feedback vss vss rhigh w=0.5u l=1300u b=0 ; five units
+XRtop vsw feedback vss rhigh w=0.5u l=2080u b=0 ; about 6.2 MOhm, eight lengths of 260 um
+XRbottom feedback vss vss rhigh w=0.5u l=1300u b=0 ; five lengths, so the tap is 5/13 of VSW
 * The capacitors keep the divider's ratio up to high frequency against the input gate.
 XCtop vsw feedback cap_cmim w=15.5u l=15.5u ; 0.36 pF
 XCbottom feedback vss cap_cmim w=16u l=16u ; 0.4 pF, with the input gate the ratio of the resistors
