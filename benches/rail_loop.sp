@@ -60,8 +60,14 @@ foreach load 0 1u 5u 15u 30u
       quit 1
     end
   else
+    let crossover = -1
+    let phase = 1
     meas ac crossover when loop_db = 0 fall = 1
     meas ac phase find loop_phase at = crossover
+    if crossover < 0 or phase > 0
+      echo "load $load A: a measure failed"
+      quit 1
+    end
     let margin = 180 + phase
     set margin_text = "$&margin"
     echo "load $load A crossover $&crossover Hz margin $margin_text deg"

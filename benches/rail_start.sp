@@ -53,22 +53,39 @@ Cw_out4 out4 0 20f
 * The start error is read 2 us after VDDA passes 3.0 V (or 1 mV below its corner value, if
 * that is lower) against VSW at the end of the run. Each edge's excursion is read against VSW
 * just before it. The quiescent current is the VDDA current less the DC load's, before the
-* edges. Every value is used in a later line, so a failed measure stops the deck.
+* edges. A failed measure stops the deck.
 * scripts/terminal_stress.tcl reads stress.raw for the largest pair of any device.
 .control
 tran 1n 17u
+* A failed measure keeps the value that it had, so each starts from a mark that is checked.
+let missing = -1e9
+let vdda_final = missing
+let t_start = missing
+let level_v = missing
+let overshoot_v = missing
+let i_supply = missing
+let i_load = missing
 meas tran vdda_final find v(vdda) at = 17u
 let vstart = 3.0
 if vdda_final < 3.001
   let vstart = vdda_final - 0.001
 end
 meas tran t_start when v(vdda) = $&vstart rise = 1
-let t_check = t_start + 2u
-meas tran v_check find v(vsw) at = $&t_check
 meas tran level_v find v(vsw) at = 17u
 meas tran overshoot_v max v(vsw)
 meas tran i_supply avg i(vvdda) from = 6u to = 7.9u
 meas tran i_load avg i(vload_meter) from = 6u to = 7.9u
+if vdda_final = missing or t_start = missing or level_v = missing or overshoot_v = missing or i_supply = missing or i_load = missing
+  echo "a measure failed"
+  quit 1
+end
+let t_check = t_start + 2u
+let v_check = missing
+meas tran v_check find v(vsw) at = $&t_check
+if v_check = missing
+  echo "start check failed"
+  quit 1
+end
 let iq_ua = (-i_supply - i_load) * 1e6
 let start_error_pct = 100 * (v_check / level_v - 1)
 let ripple_mv = 0
@@ -76,9 +93,16 @@ let edges = 0
 foreach edge 8u 10u 12u 14u
   let t_before = $edge - 10n
   let t_after = $edge + 1.9u
+  let v_before = missing
+  let v_low = missing
+  let v_high = missing
   meas tran v_before find v(vsw) at = $&t_before
   meas tran v_low min v(vsw) from = $edge to = $&t_after
   meas tran v_high max v(vsw) from = $edge to = $&t_after
+  if v_before = missing or v_low = missing or v_high = missing
+    echo "edge $edge: a measure failed"
+    quit 1
+  end
   let excursion = 1000 * (v_before - v_low)
   if v_high - v_before > v_before - v_low
     let excursion = 1000 * (v_high - v_before)
