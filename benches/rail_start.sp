@@ -13,8 +13,8 @@ Xrail vdda vsw 0 switch_rail
 
 * DC LOAD
 * 25 uA from a bench reference through a kit NMOS mirror, as the op-amp's second stage
-* and the supply monitor draw.
-Ibias bench load_gate 25u
+* and the supply monitor draw. It stops at 17 us, so the quiescent current is read with no load.
+Ibias bench load_gate pwl(0 25u 17u 25u 17.1u 0)
 XNload_diode load_gate load_gate 0 0 sg13_hv_nmos w=4u l=2u ng=1
 Vload_meter vsw load_top 0
 XNload load_top load_gate 0 0 sg13_hv_nmos w=4u l=2u ng=1
@@ -52,11 +52,11 @@ Cw_out4 out4 0 20f
 * MEASUREMENT
 * The start error is read 2 us after VDDA passes 3.0 V (or 1 mV below its corner value, if
 * that is lower) against VSW at the end of the run. Each edge's excursion is read against VSW
-* just before it. The quiescent current is the VDDA current less the DC load's, before the
-* edges. A failed measure stops the deck.
+* just before it. The quiescent current is the VDDA current less the DC load's, with the
+* load off. A failed measure stops the deck.
 * scripts/terminal_stress.tcl reads stress.raw for the largest pair of any device.
 .control
-tran 1n 17u
+tran 1n 26u
 * A failed measure keeps the value that it had, so each starts from a mark that is checked.
 let missing = -1e9
 let vdda_final = missing
@@ -65,7 +65,7 @@ let level_v = missing
 let overshoot_v = missing
 let i_supply = missing
 let i_load = missing
-meas tran vdda_final find v(vdda) at = 17u
+meas tran vdda_final find v(vdda) at = 26u
 let vstart = 3.0
 if vdda_final < 3.001
   let vstart = vdda_final - 0.001
@@ -73,8 +73,8 @@ end
 meas tran t_start when v(vdda) = $&vstart rise = 1
 meas tran level_v find v(vsw) at = 17u
 meas tran overshoot_v max v(vsw)
-meas tran i_supply avg i(vvdda) from = 6u to = 7.9u
-meas tran i_load avg i(vload_meter) from = 6u to = 7.9u
+meas tran i_supply avg i(vvdda) from = 24u to = 26u
+meas tran i_load avg i(vload_meter) from = 24u to = 26u
 if vdda_final = missing or t_start = missing or level_v = missing or overshoot_v = missing or i_supply = missing or i_load = missing
   echo "a measure failed"
   quit 1
