@@ -3,6 +3,7 @@
 .include ../circuits/hold_core.sp
 .include ../circuits/reference_input.sp
 .include ../circuits/driver.sp
+.include ../circuits/switch_rail.sp
 .include ../circuits/level_shifter.sp
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
@@ -50,7 +51,8 @@ Xshift_park park_logic park park_low 0 0 vddd vdda 0 level_shifter
 * CHANNEL
 Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda 0 reference_input
 Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda 0 hold_core
-Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda 0 driver
+Xrail vdda vsw 0 switch_rail
+Xdriver held sense led_k opamp_ref nbias ncas 0 0 vdda vsw 0 driver
 
 * WIRE LOADS
 Cw_held held 0 20f

@@ -2,6 +2,7 @@
 
 .include ../circuits/reference_input.sp
 .include ../circuits/driver.sp
+.include ../circuits/switch_rail.sp
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0 held=1.02
 
@@ -14,13 +15,14 @@ Vvled vled 0 {vled}
 * op-amp output: one takes a series voltage injection and the other a shunt current
 * injection, and the loop gain follows from both (Middlebrook's double injection).
 * The held node is the loop's input and a capacitor at DC, so a DC source stands in for it.
-* Each copy repeats the driver's netlist around the break.
+* Each copy repeats the driver's netlist around the break, with the forced state released.
 .subckt broken_driver held led_k vdda vss inject_voltage=0 inject_current=0
 Iref vss iref 8u
 Rshunt iref vss 1meg
 Cpad_iref iref vss 2p
+Xrail vdda vsw vss switch_rail
 Xreference iref vdda bias vdda nbias ncas vdda vss reference_input
-Xamplifier held sense out bias vdda vdda vss opamp
+Xamplifier held sense out out bias nbias ncas vsw vdda vsw vss opamp
 Vinject gate out dc 0 ac {inject_voltage}
 Iinject vss out dc 0 ac {inject_current}
 Xsink led_k gate sense nbias ncas vss sink

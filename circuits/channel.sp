@@ -5,6 +5,7 @@
 .include driver.sp
 .include level_shifter.sp
 .include supply_monitor.sp
+.include switch_rail.sp
 
 .subckt channel iref rst track ramp park led_k vdda vddd vss
 
@@ -13,6 +14,9 @@ Xbuffer_rst rst_logic rst vddd vss sg13g2_buf_2
 Xbuffer_track track_logic track vddd vss sg13g2_buf_2
 Xbuffer_ramp ramp_logic ramp vddd vss sg13g2_buf_2
 Xbuffer_park park_logic park vddd vss sg13g2_buf_2
+
+* SWITCHING RAIL
+Xrail vdda vsw vss switch_rail
 
 * SAFE STATE
 Xmonitor vddd vdda vss ok safe supply_monitor
@@ -34,7 +38,7 @@ Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_
 * The sink gate is held at VSS while rst and park are both high, as the control's reset and the
 * safe state set them. With only the safe state, VLED rising after VDDA found the op-amp output
 * high and flashed the LED.
-Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vss driver
+Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vsw vss driver
 
 * WIRE LOADS
 Cw_rst rst_logic vss 20f
@@ -49,5 +53,6 @@ Cw_nbias nbias vss 20f
 Cw_ncas ncas vss 20f
 Cw_held held vss 20f
 Cw_sense sense vss 20f
+Cw_vsw vsw vss 20f
 
 .ends channel

@@ -3,9 +3,9 @@
 .include opamp.sp
 .include sink.sp
 
-.subckt driver held sense led_k bias nbias ncas reset park vdda vss
+.subckt driver held sense led_k bias nbias ncas reset park vdda vsw vss
 
-Xamplifier held sense gate bias release vdda vss opamp
+Xamplifier held sense gate gate bias nbias ncas release vdda vsw vss opamp
 Xsink led_k gate sense nbias ncas vss sink
 
 * SAFE STATE
@@ -13,8 +13,8 @@ Xsink led_k gate sense nbias ncas vss sink
 * the safe state, and the op-amp output and so the sink gate go to VSS. A conversion's own
 * reset has park low and leaves the loop to follow the held node down, because a forced fall
 * of a saturated sink gate kicked the sense node 0.24 V below VSS.
-XMnand_p1 release_nand reset vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; minimum NAND, one gate load
-XMnand_p2 release_nand park vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+XMnand_p1 release_nand reset vsw vsw sg13_hv_pmos w=1u l=0.5u ng=1 ; minimum NAND, one gate load
+XMnand_p2 release_nand park vsw vsw sg13_hv_pmos w=1u l=0.5u ng=1
 XMnand_n1 release_nand reset nand_mid vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMnand_n2 nand_mid park vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 

@@ -1,6 +1,6 @@
 * opamp
 
-.subckt opamp inp inn out bias release vdda vss
+.subckt opamp inp inn out floor bias nbias ncas release vdda vsw vss
 
 * BIAS MIRROR
 XMbias bias bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; 4 uA unit at about 0.2 V overdrive
@@ -10,23 +10,25 @@ XMtail2 tail bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 * INPUT PAIR
 * Eight 40 um2 units a side give about 0.32 mV of offset sigma. At W/L 80 a side the pair sits
 * near weak inversion, about 80 uS, which keeps the load's share of the offset small. Its gate to
-* bulk capacitance adds about 0.4 pF to the held node and lowers the LSB by about 1.8 %.
-XMinp1 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2 ; bulk at VDDA lifts the pair for inputs at VSS, so gate to bulk reaches VDDA
-XMinp2 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp3 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp4 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp5 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp6 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp7 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinp8 first_out inp tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn1 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn2 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn3 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn4 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn5 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn6 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn7 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
-XMinn8 first_mirror inn tail vdda sg13_hv_pmos w=20u l=2u ng=2
+* bulk capacitance adds about 0.4 pF to the held node and lowers the LSB by about 1.8 %. Its well
+* sits on VSW, not on its own source, since without the body effect the tail falls below the
+* first stage output at inputs near VSS.
+XMinp1 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2 ; bulk at VSW lifts the pair for inputs at VSS and keeps gate to bulk under 3.35 V
+XMinp2 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp3 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp4 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp5 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp6 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp7 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinp8 first_out inp tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn1 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn2 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn3 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn4 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn5 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn6 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn7 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
+XMinn8 first_mirror inn tail vsw sg13_hv_pmos w=20u l=2u ng=2
 
 * MIRROR LOAD
 * Four 48 um2 units a side at W/L 1/3 in all, so the load's gm is a fifth of the pair's and
@@ -46,11 +48,24 @@ XMdrive2 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
 XMdrive3 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
 XMdrive4 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
 XMdrive5 out first_out vss vss sg13_hv_nmos w=2u l=6u ng=1
-XMsource1 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; five bias units, 20 uA
-XMsource2 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-XMsource3 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-XMsource4 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-XMsource5 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
+XMsource1 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1 ; ten units at the diode's density, 20 uA
+XMsource2 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource3 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource4 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource5 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource6 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource7 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource8 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource9 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+XMsource10 out source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1
+
+* SECOND STAGE BIAS
+* The source runs from VSW, so the sink gate cannot pass VSW, and its bias is referred to VSW.
+* A bias from VDDA would set the wrong current with VSW 0.3 V below VDDA.
+XMsource_copy1 source_low nbias vss vss sg13_hv_nmos w=80u l=2u ng=8 ; two of the reference's 1 uA units
+XMsource_copy2 source_low nbias vss vss sg13_hv_nmos w=80u l=2u ng=8
+XMsource_cascode source_bias ncas source_low vss sg13_hv_nmos w=20u l=4u ng=2 ; 10 um per uA
+XMsource_diode source_bias source_bias vsw vsw sg13_hv_pmos w=4u l=2u ng=1 ; 2 uA, one source unit
 
 * OUTPUT FLOOR
 * At code 0 the held node sits just below VSS, the sink is off and the loop is open. The output
@@ -59,19 +74,21 @@ XMsource5 out bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 * threshold and, once the output is below it, feeds the first stage's diode side. This holds
 * the output about 0.15 V below the gate voltage of code 1, where the sink passes tens of nA,
 * and the pair is off from code 1 up.
+* The pair's gate is its own port, which the driver ties to the output, so a bench can break
+* this loop.
 XMfloor_source floor_reference bias vdda vdda sg13_hv_pmos w=0.5u l=25u ng=1 ; about 20 nA
 XMfloor_replica floor_reference floor_reference vss vss sg13_hv_nmos w=120u l=0.6u ng=12 ; twelve of the sink's 10 um fingers at 1/40 of its code-1 current density
 XCfloor floor_reference vss cap_cmim w=20u l=20u ; 0.6 pF keeps the high-impedance reference still
 XMfloor_tail floor_tail bias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 ; 0.5 uA, several times what the first stage needs at the floor
-XMfloor_out first_mirror out floor_tail vdda sg13_hv_pmos w=1u l=1u ng=1 ; a 64th of the reference side, so the floor sits below the reference
-XMfloor_reference vss floor_reference floor_tail vdda sg13_hv_pmos w=64u l=1u ng=16
+XMfloor_out first_mirror floor floor_tail vsw sg13_hv_pmos w=1u l=1u ng=1 ; a 64th of the reference side, so the floor sits below the reference
+XMfloor_reference vss floor_reference floor_tail vsw sg13_hv_pmos w=64u l=1u ng=16
 
 * FORCED LOW
 * Lifting the first stage output kicked the output up through the Miller capacitor, and
 * pulling the output down alone kicked the first stage below VSS. The capacitor is shorted
 * first, which turns the second stage into a diode that takes the output down, and the pull-down
 * then takes the output to VSS with neither plate moving against the other.
-XMhold_p hold release vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 ; fast, so the short closes before the lift below acts at power-up
+XMhold_p hold release vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1 ; fast, so the short closes before the lift below acts at power-up
 XMhold_n hold release vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMshort miller hold out vss sg13_hv_nmos w=4u l=0.45u ng=1 ; much stronger than the pull-down, so it closes first
 XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 mV against the 20 uA source
@@ -82,7 +99,7 @@ XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 m
 * output starts high, as in normal forcing, and the capacitor holds the output down while it settles.
 XRlate release release_late vss rhigh w=0.5u l=70u b=0 ; about 200 kOhm, with the capacitor about 200 ns
 XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
-XMlift first_out release_late vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 ; about 10 uA, 0.1 V across the shorted null resistor
+XMlift first_out release_late vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ; about 10 uA, 0.1 V across the shorted null resistor
 
 * COMPENSATION
 XRnull first_out miller vss rppd w=0.5u l=60u b=0 ; about 30 kOhm, over twice 1/gm of the second stage, so the zero sits near crossover
@@ -102,5 +119,10 @@ Cw_hold hold vss 5f
 Cw_release_late release_late vss 5f
 Cw_floor_reference floor_reference vss 5f
 Cw_floor_tail floor_tail vss 5f
+Cw_floor floor vss 20f
+Cw_source_bias source_bias vss 5f
+Cw_source_low source_low vss 5f
+Cw_nbias nbias vss 20f
+Cw_ncas ncas vss 20f
 
 .ends opamp
