@@ -40,6 +40,8 @@ Cpad_current led_k_current 0 2p
 Xcurrent held led_k_current vdda 0 broken_driver inject_voltage=0 inject_current=1
 
 * MEASUREMENT
+* A failed measure keeps its old value in ngspice, so each result starts out of its range and
+* the bench stops if it is still there.
 .control
 let pm_deg = 360
 let points = 0
@@ -52,8 +54,18 @@ foreach level 0.004 0.1 0.5 1.02 1.275
   let loop_gain = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
+  let crossover = -1
+  let phase = 1000
   meas ac crossover when loop_db = 0
   meas ac phase find loop_phase when loop_db = 0
+  if crossover < 0
+    echo "ERROR: no crossover at held $level V"
+    quit 1
+  end
+  if phase > 999
+    echo "ERROR: no phase at crossover at held $level V"
+    quit 1
+  end
   let margin = 180 + phase
   echo "held $level V crossover $&crossover Hz margin $&margin deg"
   if margin < pm_deg
