@@ -95,11 +95,18 @@ XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 m
 
 * RELEASE
 * A shorted capacitor let the output follow the first stage up to its operating point at
-* release and lit the LED. A weak lift stays on about 300 ns after release, so the first stage
-* output starts high, as in normal forcing, and the capacitor holds the output down while it settles.
+* release and lit the LED. A lift stays on about 200 ns after release, so the first stage
+* output starts high, as in normal forcing, and the capacitor holds the output down while it
+* settles. The short leaves the first stage output only a null resistor's drop above the output,
+* under the drivers' threshold, so releasing the pull-down with the short let the 20 uA source
+* lift the sink gate for 20 ns. A second pull-down now holds the output until the lift has
+* charged the capacitor and the drivers carry the source current.
 XRlate release release_late vss rhigh w=0.5u l=70u b=0 ; about 200 kOhm, with the capacitor about 200 ns
 XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
-XMlift first_out release_late vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ; about 10 uA, 0.1 V across the shorted null resistor
+XMlift first_out release_late vsw vsw sg13_hv_pmos w=1u l=2u ng=1 ; about 50 uA, charges the capacitor over 1 V in 150 ns
+XMhold_late_p hold_late release_late vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1
+XMhold_late_n hold_late release_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMpull_late out hold_late vss vss sg13_hv_nmos w=1u l=1u ng=1 ; off at mid-rail, before the lift ends
 
 * COMPENSATION
 XRnull first_out miller vss rppd w=0.5u l=60u b=0 ; about 30 kOhm, over twice 1/gm of the second stage, so the zero sits near crossover
@@ -117,6 +124,7 @@ Cw_bias bias vss 20f
 Cw_release release vss 20f
 Cw_hold hold vss 5f
 Cw_release_late release_late vss 5f
+Cw_hold_late hold_late vss 5f
 Cw_floor_reference floor_reference vss 5f
 Cw_floor_tail floor_tail vss 5f
 Cw_floor floor vss 20f
