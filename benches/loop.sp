@@ -2,6 +2,7 @@
 
 .include ../circuits/reference_input.sp
 .include ../circuits/driver.sp
+.include ../circuits/switch_rail.sp
 .include ../tests/cases/led.sp
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0 held=1.02
 
@@ -14,13 +15,14 @@ Vvled vled 0 {vled}
 * op-amp output: one takes a series voltage injection and the other a shunt current
 * injection, and the loop gain follows from both (Middlebrook's double injection).
 * The held node is the loop's input and a capacitor at DC, so a DC source stands in for it.
-* Each copy repeats the driver's netlist around the break.
+* Each copy repeats the driver's netlist around the break, with the forced state released.
 .subckt broken_driver held led_k vdda vss inject_voltage=0 inject_current=0
 Iref vss iref 8u
 Rshunt iref vss 1meg
 Cpad_iref iref vss 2p
+Xrail vdda vsw vss switch_rail
 Xreference iref vdda bias vdda nbias ncas vdda vss reference_input
-Xamplifier held sense out bias vdda vdda vss opamp
+Xamplifier held sense out out bias nbias ncas vsw vdda vsw vss opamp
 Vinject gate out dc 0 ac {inject_voltage}
 Iinject vss out dc 0 ac {inject_current}
 Xsink led_k gate sense nbias ncas vss sink
@@ -38,6 +40,8 @@ Cpad_current led_k_current 0 2p
 Xcurrent held led_k_current vdda 0 broken_driver inject_voltage=0 inject_current=1
 
 * MEASUREMENT
+* A failed measure keeps its old value in ngspice, so each result starts out of its range and
+* the bench stops if it is still there.
 .control
 let pm_deg = 360
 let points = 0
@@ -50,8 +54,18 @@ foreach level 0.004 0.1 0.5 1.02 1.275
   let loop_gain = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
+  let crossover = -1
+  let phase = 1000
   meas ac crossover when loop_db = 0
   meas ac phase find loop_phase when loop_db = 0
+  if crossover < 0
+    echo "ERROR: no crossover at held $level V"
+    quit 1
+  end
+  if phase > 999
+    echo "ERROR: no phase at crossover at held $level V"
+    quit 1
+  end
   let margin = 180 + phase
   echo "held $level V crossover $&crossover Hz margin $&margin deg"
   if margin < pm_deg

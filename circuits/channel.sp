@@ -38,7 +38,7 @@ Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_
 * The sink gate is held at VSS while rst and park are both high, as the control's reset and the
 * safe state set them. With only the safe state, VLED rising after VDDA found the op-amp output
 * high and flashed the LED.
-Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vss driver
+Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vsw vss driver
 
 * WIRE LOADS
 Cw_rst rst_logic vss 20f
