@@ -5,10 +5,10 @@
 * BANDGAP CORE
 * The two NMOS take equal currents at equal gate-source voltages, so the difference of the
 * emitter voltages, kT/q ln 8, lies across Rptat and sets the core current.
-XPcore_a core_a core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; the 0.19 uA unit of every copy
-XPcore_b core_pgate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
-XNcore_a core_a core_a emitter_a vss sg13_hv_nmos w=4u l=4u ng=1 ; weak inversion, long against DIBL
-XNcore_b core_pgate core_a ptat_top vss sg13_hv_nmos w=4u l=4u ng=1
+XPcore_a core_a core_pgate vdda vdda sg13_hv_pmos w=2u l=8u ng=1 ; 0.19 uA, large for matching
+XPcore_b core_pgate core_pgate vdda vdda sg13_hv_pmos w=2u l=8u ng=1
+XNcore_a core_a core_a emitter_a vss sg13_hv_nmos w=8u l=8u ng=1 ; weak inversion, large for offset, long against DIBL
+XNcore_b core_pgate core_a ptat_top vss sg13_hv_nmos w=8u l=8u ng=1
 XRptat ptat_top emitter_b vss rhigh w=0.5u l=95u b=0 ; about 280 kOhm, 54 mV at 0.19 uA
 XQa vss vss emitter_a pnpMPA ; kit substrate PNP, base and collector on VSS
 XQb1 vss vss emitter_b pnpMPA ; eight units against one
@@ -24,9 +24,9 @@ XQb8 vss vss emitter_b pnpMPA
 * The supply ramp drives the PMOS gate line, so the copies run high while VDDA rises and the
 * reference overshot by 70 mV, which VSW followed to 3.45 V with no load. The capacitor slows
 * the reference enough to ride that out and still settles it within 2 us at slow and cold.
-XPreference reference core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1
+XPreference reference core_pgate vdda vdda sg13_hv_pmos w=2u l=8u ng=1
 XRreference reference emitter_c vss rhigh w=0.5u l=884u b=0 ; about 2.6 MOhm
-XCreference reference vss cap_cmim w=5u l=5u ; 40 fF, see below
+XCreference reference vss cap_cmim w=6u l=6u ; 55 fF, see below
 XQc vss vss emitter_c pnpMPA
 
 * START-UP
@@ -45,7 +45,7 @@ XNstart_diode start start start_low vss sg13_hv_nmos w=0.5u l=1u ng=1 ; keeps st
 XNkick core_pgate start core_a vss sg13_hv_nmos w=1u l=1u ng=1
 
 * BIAS
-XPbias nbias core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
+XPbias nbias core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one copy of the core current, the unit of the bias
 XNbias nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
 XNtail1 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 ; two units
 XNtail2 tail nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
@@ -69,7 +69,7 @@ XNreplica replica nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
 * The boost copies the feedback side of the amplifier, so the pull-up doubles as VSW passes
 * its level. A fixed source alone slewed the pass gate too slowly to stop VSW during the
 * supply ramp.
-XPfollower_source gate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one unit
+XPfollower_source gate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one copy
 XPfollower_boost gate mirror vdda vdda sg13_hv_pmos w=2u l=1u ng=1 ; twice the feedback side
 XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1 ; well on its source, so it has no body effect
 
