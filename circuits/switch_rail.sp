@@ -71,10 +71,21 @@ XNreplica replica nbias vss vss sg13_hv_nmos w=1u l=4u ng=1
 * supply ramp.
 XPfollower_source gate core_pgate vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; one copy
 XPfollower_boost gate mirror vdda vdda sg13_hv_pmos w=2u l=1u ng=1 ; twice the feedback side
-XPfollower vss amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1 ; well on its source, so it has no body effect
+XPfollower follower_floor amplifier gate gate sg13_hv_pmos w=2u l=1u ng=1 ; well on its source, so it has no body effect
+* The pass gate rides up with VDDA at power-up and passed it by 0.4 mV where the supply ramp
+* stops. The diode keeps the follower's drain off VSS, so no pair of the follower reaches VDDA.
+XNfollower_floor follower_floor follower_floor vss vss sg13_hv_nmos w=2u l=1u ng=1
 
 * PASS DEVICE
 XPpass vsw gate vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4 ; under 60 mV of dropout at 30 uA, slow and cold
+
+* START-UP BYPASS
+* Before the reference and the amplifier run, the pass gate rides up with VDDA through its own
+* capacitance and the pass device stays off, so VSW lagged VDDA by 2.3 V during a 1 us supply
+* ramp and left the safe state's logic unpowered while the op-amp's first stage ran. The
+* diode holds VSW within about one body-biased threshold of VDDA from the start. In operation
+* it sees at most 0.5 V of gate drive against that threshold and is off.
+XNbypass vdda vdda vsw vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 0.2 mA to charge the decoupling on a 1 us ramp
 
 * OVERSHOOT DUMP
 * With no load only the divider discharges VSW, and the overshoot of a supply ramp stayed for
@@ -108,6 +119,7 @@ Cw_mirror mirror vss 5f
 Cw_amplifier amplifier vss 5f
 Cw_replica replica vss 5f
 Cw_gate gate vss 5f
+Cw_follower_floor follower_floor vss 5f
 Cw_dump_gate dump_gate vss 5f
 Cw_dump_floor dump_floor vss 5f
 Cw_dump_source dump_source vss 5f

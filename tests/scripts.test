@@ -6,9 +6,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set scratch [makeDirectory scripts_scratch]
 
-proc run_script {script folder} {
+proc run_script {script folder args} {
     set ::env(SIGNOFF_DIR) $folder
-    if {[catch {exec tclsh [file join $::root scripts $script] 2>@1} output]} {
+    if {[catch {exec tclsh [file join $::root scripts $script] {*}$args 2>@1} output]} {
         return [list failed $output]
     }
     return $output
@@ -78,6 +78,29 @@ test stress-script-no-raw {a run folder without stress.raw fails} -body {
     file copy -force [file join $cases stress_deck.sp] $scratch/stress_noraw/run.sp
     close [open $scratch/stress_noraw/cells.spice w]
     lindex [run_script terminal_stress.tcl $scratch/stress_noraw] 0
+} -result failed
+
+test stress-script-thin {the thin-oxide device is judged on its own} -body {
+    file mkdir $scratch/stress_thin
+    file copy -force [file join $cases stress_thin_deck.sp] $scratch/stress_thin/run.sp
+    close [open $scratch/stress_thin/cells.spice w]
+    set text "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n"
+    set index 0
+    foreach name {time v(n_a) v(n_b) v(n_g)} {
+        append text "\t$index\t$name\tvoltage\n"
+        incr index
+    }
+    append text "Binary:\n"
+    set stream [open $scratch/stress_thin/stress.raw wb]
+    puts -nonewline $stream $text
+    puts -nonewline $stream [binary format q* {0 0 0 0 1e-9 3.3 1.1 1.6}]
+    close $stream
+    set lines [split [run_script terminal_stress.tcl $scratch/stress_thin thin] \n]
+    list [lindex $lines 1] [lindex $lines end]
+} -result {{vmax_v = 3.3000} {lv_vmax_v = 1.6000}}
+
+test stress-script-thin-none {asked for thin-oxide devices, a deck without them fails} -body {
+    lindex [run_script terminal_stress.tcl $scratch/stress thin] 0
 } -result failed
 
 cleanupTests
