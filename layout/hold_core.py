@@ -271,7 +271,7 @@ def draw_ramp_source(layout):
 
 
 # HOLD CAPACITOR
-UNIT = 28.8
+UNIT = 28.38
 PITCH = 30.0
 MARGIN = 4.0
 
