@@ -27,7 +27,7 @@ layout-picture: layout
 # PLOTS
 # Generator of the datasheet's plots in doc/, from runs of their own in build/plots.
 PLOTS := $(BUILD)/plots
-plots: rtl layout-picture
+plots: rtl layout layout-picture
 	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	signoff sim $(SIGNOFF_CONFIG) model --corner typ --out $(PLOTS)/model
 	signoff sim $(SIGNOFF_CONFIG) settle --corner typ --out $(PLOTS)/settle
@@ -39,14 +39,14 @@ plots: rtl layout-picture
 	done
 
 # WHOLE CHAIN AT TYPICAL
-chain: rtl
+chain: rtl layout
 	signoff sim $(SIGNOFF_CONFIG) chain --corner typ
 
 # NOMINAL MODEL PARAMETERS
 # Generator of tests/cases/model_typical.txt, the parameters that the control bench gives the
 # model: the model bench's own block run at typ.
 MODEL_RUN := $(BUILD)/model-parameters
-model-parameters: layout
+model-parameters: rtl layout
 	signoff sim $(SIGNOFF_CONFIG) model --corner typ --out $(MODEL_RUN)
 	{ echo "# Written by make model-parameters: the parameters that model/bench.tcl took from its"; \
 	  echo "# block run at typ, with the hold core extracted."; \
