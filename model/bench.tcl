@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. scripts model.tcl]
 
 # Block runs of the channel at one corner give the model its parameters, the model runs every
-# code, and a transistor run of five codes checks it. Everything is written in SIGNOFF_DIR.
+# code, and a transistor run of nine codes checks it. Everything is written in SIGNOFF_DIR.
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD PDK_ROOT} {
@@ -33,7 +33,8 @@ set env(SPICE_USERINIT_DIR) $folder
 # and channel.sp includes the schematics of the same cells.
 proc deck {name schedule saved} {
     global env root kit
-    set stop [dict get [lindex $schedule end] end]
+    # A little past the last hold, so that rounding leaves its end inside the waveform.
+    set stop [expr {[dict get [lindex $schedule end] end] + 10e-9}]
     set text "* snoramp model bench: $name run\n"
     append text ".include $env(SIGNOFF_HEADER)\n"
     append text ".include $env(SIGNOFF_NETLIST)\n"
@@ -77,8 +78,12 @@ if {[catch {
 
     # BLOCK RUN
     # A long ramp for the slope table and the delays, four codes for the pedestals, long holds at
-    # codes 224 and 0 for the droop, then code 255 after code 0 for the driver.
-    set block [model::schedule {{320 2e-6} {32 2e-6} {96 2e-6} {160 2e-6} {224 20e-6} {0 30e-6} {255 10e-6}} 10.1e-6]
+    # codes 224 and 0 for the droop, then code 255 after code 0 for the driver. The driver's sense
+    # node falls from the code-224 level for about a microsecond after the next reset, and through
+    # the park switch and the op-amp's input it leaves the held node of that conversion 0.5 mV high,
+    # so the code-0 pedestal and the reset level come from a second code 0, once the driver rests.
+    set block [model::schedule {{320 2e-6} {32 2e-6} {96 2e-6} {160 2e-6} {224 20e-6} {0 10e-6} {0 30e-6}
+        {255 10e-6}} 10.1e-6]
     set columns [simulate block $block \
         "v(xdut.held) v(xdut.sense) i(vled_meter) v(rst_drive) v(track_drive) v(ramp_drive) v(xdut.rst_high) v(xdut.track_high) v(xdut.ramp_high)"]
     set times [column $columns time]
@@ -105,11 +110,12 @@ if {[catch {
     foreach entry [lrange $block 0 4] {
         lappend pedestals [model::pedestal $times $held $entry $ramp_stop]
     }
-    dict set scalars pedestal_zero [lindex [model::pedestal $times $held [lindex $block 5] $ramp_stop] 1]
-    set droops [list [model::droop $times $held [lindex $block 5]] [model::droop $times $held [lindex $block 4]]]
-    dict set scalars v_reset [model::sample $times $held [dict get [lindex $block 5] hold_edge]]
+    set dark [lindex $block 6]
+    dict set scalars pedestal_zero [lindex [model::pedestal $times $held $dark $ramp_stop] 1]
+    set droops [list [model::droop $times $held $dark] [model::droop $times $held [lindex $block 4]]]
+    dict set scalars v_reset [model::sample $times $held [dict get $dark hold_edge]]
     set scalars [dict merge $scalars [model::driver $times $held [column $columns v(xdut.sense)] \
-        [column $columns i(vled_meter)] [lindex $block 5] [lindex $block 6]]]
+        [column $columns i(vled_meter)] $dark [lindex $block 7]]]
     model::write_parameters parameters.txt $scalars \
         [list slope [dict get $slope table] pedestal [lsort -real -index 0 $pedestals] droop $droops]
 
@@ -121,14 +127,19 @@ if {[catch {
     set linearity [model::linearity $model]
 
     # TRANSISTORS
-    set codes [model::schedule {{1 1.2e-6} {64 1.2e-6} {128 1.2e-6} {192 1.2e-6} {255 1.2e-6}} 10.1e-6]
+    # Codes 0 to 4 in turn give the smallest steps, the others the span.
+    set codes [model::schedule {{0 1.2e-6} {1 1.2e-6} {2 1.2e-6} {3 1.2e-6} {4 1.2e-6} {64 1.2e-6}
+        {128 1.2e-6} {192 1.2e-6} {255 1.2e-6}} 10.1e-6]
     set columns [simulate codes $codes "v(xdut.held)"]
     set transistor [dict create]
     foreach entry $codes {
         dict set transistor [dict get $entry code] [model::sample [column $columns time] \
             [column $columns v(xdut.held)] [expr {[dict get $entry hold_edge] + 1e-6}]]
     }
-    set agree [model::agreement $model $transistor [dict get $linearity lsb]]
+    set agree [model::agreement $model [dict filter $transistor script {code value} {
+        expr {$code in {1 64 128 192 255}}
+    }] [dict get $linearity lsb]]
+    set steps [model::steps $model $transistor [dict get $linearity lsb]]
     set handle [open transistor.txt w]
     dict for {code value} $transistor {
         puts $handle "held $code $value"
@@ -142,5 +153,6 @@ if {[catch {
 puts [format "dnl_lsb = %.4f" [dict get $linearity dnl]]
 puts [format "inl_lsb = %.4f" [dict get $linearity inl]]
 puts [format "agree_lsb = %.4f" $agree]
+puts [format "steps_lsb = %.4f" $steps]
 puts [format "lsb_mv = %.4f" [expr {1e3 * [dict get $linearity lsb]}]]
 puts [format "full_scale_v = %.5f" [dict get $model 255]]

@@ -281,6 +281,30 @@ proc model::agreement {model transistor lsb} {
     return $worst
 }
 
+# Worst difference between the model's and the transistors' steps V(n) - V(n-1) over n = 1 to
+# last, in LSB. Unlike agreement, an offset common to all codes does not count.
+proc model::steps {model transistor lsb {last 4}} {
+    set worst -1.0
+    for {set code 1} {$code <= $last} {incr code} {
+        foreach held [list $model $transistor] what {model transistors} {
+            foreach n [list [expr {$code - 1}] $code] {
+                if {![dict exists $held $n]} {
+                    error "the $what hold no code $n"
+                }
+            }
+        }
+        set model_step [expr {[measure::number [dict get $model $code] "model code $code"]
+            - [measure::number [dict get $model [expr {$code - 1}]] "model code [expr {$code - 1}]"]}]
+        set transistor_step [expr {[measure::number [dict get $transistor $code] "code $code"]
+            - [measure::number [dict get $transistor [expr {$code - 1}]] "code [expr {$code - 1}]"]}]
+        set worst [expr {max($worst, abs($model_step - $transistor_step) / $lsb)}]
+    }
+    if {$worst < 0} {
+        error "no steps to compare"
+    }
+    return $worst
+}
+
 # Lines "held CODE VOLTS" of the model's sweep, as a dict.
 proc model::read_sweep {path} {
     if {![file readable $path]} {

@@ -285,6 +285,48 @@ test agreement-empty {no transistor codes fails} -body {
     model::agreement [line 4e-3 0] {} 4e-3
 } -returnCodes error -result {no transistor codes}
 
+# Codes 0 to 4 of the model's line, with the transistors' as given.
+proc transistor_codes {values} {
+    set held [dict create]
+    foreach code {0 1 2 3 4} value $values {
+        dict set held $code $value
+    }
+    return $held
+}
+
+test steps-known {a transistor step 0.3 LSB short at code 2 gives 0.3} -body {
+    set transistor [transistor_codes {0.0 4e-3 6.8e-3 10.8e-3 14.8e-3}]
+    format %.3f [model::steps [line 4e-3 0] $transistor 4e-3]
+} -result 0.300
+
+test steps-offset {an offset common to every code is no step error} -body {
+    set transistor [transistor_codes {1e-3 5e-3 9e-3 13e-3 17e-3}]
+    format %.3f [model::steps [line 4e-3 0] $transistor 4e-3]
+} -result 0.000
+
+test steps-sign {a transistor line falling where the model rises gives twice the step} -body {
+    set transistor [transistor_codes {0.0 -4e-3 -8e-3 -12e-3 -16e-3}]
+    format %.3f [model::steps [line 4e-3 0] $transistor 4e-3]
+} -result 2.000
+
+test steps-worst {the worst step is picked at code 1 or at code 4} -body {
+    set first [transistor_codes {0.0 5e-3 9e-3 13e-3 17.2e-3}]
+    set second [transistor_codes {0.0 4.2e-3 8.2e-3 12.2e-3 17.2e-3}]
+    list [format %.2f [model::steps [line 4e-3 0] $first 4e-3]] [format %.2f [model::steps [line 4e-3 0] $second 4e-3]]
+} -result {0.25 0.25}
+
+test steps-missing {a transistor run without code 3 fails} -body {
+    set transistor [transistor_codes {0.0 4e-3 8e-3 12e-3 16e-3}]
+    dict unset transistor 3
+    model::steps [line 4e-3 0] $transistor 4e-3
+} -returnCodes error -result {the transistors hold no code 3}
+
+test steps-missing-zero {a transistor run without code 0 fails} -body {
+    set transistor [transistor_codes {0.0 4e-3 8e-3 12e-3 16e-3}]
+    dict unset transistor 0
+    model::steps [line 4e-3 0] $transistor 4e-3
+} -returnCodes error -result {the transistors hold no code 0}
+
 test sweep-read {reads the model's held lines} -body {
     set path [write_file $scratch/sweep.log "VCD info\nheld 0 -1.0e-04\nheld 1 3.9e-03\n"]
     model::read_sweep $path
