@@ -68,35 +68,56 @@ Cw_boost_ref boost_ref 0 20f
 Cw_opamp_ref opamp_ref 0 20f
 
 * MEASUREMENT
-* The pedestal is the held voltage 200 ns after the track edge less the ramp extrapolated
-* to the edge from the held voltage 25 ns and 5 ns before it.
+* The pedestal is the held voltage 200 ns after the track edge less the ramp extrapolated from
+* the held voltage 25 ns and 5 ns before the edge to where the ramp stops. The ramp stops where
+* the first of the track and ramp lines falls through half of VDDA after its level shifter, as the
+* model bench takes it. Code 0 has no ramp edge, so its stop is the track line's.
 .control
-save v(held)
+save v(held) v(track) v(ramp) v(vdda)
 tran 5n 41.7u
+meas tran vdda_level find v(vdda) at=1u
+let threshold = vdda_level / 2
 meas tran before_0 find v(held) at=1.425u
 meas tran last_0 find v(held) at=1.445u
 meas tran after_0 find v(held) at=1.65u
-let pedestal_0_mv = 1000 * (after_0 - last_0 - (last_0 - before_0) / 4)
+meas tran track_stop_0 when v(track)=$&threshold fall=1 from=1.44u
+let stop_0 = track_stop_0
+let pedestal_0_mv = 1000 * (after_0 - last_0 - (last_0 - before_0) * (stop_0 - 1.445e-6) / 20e-9)
 meas tran before_1 find v(held) at=2.925u
 meas tran last_1 find v(held) at=2.945u
 meas tran after_1 find v(held) at=3.15u
-let pedestal_1_mv = 1000 * (after_1 - last_1 - (last_1 - before_1) / 4)
+meas tran track_stop_1 when v(track)=$&threshold fall=1 from=2.94u
+meas tran ramp_stop_1 when v(ramp)=$&threshold fall=1 from=2.94u
+let stop_1 = (track_stop_1 + ramp_stop_1 - abs(track_stop_1 - ramp_stop_1)) / 2
+let pedestal_1_mv = 1000 * (after_1 - last_1 - (last_1 - before_1) * (stop_1 - 2.945e-6) / 20e-9)
 meas tran before_64 find v(held) at=7.575u
 meas tran last_64 find v(held) at=7.595u
 meas tran after_64 find v(held) at=7.8u
-let pedestal_64_mv = 1000 * (after_64 - last_64 - (last_64 - before_64) / 4)
+meas tran track_stop_64 when v(track)=$&threshold fall=1 from=7.59u
+meas tran ramp_stop_64 when v(ramp)=$&threshold fall=1 from=7.59u
+let stop_64 = (track_stop_64 + ramp_stop_64 - abs(track_stop_64 - ramp_stop_64)) / 2
+let pedestal_64_mv = 1000 * (after_64 - last_64 - (last_64 - before_64) * (stop_64 - 7.595e-6) / 20e-9)
 meas tran before_128 find v(held) at=15.425u
 meas tran last_128 find v(held) at=15.445u
 meas tran after_128 find v(held) at=15.65u
-let pedestal_128_mv = 1000 * (after_128 - last_128 - (last_128 - before_128) / 4)
+meas tran track_stop_128 when v(track)=$&threshold fall=1 from=15.44u
+meas tran ramp_stop_128 when v(ramp)=$&threshold fall=1 from=15.44u
+let stop_128 = (track_stop_128 + ramp_stop_128 - abs(track_stop_128 - ramp_stop_128)) / 2
+let pedestal_128_mv = 1000 * (after_128 - last_128 - (last_128 - before_128) * (stop_128 - 15.445e-6) / 20e-9)
 meas tran before_192 find v(held) at=26.475u
 meas tran last_192 find v(held) at=26.495u
 meas tran after_192 find v(held) at=26.7u
-let pedestal_192_mv = 1000 * (after_192 - last_192 - (last_192 - before_192) / 4)
+meas tran track_stop_192 when v(track)=$&threshold fall=1 from=26.49u
+meas tran ramp_stop_192 when v(ramp)=$&threshold fall=1 from=26.49u
+let stop_192 = (track_stop_192 + ramp_stop_192 - abs(track_stop_192 - ramp_stop_192)) / 2
+let pedestal_192_mv = 1000 * (after_192 - last_192 - (last_192 - before_192) * (stop_192 - 26.495e-6) / 20e-9)
 meas tran before_255 find v(held) at=40.675u
 meas tran last_255 find v(held) at=40.695u
 meas tran after_255 find v(held) at=40.9u
-let pedestal_255_mv = 1000 * (after_255 - last_255 - (last_255 - before_255) / 4)
+meas tran track_stop_255 when v(track)=$&threshold fall=1 from=40.69u
+meas tran ramp_stop_255 when v(ramp)=$&threshold fall=1 from=40.69u
+let stop_255 = (track_stop_255 + ramp_stop_255 - abs(track_stop_255 - ramp_stop_255)) / 2
+let pedestal_255_mv = 1000 * (after_255 - last_255 - (last_255 - before_255) * (stop_255 - 40.695e-6) / 20e-9)
 let pedestals = vector(6)
 let pedestals[0] = pedestal_0_mv
 let pedestals[1] = pedestal_1_mv
