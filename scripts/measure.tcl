@@ -55,6 +55,26 @@ proc measure::chain_error {currents codes} {
     return $worst
 }
 
+# The currents iled_codeN of the logs of decks that each ran a few codes, as a dict of code and
+# current. A code read by two decks is an error, since either could be stale.
+proc measure::chain_currents {paths} {
+    if {![llength $paths]} {
+        error "no deck logs"
+    }
+    set currents [dict create]
+    foreach path $paths {
+        dict for {name value} [read_figures $path] {
+            if {[regexp {^iled_code(\d+)$} $name -> code]} {
+                if {[dict exists $currents $code]} {
+                    error "code $code is read by two decks"
+                }
+                dict set currents $code [number $value "the current at code $code in [file tail $path]"]
+            }
+        }
+    }
+    return $currents
+}
+
 # WAVEFORMS
 # An ngspice raw file, ASCII or binary, as a dict: names (list), and columns (dict of name and
 # list of values). With wanted, only those columns and time are kept.

@@ -90,6 +90,43 @@ test chain-garbled {a garbled current fails} -body {
     measure::chain_error [dict create 0 nan 1 [ideal 1]] {0 1}
 } -returnCodes error -match glob -result {*not a number*}
 
+test chain-currents-decks {codes from several deck logs are gathered} -body {
+    set first [write_file $scratch/deck1.log "iled_code0          =  5.0e-07 from=  2.9e-05 to=  2.93e-05\niled_code1 = 4.2e-06\n"]
+    set second [write_file $scratch/deck2.log "Total elapsed time (seconds) = 200\niled_code255 = 9.8e-04\n"]
+    set currents [measure::chain_currents [list $first $second]]
+    lmap {code current} $currents {format "%d %.2e" $code $current}
+} -result {{0 5.00e-07} {1 4.20e-06} {255 9.80e-04}}
+
+test chain-currents-known {the gathered decks give the known worst error} -body {
+    set first [write_file $scratch/deck3.log "iled_code0 = 0\niled_code1 = [ideal 1]\n"]
+    set second [write_file $scratch/deck4.log "iled_code255 = [expr {[ideal 255] - 3e-6}]\n"]
+    format %.4f [measure::chain_error [measure::chain_currents [list $first $second]] {0 1 255}]
+} -result 0.3000
+
+test chain-currents-twice {a code read by two decks fails} -body {
+    set first [write_file $scratch/deck5.log "iled_code64 = 2.5e-04\n"]
+    set second [write_file $scratch/deck6.log "iled_code64 = 2.6e-04\n"]
+    measure::chain_currents [list $first $second]
+} -returnCodes error -result {code 64 is read by two decks}
+
+test chain-currents-missing-log {a deck log that is not there fails} -body {
+    measure::chain_currents [list $scratch/deck1.log $scratch/no_deck.log]
+} -returnCodes error -match glob -result {no log at*}
+
+test chain-currents-none {no deck logs fail} -body {
+    measure::chain_currents {}
+} -returnCodes error -result {no deck logs}
+
+test chain-currents-missing-code {a deck that printed no current leaves its code missing} -body {
+    set first [write_file $scratch/deck7.log "iled_code0 = 0\nError: measure  iled_code1 failed\n"]
+    measure::chain_error [measure::chain_currents [list $first]] {0 1}
+} -returnCodes error -result {no current for code 1}
+
+test chain-currents-garbled {a garbled current fails} -body {
+    set first [write_file $scratch/deck8.log "iled_code0 = nan\n"]
+    measure::chain_currents [list $first]
+} -returnCodes error -match glob -result {the current at code 0 in deck8.log is not a number*}
+
 # SETTLING
 # A step at 13 us that settles with a 1 us time constant, from a strobe at 1 us.
 proc step_waveform {final sign} {

@@ -14,19 +14,49 @@ proc run_script {script folder} {
     return $output
 }
 
-test chain-script {the worst code sets the figure} -body {
-    run_script chain_error.tcl [file join $cases chain_run]
+# Copies the case's deck logs into a scratch folder, each through edit {name lines}.
+proc chain_folder {name edit} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach path [glob -directory [file join $::cases chain_run] chain_*.log] {
+        set stream [open $path]
+        set lines [split [string trim [read $stream]] \n]
+        close $stream
+        set lines [apply $edit [file tail $path] $lines]
+        if {$lines ne "drop"} {
+            set stream [open [file join $folder [file tail $path]] w]
+            puts $stream [join $lines \n]
+            close $stream
+        }
+    }
+    return $folder
+}
+
+test chain-script {the worst code sets the figure, read from three decks} -body {
+    lindex [split [run_script chain_error.tcl [file join $cases chain_run]] \n] end
 } -result {error_pct = 2.0000}
 
-test chain-script-missing {a log without code 255 fails} -body {
-    file mkdir $scratch/chain_missing
-    set stream [open [file join $cases chain_run run.log]]
-    set lines [lrange [split [string trim [read $stream]] \n] 0 end-1]
-    close $stream
-    set stream [open $scratch/chain_missing/run.log w]
-    puts $stream [join $lines \n]
-    close $stream
-    lindex [run_script chain_error.tcl $scratch/chain_missing] 0
+test chain-script-currents {each code's current is printed once} -body {
+    regexp -all {iled_code\d+ = } [run_script chain_error.tcl [file join $cases chain_run]]
+} -result 6
+
+test chain-script-missing {a deck log without code 255 fails} -body {
+    set folder [chain_folder chain_missing {{name lines} {
+        expr {$name eq "chain_3.log" ? [lrange $lines 0 end-1] : $lines}
+    }}]
+    lindex [run_script chain_error.tcl $folder] 0
+} -result failed
+
+test chain-script-missing-deck {a deck that left no log fails} -body {
+    set folder [chain_folder chain_no_deck {{name lines} {
+        expr {$name eq "chain_2.log" ? "drop" : $lines}
+    }}]
+    lindex [run_script chain_error.tcl $folder] 0
+} -result failed
+
+test chain-script-no-decks {a folder without deck logs fails} -body {
+    file mkdir $scratch/chain_empty
+    lindex [run_script chain_error.tcl $scratch/chain_empty] 0
 } -result failed
 
 test settle-script {a step with a 1 us time constant from a strobe at 1 us} -body {

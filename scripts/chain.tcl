@@ -1,0 +1,177 @@
+# The whole chain, cosimulated, at codes 0, 1, 64, 128, 192 and 255, as three decks of two codes
+# that run side by side. Each deck powers the channel up, releases RST_N and strobes its codes
+# 20.4 us apart, and each code is read from 20 to 20.3 us after its strobe, the settling time that
+# the specification allows. scripts/chain_error.tcl then reads the decks' logs.
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        puts stderr "chain: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+
+# Code 1 follows code 0, as in operation after an idle channel.
+set groups {{0 1} {64 128} {192 255}}
+
+# Decks run at once unless CHAIN_JOBS asks for fewer, for a shared machine.
+set jobs [llength $groups]
+if {[info exists env(CHAIN_JOBS)]} {
+    if {![string is integer -strict $env(CHAIN_JOBS)] || $env(CHAIN_JOBS) < 1} {
+        puts stderr "chain: CHAIN_JOBS must be a count"
+        exit 1
+    }
+    set jobs $env(CHAIN_JOBS)
+}
+
+proc write_file {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+proc microseconds {time} {
+    return [format %.6gu [expr {$time * 1e6}]]
+}
+
+# PWL text of a logic line from {time level} changes, with 1 ns edges, wrapped for SPICE.
+proc pwl {name node changes} {
+    set points [list 0 0]
+    set level 0
+    foreach {time next} $changes {
+        if {$next == $level} {
+            continue
+        }
+        lappend points [microseconds $time] [expr {$level ? "{vddd}" : 0}]
+        lappend points [microseconds [expr {$time + 1e-9}]] [expr {$next ? "{vddd}" : 0}]
+        set level $next
+    }
+    set text "$name $node 0 pwl("
+    set width [string length $text]
+    foreach {time value} $points {
+        if {$width > 90} {
+            append text "\n+"
+            set width 1
+        }
+        append text " $time $value"
+        incr width [expr {[string length $time] + [string length $value] + 2}]
+    }
+    return "$text)\n"
+}
+
+# The control's RTL path is the project's, which a deck in the run folder cannot name as
+# $ROOT, so the deck includes a copy of the top level with the paths filled in.
+proc top_level {} {
+    global root folder
+    set stream [open [file join $root circuits snoramp.sp]]
+    set text [read $stream]
+    close $stream
+    set text [string map [list {$ROOT} $root ".include channel.sp" ".include [file join $root circuits channel.sp]"] $text]
+    write_file [file join $folder snoramp.sp] $text
+}
+
+proc deck {name codes} {
+    global env root kit
+    set first 9e-6
+    set spacing 20.4e-6
+    set strobes {}
+    set changes {}
+    set measures ""
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        set code [lindex $codes $index]
+        set strobe [expr {$first + $index * $spacing}]
+        lappend strobes $strobe 1 [expr {$strobe + 0.5e-6}] 0
+        lappend changes [expr {$strobe - 0.5e-6}] $code
+        append measures "meas tran iled_code$code avg i(vled_meter) from=[microseconds [expr {$strobe + 20e-6}]]\
+            to=[microseconds [expr {$strobe + 20.3e-6}]]\n"
+    }
+    set stop [expr {$strobe + 20.3e-6}]
+
+    set text "* snoramp chain: LED current at codes [join $codes { and }]\n"
+    append text ".include $env(SIGNOFF_HEADER)\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    append text ".include snoramp.sp\n"
+    append text ".param ledcase=0\n"
+    append text ".include [file join $root benches cosimulated.sp]\n"
+    append text ".include [file join $root benches surroundings.sp]\n\n"
+    append text "* LOGIC INPUTS\n"
+    append text "* The clock starts at 7.5 us and RST_N is released at 8 us. Each code is set 0.5 us before\n"
+    append text "* its strobe.\n"
+    append text "Vclk clk_source 0 pulse(0 {vddd} 7.525u 1n 1n 24n 50n)\n"
+    append text [pwl Vrst_n rst_n_source {8e-6 1}]
+    append text [pwl Vstrobe strobe_source $strobes]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set bits {}
+        foreach {time code} $changes {
+            lappend bits $time [expr {($code >> $bit) & 1}]
+        }
+        append text [pwl Vcode$bit code${bit}_source $bits]
+    }
+    append text ".include [file join $root benches pins.sp]\n\n"
+    append text "* MEASUREMENT\n.control\nsave i(vled_meter) v(strobe) v(busy)\n"
+    append text "tran 5n [microseconds $stop]\n$measures"
+    append text "rusage time\n.endc\n.end\n"
+    write_file [file join $::folder $name.sp] $text
+}
+
+# One ngspice run in the background, its output copied into its log.
+proc start {name} {
+    set pipe [open "|ngspice -b $name.sp 2>@1" r]
+    set log [open $name.log w]
+    chan copy $pipe $log -command [list finish $name $pipe $log]
+}
+
+proc finish {name pipe log bytes {problem {}}} {
+    global failed
+    close $log
+    chan configure $pipe -blocking 1
+    if {[catch {close $pipe}] || $problem ne ""} {
+        lappend failed $name
+    }
+    set ::finished $name
+}
+
+# RUNS
+# A deck that fails leaves its codes out of its log, which chain_error.tcl does not accept.
+if {[catch {
+    cd $folder
+    write_file .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n[join [lmap model {psp103 psp103_nqs r3_cmc mosvar} {
+        string cat "osdi " [file join $kit libs.tech ngspice osdi $model.osdi]
+    }] \n]\n"
+    set env(SPICE_USERINIT_DIR) $folder
+    top_level
+    set names {}
+    set index 0
+    foreach codes $groups {
+        incr index
+        deck chain_$index $codes
+        lappend names chain_$index
+    }
+    set waiting $names
+    set running 0
+    set failed {}
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $jobs} {
+            set waiting [lassign $waiting name]
+            start $name
+            incr running
+        }
+        vwait ::finished
+        incr running -1
+    }
+    if {[llength $failed]} {
+        error "ngspice failed on [join $failed {, }] (see their logs)"
+    }
+} message]} {
+    puts stderr "chain: $message"
+    exit 1
+}
+
+if {[catch {exec tclsh [file join $root scripts chain_error.tcl] 2>@1} output]} {
+    puts stderr $output
+    exit 1
+}
+puts $output
