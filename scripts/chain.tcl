@@ -1,6 +1,6 @@
-# The whole chain, cosimulated, at codes 0, 1, 64, 128, 192 and 255, as three decks of two codes
-# that run side by side. Each deck powers the channel up, releases RST_N and strobes its codes
-# 20.4 us apart, and each code is read from 20 to 20.3 us after its strobe, the settling time that
+# The whole chain, cosimulated, at codes 0, 1, 64, 128, 192 and 255, as three decks that read two
+# codes each and run side by side. Each deck powers the channel up, releases RST_N and strobes its
+# codes 20.4 us apart, and each code is read from 20 to 20.3 us after its strobe, the settling time that
 # the specification allows. scripts/chain_error.tcl then reads the decks' logs.
 
 set root [pwd]
@@ -13,8 +13,12 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 set folder $env(SIGNOFF_DIR)
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 
-# Code 1 follows code 0, as in operation after an idle channel.
-set groups {{0 1} {64 128} {192 255}}
+# Each code follows the code it follows in the order 0, 1, 64, 128, 192, 255, since the reading
+# 20 us after the strobe still carries a little of the step from the code before. Code 192 after
+# an idle channel read 0.3 uA above code 192 after code 128 at typ and 0.46 uA at fast_hot, so its
+# deck strobes code 128 first and does not read it. Code 64 after an idle channel read within
+# 0.03 uA of code 64 after code 1. The longest deck comes first.
+set groups {{128 {192 255}} {{} {0 1}} {{} {64 128}}}
 
 # Decks run at once unless CHAIN_JOBS asks for fewer, for a shared machine.
 set jobs [llength $groups]
@@ -72,24 +76,32 @@ proc top_level {} {
     write_file [file join $folder snoramp.sp] $text
 }
 
-proc deck {name codes} {
+proc deck {name lead codes} {
     global env root kit
     set first 9e-6
     set spacing 20.4e-6
     set strobes {}
     set changes {}
     set measures ""
-    for {set index 0} {$index < [llength $codes]} {incr index} {
-        set code [lindex $codes $index]
+    set strobed [concat $lead $codes]
+    for {set index 0} {$index < [llength $strobed]} {incr index} {
+        set code [lindex $strobed $index]
         set strobe [expr {$first + $index * $spacing}]
         lappend strobes $strobe 1 [expr {$strobe + 0.5e-6}] 0
         lappend changes [expr {$strobe - 0.5e-6}] $code
+        if {$code ni $codes} {
+            continue
+        }
         append measures "meas tran iled_code$code avg i(vled_meter) from=[microseconds [expr {$strobe + 20e-6}]]\
             to=[microseconds [expr {$strobe + 20.3e-6}]]\n"
     }
     set stop [expr {$strobe + 20.3e-6}]
 
-    set text "* snoramp chain: LED current at codes [join $codes { and }]\n"
+    set text "* snoramp chain: LED current at codes [join $codes { and }]"
+    if {[llength $lead]} {
+        append text " after code [join $lead { and }]"
+    }
+    append text "\n"
     append text ".include $env(SIGNOFF_HEADER)\n"
     append text ".include $env(SIGNOFF_NETLIST)\n"
     append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
@@ -145,9 +157,9 @@ if {[catch {
     top_level
     set names {}
     set index 0
-    foreach codes $groups {
+    foreach group $groups {
         incr index
-        deck chain_$index $codes
+        deck chain_$index {*}$group
         lappend names chain_$index
     }
     set waiting $names
