@@ -1,7 +1,7 @@
-# The whole chain, cosimulated, at codes 0, 1, 64, 128, 192 and 255, as three decks that read two
-# codes each and run side by side. Each deck powers the channel up, releases RST_N and strobes its
-# codes 20.4 us apart, and each code is read from 20 to 20.3 us after its strobe, the settling time that
-# the specification allows. scripts/chain_error.tcl then reads the decks' logs.
+# The whole chain, cosimulated, at codes 0, 1, 64, 128, 192 and 255, as four decks that run side
+# by side. Each deck powers the channel up, releases RST_N and strobes two codes 20.4 us apart, and
+# each code is read from 20 to 20.3 us after its strobe, the settling time that the specification
+# allows. scripts/chain_error.tcl then reads the decks' logs.
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
@@ -15,10 +15,11 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 
 # Each code follows the code it follows in the order 0, 1, 64, 128, 192, 255, since the reading
 # 20 us after the strobe still carries a little of the step from the code before. Code 192 after
-# an idle channel read 0.3 uA above code 192 after code 128 at typ and 0.46 uA at fast_hot, so its
-# deck strobes code 128 first and does not read it. Code 64 after an idle channel read within
-# 0.03 uA of code 64 after code 1. The longest deck comes first.
-set groups {{128 {192 255}} {{} {0 1}} {{} {64 128}}}
+# an idle channel read 0.3 uA above code 192 after code 128 at typ and 0.46 uA at fast_hot, so
+# codes 192 and 255 each have a deck that strobes the code before first and does not read it. A
+# third strobe in a deck took it past 5 minutes at slow_cold on a busy machine. Code 64 after an
+# idle channel read within 0.03 uA of code 64 after code 1.
+set groups {{{} {0 1}} {{} {64 128}} {128 192} {192 255}}
 
 # Decks run at once unless CHAIN_JOBS asks for fewer, for a shared machine.
 set jobs [llength $groups]
@@ -97,7 +98,7 @@ proc deck {name lead codes} {
     }
     set stop [expr {$strobe + 20.3e-6}]
 
-    set text "* snoramp chain: LED current at codes [join $codes { and }]"
+    set text "* snoramp chain: LED current at [expr {[llength $codes] > 1 ? "codes" : "code"}] [join $codes { and }]"
     if {[llength $lead]} {
         append text " after code [join $lead { and }]"
     }
