@@ -53,7 +53,7 @@ RST_N low, and the supply monitor until VDDD is valid, force rst and park high a
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and five-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
+Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and nine-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 
 At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
 
-The model bench (`model/bench.tcl`) runs one block run of the channel with PWL-driven switches at its corner: a 320-count ramp for the slope table and the switch delays, four codes for the pedestals, long holds for the droop, and code 255 after code 0 for the driver. It writes those figures into its run folder as the model's parameters, runs the model (`model/snoramp_model.sv`) over every code in Icarus, and runs the transistors at codes 1, 64, 128, 192 and 255. Each corner took at most 228 s. The logic bench (`logic/control_bench.sv` and `logic/reset_test.sv`) checked 582 conversions of the model with its nominal parameters (`tests/cases/model_typical.txt`, written by `make model-parameters`), 130 dropped strobes and 25 resets in a ramp, and its held voltages lay at most 0.152 LSB from the model's endpoint line. The flow bench (`flow/run.tcl`) routes the control at 20 MHz in a core of 100.8 by 102.06 µm and times it at the slow corner (1.08 V, 125 °C) and the fast corner (1.32 V, −40 °C).
+The model bench (`model/bench.tcl`) runs one block run of the channel with PWL-driven switches at its corner: a 320-count ramp for the slope table and the switch delays, four codes for the pedestals, long holds for the droop, a second code 0 for the code-0 pedestal once the driver has come down from the code before, and code 255 after code 0 for the driver. It writes those figures into its run folder as the model's parameters, runs the model (`model/snoramp_model.sv`) over every code in Icarus, and runs the transistors at codes 0 to 4, 64, 128, 192 and 255. model_agreement compares the held voltages at codes 1, 64, 128, 192 and 255, and model_steps the steps from code 0 to code 4. Each corner took at most 228 s. The logic bench (`logic/control_bench.sv` and `logic/reset_test.sv`) checked 582 conversions of the model with its nominal parameters (`tests/cases/model_typical.txt`, written by `make model-parameters`), 130 dropped strobes and 25 resets in a ramp, and its held voltages lay at most 0.152 LSB from the model's endpoint line. The flow bench (`flow/run.tcl`) routes the control at 20 MHz in a core of 100.8 by 102.06 µm and times it at the slow corner (1.08 V, 125 °C) and the fast corner (1.32 V, −40 °C).
 
 The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size gives 25.6° at fast_hot (phase_margin), the hold switch made plain gives a DNL of 0.570 LSB at fast_hot (dnl), the ramp counter loaded with the code gives 554 failures (logic_bench), and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
@@ -119,7 +119,7 @@ The same run took these times, each ngspice run on one thread with eight at once
 | loop, refloop, refstart, logic | 13 | 15 s | 0.7 min |
 | faults (three models, three loops, one logic) | 7 | 205 s | 9.7 min |
 
-The chain at slow_cold took 545 s here, 542 s and 678 s in two earlier clean-clone runs of the same circuits, so it sits near its budget of 10 CPU-minutes a run and a busy machine can push it past it. Its `minutes` of 12 still held. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
+The chain bench above ran as one deck of all six codes. It now runs as four cosimulated decks side by side, each from its own power-up with two strobes 20.4 µs apart: codes 0 and 1, codes 64 and 128, code 192 after code 128, and code 255 after code 192, where the first code of the last two decks is strobed and not read, so that every code follows the code it followed in the single deck. The reading 20 µs after a strobe still carries a little of the step from the code before: code 192 after an idle channel read 0.30 µA above code 192 after code 128 at typ and 0.46 µA at fast_hot. In runs of the chain bench alone on this machine, outside CI, one or two decks at a time beside other work, a deck took at most 113 s at typ, 172 s at slow_cold and 157 s at fast_hot, where the single deck took 314 s, 370 s and 323 s. The four decks cost about 45 % more CPU than the single deck, for the power-up that each repeats. The currents of codes 0 to 192 agreed with the single deck's within 0.03 µA at every corner and code 255 within 0.08 µA, and error_pct read 4.486 %, 20.099 % and 15.939 % against 4.495 %, 20.093 % and 15.938 %. `CHAIN_JOBS` limits how many decks run at once. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
 
 ## Use
 
