@@ -9,12 +9,14 @@
 .param vdd=3.3 vddd=1.2 vled=4.85 ledcase=0
 
 * SUPPLIES
-Vvdda vdda 0 {vdd}
-Vvddd vddd 0 {vddd}
-Vvled vled 0 {vled}
+* The supplies and the bench reference rise in the first microsecond. An operating point of
+* the powered block, with the rail's bandgap and the level-shifter latches, failed at slow_cold.
+Vvdda vdda 0 pwl(0 0 1u {vdd})
+Vvddd vddd 0 pwl(0 0 1u {vddd})
+Vvled vled 0 pwl(0 0 1u {vled})
 
 * BENCH REFERENCE
-Iref 0 iref 8u
+Iref 0 iref pwl(0 0 1u 8u)
 Rshunt iref 0 1meg
 Cpad_iref iref 0 2p
 
@@ -23,11 +25,12 @@ Xled vled led_k led
 Cpad_led led_k 0 2p
 
 * SWITCHES
-* Reset from 1 us, then a 255-count ramp from 1.45 us to 14.2 us.
-Vrst rst_drive 0 pwl(0 0 1u 0 1.001u {vddd} 1.4u {vddd} 1.401u 0)
-Vtrack track_drive 0 pwl(0 0 1u 0 1.001u {vddd} 14.2u {vddd} 14.201u 0)
-Vramp ramp_drive 0 pwl(0 0 1.45u 0 1.451u {vddd} 14.2u {vddd} 14.201u 0)
-Vpark park_drive 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 14.2u 0 14.201u {vddd})
+* Reset from 11 us, once the rail and the reference have settled, then a 255-count ramp from
+* 11.45 us to 24.2 us.
+Vrst rst_drive 0 pwl(0 0 11u 0 11.001u {vddd} 11.4u {vddd} 11.401u 0)
+Vtrack track_drive 0 pwl(0 0 11u 0 11.001u {vddd} 24.2u {vddd} 24.201u 0)
+Vramp ramp_drive 0 pwl(0 0 11.45u 0 11.451u {vddd} 24.2u {vddd} 24.201u 0)
+Vpark park_drive 0 pwl(0 {vddd} 11u {vddd} 11.001u 0 24.2u 0 24.201u {vddd})
 Rrst rst_drive rst_pin 50
 Rtrack track_drive track_pin 50
 Rramp ramp_drive ramp_pin 50
@@ -61,23 +64,23 @@ Cw_opamp_ref opamp_ref 0 20f
 
 * MEASUREMENT
 * A vector does not survive the second transient, so the first slope is kept as a variable.
-* The slope is taken over 200 counts of the ramp, from 3.45 us to 13.45 us.
+* The slope is taken over 200 counts of the ramp, from 13.45 us to 23.45 us.
 .control
 save v(held) v(vdda)
 alterparam vdd=3.0
 reset
-tran 5n 14.5u
-meas tran vdda_low avg v(vdda) from=3.45u to=13.45u
-meas tran start_low find v(held) at=3.45u
-meas tran end_low find v(held) at=13.45u
+tran 5n 24.5u
+meas tran vdda_low avg v(vdda) from=13.45u to=23.45u
+meas tran start_low find v(held) at=13.45u
+meas tran end_low find v(held) at=23.45u
 let slope_low = end_low - start_low
 set slope_low = "$&slope_low"
 alterparam vdd=3.6
 reset
-tran 5n 14.5u
-meas tran vdda_high avg v(vdda) from=3.45u to=13.45u
-meas tran start_high find v(held) at=3.45u
-meas tran end_high find v(held) at=13.45u
+tran 5n 24.5u
+meas tran vdda_high avg v(vdda) from=13.45u to=23.45u
+meas tran start_high find v(held) at=13.45u
+meas tran end_high find v(held) at=23.45u
 let supply_pct = 100 * abs((end_high - start_high) / $slope_low - 1)
 print supply_pct
 rusage time

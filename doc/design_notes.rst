@@ -103,11 +103,42 @@ Release pulse at every conversion
 
 Light at release after power-up
    With the floor, the first stage output sits lower in the forced state, and at the control's
-   release after power-up the sink passes up to 34 uA for about 20 ns (code0 bench, typ). The
-   first cut passed 67 uA there. No row covers this release yet.
+   release after power-up the sink passed up to 34 uA for about 20 ns (code0 bench, typ). In the
+   forced state the short ties the first-stage output to the op-amp output through the null
+   resistor, so it sat at 0.86 V, under the level where the drivers carry the 20 uA source, and
+   the pull-down took that current. Opening the short and the pull-down together let the source
+   lift the sink gate to 0.65 V for about 20 ns (26 uA on the release bench at typ). A second
+   pull-down, driven by the inverted late release, now holds the output for about 160 ns, while
+   a stronger lift (about 40 uA) charges the Miller capacitor by about 1 V, so the drivers carry
+   the source current when the output is let go. The release bench then read at most 1.18 uA at
+   every corner and LED case (release_current).
+
+Second stage on the switching rail
+   With its source on VSW, the second stage took its bias from a PMOS diode on VDDA, which sets
+   the wrong current while VSW sits up to 0.5 V below VDDA. The source is now ten 4/2 um units on
+   VSW, biased by a diode on VSW that two of the reference's 1 uA units feed through a cascode.
+   The input and floor pairs' wells moved from VDDA to VSW, not to their own sources, because
+   without the body effect the tail would fall below the first-stage output for inputs near
+   VSS. The pair then adds 404 to 432 fF to the held node at typ, 1 to 4 % more than before.
+
+NAND fed from shifters on another rail
+   With the NAND on VSW and the rst and park level shifters still on VDDA, park_high arrived at
+   3.6 V and kicked the NAND's middle node 46 mV below VSS when rst_high fell (3.646 V, stress
+   bench, fast_hot). A wider lower device only moved the worst pair to the PMOS. The overshoot
+   went with the shifters' move to VSW.
+
+Floor loop without a crossover
+   At fast_hot the op-amp output's lowest level (0.24 to 0.27 V) lies above the floor's
+   reference (0.22 V), so the floor never engages, and its loop gain stays at or below -31 dB
+   at every frequency. The floor bench takes such a level as 180 deg only after a checked
+   maximum of the loop gain shows it under 0 dB, and prints that it did so.
 
 Reference input
 ---------------
+
+Input pair's wells on VDDA
+   The amplifier's input pair had its wells on VDDA while its gates sit at the pin voltage, so
+   each saw 3.47 V from gate to bulk at fast_hot. The wells now sit on the pair's tail.
 
 Cascode line moved with VDDA
    The cascode diode of the copies was fed from a current that followed VDDA, so the pin moved
@@ -144,6 +175,12 @@ Bottom plate kicked by trackb
    The switch that took the boost capacitor's bottom plate to VSS on trackb threw the plate to
    -0.23 V whenever track rose. The guarded clear already covers either order of track and
    trackb, so we removed that switch.
+
+Hold capacitor sized for the whole node
+   The 16 units of 1.25 pF left the held node at 20.58 pF at typ with the hold switch, the
+   reset switch, the op-amp's input pair and the extracted wiring, read from the ramp current
+   and the held node's slope over 200 counts of a block run. The units are now 28.38 um a side
+   (1.21 pF), and the same run read 20.01 pF.
 
 Layout of the hold core
 -----------------------
@@ -189,6 +226,15 @@ Merged via stacks
    the hold switch's 2 x 2 stacks to TopMetal1 and broke TM1.b three times. It sets only the
    lower counts now, and the joined hold switch matches its first drawing shape for shape.
 
+Wells on the switching rail
+   The park PMOS moved from the mirror row's VDDA well to a well of its own on VSW. Placed at the
+   1.8 um well spacing, it broke NBL.c, the least p-well width of 3.2 um between wells of
+   different nets, since the deck grows a buried layer under both. It now sits 3.36 um below
+   the mirror row, with the park NMOS moved down with it. Its VSS line first touched the
+   capacitor's VSS line in Metal3 and left a notch (M3.b); the two are now apart and joined by
+   the VSS riser. In the hold switch the guard inverter's PMOS left the boost reference's well
+   for a VSW well at the row's right end, 1.98 um from the top-plate well.
+
 Bottom plate below VSS on the extracted switch
    With the hold switch extracted, the stress bench's worst pair moved to the clear device of the
    boost capacitor's bottom plate. The plate dips about 70 mV below VSS as a reset starts while
@@ -202,9 +248,16 @@ Level shifter
 Enable gate kicked over VDDA
    The device that opens each pull-down while set or clear forces the latch sat above the
    cascode. The latch edge kicked its gate 0.3 V above VDDA through the gate capacitance, which
-   put 3.90 V across the force inverter's PMOS (stress bench, fast_hot). The enable device now
-   sits under the cascode, where its drain swings less than VDDD, and the force inverters are
+   put 3.90 V across the force inverter's PMOS (stress bench, fast_hot). The enable device then
+   moved under the cascode, where its drain swings less than VDDD, and the force inverters are
    four times stronger.
+
+Thin-oxide drain lifted by the enable device
+   Under the cascode, the enable device's channel charge went into the floating node between
+   it and the thin-oxide input device when the safe state released, and lifted that drain to
+   1.79 V at fast_hot (stress bench, 1.2 V devices). The enable device now sits at the bottom of
+   each stack, with its source on VSS, and the thin-oxide device between it and the cascode. The
+   largest thin-oxide pair then fell to 1.33 V, set by the input inverter at VDDD 1.32 V.
 
 Switch edges
    The level shifters' sub-ns edges kicked the hold switch's gate, the boost bottom plate and
@@ -224,8 +277,99 @@ Terminal voltage at fast_hot
    stacked node overshoot by 30 to 50 mV on their own edges, which no sizing we tried removed.
    The row stays open, and the four attempts are recorded in ``doc/attempts``.
 
+Switching rail
+--------------
+
+The rail (``circuits/switch_rail.sp``) is a PMOS pass device driven by a low-gain error
+amplifier, which compares 5/13 of VSW with a bandgap reference built on the kit's substrate
+PNPs. Its failures, from its own ``rail_start`` and ``rail_loop`` benches unless a note names
+another.
+
+Start-up released too early
+   The start-up first sensed the core's NMOS diode voltage, but the core has a second, nearly
+   stable state with the emitters near 0.5 V and a few nA, at a similar diode voltage. It now
+   compares a copy of the core current with the leaker's current.
+
+Leakers and injector
+   A PMOS leaker with its gate at VSS drew 0.23 uA even 200 um long, so the leakers are gated
+   by VSW and by the pass gate and are off in operation. An injector gated by VSW kept feeding
+   the core while VSW lagged, the reference ran high and VSW followed VDDA to 3.59 V. A kick
+   device that the current comparison cuts off took its place.
+
+Core started late
+   With long devices in the core the gate line was slow, and the core started only at VDDA near
+   3.2 V. Shorter copies start in time, and only the core itself kept 2/8 um PMOS and 8/8 um
+   NMOS for matching.
+
+Stuck state in the operating point
+   The operating point found the core off with VSW at VDDA, the pass gate floating low and the
+   VSW-gated leaker off (rail_loop). The second leaker, on the pass gate, removes that state.
+
+Nodes kicked below VSS
+   The start node went below VSS through the leaker gates on VSW edges, and the dump gate
+   through the mirror's swing, each under a PMOS whose well is on VDDA (3.601 V). Diode floors
+   hold both off VSS.
+
+Overshoot on the supply ramp
+   A fixed 0.4 uA pull-up on the pass gate let VSW reach 3.58 V on a 1 us ramp to 3.6 V. A boost
+   that copies twice the amplifier's feedback side replaced it. The reference's PMOS gate line
+   lags VDDA on the ramp, so the copies ran high and VSW reached 3.45 V with no load, and 55 fF
+   on the reference rides that out while it still settles within 2 us at slow_cold. With no load
+   only the divider discharged the overshoot, over tens of us, so a dump turns on about 0.1 V
+   above the level and is off in regulation.
+
+Phase margin at full load
+   The margin was 47 deg at 30 uA, set by the amplifier's output pole. A gain resistor of
+   0.75 MOhm in place of 1.2 MOhm and smaller mirror and boost devices brought it to 60 deg at
+   the worst corner, at the cost of about 100 mV of load regulation. A Miller capacitor from VSW
+   to the pass gate lowered both the margin and the overshoot limit and was dropped.
+
+Offset of the bandgap
+   The amplifier and divider multiply the bandgap's offset about 25 times into VSW. With the
+   first core, 30 fixed-seed mismatch samples at tt and 3.6 V gave a clamp sigma of 84 mV, and
+   with the larger core 42.5 mV (3.08 to 3.24 V). No row covers the clamp's mismatch yet.
+
+VSW lagged VDDA in the channel
+   On the whole channel's powerup bench the pass gate rode up with VDDA through its own
+   capacitance before the reference and the amplifier ran, so VSW stood at 0.51 V with VDDA at
+   3.0 V. The safe state's logic on VSW was then unpowered while the op-amp's first stage on VDDA
+   ran, the sink gate floated to 0.36 V and the sink passed 8.2 uA with VLED first (fast_hot).
+   A diode-connected NMOS from VDDA to VSW now holds VSW within one body-biased threshold of
+   VDDA from the start, and is off in operation. The powerup current then read at most 2.14 uA.
+
+Pass gate past VDDA
+   With VSW up early, the pass gate passed VDDA by 0.4 mV where the supply ramp stops, across the
+   follower whose drain sat on VSS (3.6004 V, powerup bench, fast_hot). A diode now keeps the
+   follower's drain off VSS.
+
 Benches
 -------
+
+Pedestal taken at the drive edge
+   The pedestal bench took each ramped code's pedestal at the drive edge, which added the ramp's
+   own 2 ns of delay to every ramped code and nothing to code 0. Each ramped code is now
+   extrapolated to the stop of the ramp, the first of track and ramp to fall through half of
+   VDDA after its level shifter. The ramped pedestals moved by about -0.17 mV at slow_cold and
+   now lie within 0.05 mV of the model's table.
+
+Chain split
+   The cosimulated chain took up to 11 minutes a run on a slower machine and timed out there.
+   It is now a command bench (``scripts/chain.tcl``) that writes four decks of two strobes each
+   and runs them side by side. A deck with three strobes took 310 s at slow_cold on a loaded
+   machine. Code 192 after an idle channel read 0.30 uA (typ) and 0.46 uA (fast_hot) above code
+   192 after code 128, since the step from the code before has not died away 20 us after the
+   strobe, so the decks of codes 192 and 255 strobe the code before them first and do not read
+   it. The four decks cost about 45 % more CPU than one, since each powers up the channel.
+
+Chain's own decks
+   The cosimulation model names ``$ROOT``, which signoff fills in only in its own decks, so the
+   chain writes a copy of the top level with the project's path filled in. Tcl refused a read
+   pipe with its standard output redirected to a log, so the chain copies each pipe into its log.
+
+Loop bench reused a failed measure
+   A crossover or phase measure that failed kept the value of the held level before it. The loop
+   and floor benches now set each value out of range before its measure and stop when it stays
+   there.
 
 Cosimulated runs too slow
    At reltol 1e-4 the cosimulated chain took 14 CPU-minutes at typ, against 8, because every
@@ -283,6 +427,15 @@ Edges integrated under the new switch state
    now brings the held node up to its own time under the old state before it acts, and the two
    ticks then agreed within 10 uV at codes 0, 1, 254 and 255 (model sweep with a hand-written
    parameter file).
+
+Code 0 after a high code
+   The model's code-0 pedestal read +0.444 mV at slow_cold against the pedestal bench's
+   -0.161 mV. The model took it from the code 0 right after a code-224 hold, while the driver's
+   sense node was still falling from 0.78 V. The held node fell 0.18 mV after the reset opened,
+   jumped 0.9 mV at the hold edge and settled 0.5 mV above a rested code 0. The pedestal bench
+   was right. The block run now holds a second code 0 10 us later and takes code 0's pedestal,
+   reset level, droop and dark phase from it, which took the model's DNL at slow_cold from 0.193
+   to 0.020 LSB.
 
 Code 0's hold step spread over the low codes
    The pedestal table first held code 0's hold step (+0.19 mV at typ, where no ramp count runs
