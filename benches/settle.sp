@@ -8,8 +8,9 @@
 .include surroundings.sp
 
 * LOGIC INPUTS
-* RST_N is released at 8 us. Code 0 is strobed at 11 us and held, code 255 at 14 us.
-Vclk clk_source 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+* The clock starts at 7.5 us and RST_N is released at 8 us. Code 0 is strobed at 11 us and
+* held, code 255 at 14 us.
+Vclk clk_source 0 pulse(0 {vddd} 7.525u 1n 1n 24n 50n)
 Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd})
 Vstrobe strobe_source 0 pwl(0 0 11u 0 11.001u {vddd} 11.5u {vddd} 11.501u 0 14u 0 14.001u {vddd}
 + 14.5u {vddd} 14.501u 0)

@@ -6,16 +6,16 @@
 .include surroundings.sp
 
 * SWITCHES
-* Code 0 is strobed at 10 us and held for 30 us, so the loop reaches its code-0 state, and
-* code 1 is strobed at 40 us. Each strobe is followed by 2 counts of sync, 8 of reset, 1 of gap
+* Code 0 is strobed at 10 us and held for 20 us, so the loop reaches its code-0 state, and
+* code 1 is strobed at 30 us. Each strobe is followed by 2 counts of sync, 8 of reset, 1 of gap
 * and code counts of ramp, 50 ns each, as the control sets them.
-Vrst rst_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.5u {vddd} 10.501u 0 40.1u 0 40.101u {vddd}
-+ 40.5u {vddd} 40.501u 0)
-Vtrack track_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.55u {vddd} 10.551u 0 40.1u 0 40.101u {vddd}
-+ 40.6u {vddd} 40.601u 0)
-Vramp ramp_drive 0 pwl(0 0 40.55u 0 40.551u {vddd} 40.6u {vddd} 40.601u 0)
-Vpark park_drive 0 pwl(0 {vddd} 10.1u {vddd} 10.101u 0 10.55u 0 10.551u {vddd} 40.1u {vddd}
-+ 40.101u 0 40.6u 0 40.601u {vddd})
+Vrst rst_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.5u {vddd} 10.501u 0 30.1u 0 30.101u {vddd}
++ 30.5u {vddd} 30.501u 0)
+Vtrack track_drive 0 pwl(0 0 10.1u 0 10.101u {vddd} 10.55u {vddd} 10.551u 0 30.1u 0 30.101u {vddd}
++ 30.6u {vddd} 30.601u 0)
+Vramp ramp_drive 0 pwl(0 0 30.55u 0 30.551u {vddd} 30.6u {vddd} 30.601u 0)
+Vpark park_drive 0 pwl(0 {vddd} 10.1u {vddd} 10.101u 0 10.55u 0 10.551u {vddd} 30.1u {vddd}
++ 30.101u 0 30.6u 0 30.601u {vddd})
 Rrst rst_drive rst 50
 Rtrack track_drive track 50
 Rramp ramp_drive ramp 50
@@ -28,17 +28,17 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 * less the held node over the last 0.5 us.
 .control
 save i(vled_meter) v(xdut.sense) v(xdut.held)
-tran 5n 60u
-meas tran iled_code0 avg i(vled_meter) from=38u to=40u
-meas tran iled_code1 avg i(vled_meter) from=59.5u to=60u
-meas tran iled_5us avg i(vled_meter) from=44.5u to=45u
-meas tran iled_10us avg i(vled_meter) from=49.5u to=50u
+tran 5n 50u
+meas tran iled_code0 avg i(vled_meter) from=28u to=30u
+meas tran iled_code1 avg i(vled_meter) from=49.5u to=50u
+meas tran iled_5us avg i(vled_meter) from=34.5u to=35u
+meas tran iled_10us avg i(vled_meter) from=39.5u to=40u
 let code1_lsb = (iled_code1 - iled_code0) / (1m / 255)
 let step_5us_lsb = (iled_5us - iled_code0) / (1m / 255)
 let step_10us_lsb = (iled_10us - iled_code0) / (1m / 255)
 print code1_lsb step_5us_lsb step_10us_lsb
 let offset = v(xdut.sense) - v(xdut.held)
-meas tran offset_v avg offset from=59.5u to=60u
+meas tran offset_v avg offset from=49.5u to=50u
 let offset_mv = 1000 * offset_v
 print offset_mv
 * For the datasheet's plot

@@ -8,8 +8,8 @@
 .include surroundings.sp
 
 * LOGIC INPUTS
-* RST_N is released at 8 us and code 255 is strobed at 14 us.
-Vclk clk_source 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+* The clock starts at 7.5 us and RST_N is released at 8 us and code 255 is strobed at 14 us.
+Vclk clk_source 0 pulse(0 {vddd} 7.525u 1n 1n 24n 50n)
 Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd})
 Vstrobe strobe_source 0 pwl(0 0 14u 0 14.001u {vddd} 14.5u {vddd} 14.501u 0)
 Vcode0 code0_source 0 pwl(0 0 13.5u 0 13.501u {vddd})

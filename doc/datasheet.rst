@@ -424,7 +424,7 @@ them with gnuplot. The layout picture comes from ``make layout-picture`` (KLayou
 
 .. figure:: steps.png
 
-   LED current as code 1 follows code 0 held for 30 us, at typ (steps bench).
+   LED current as code 1 follows code 0 held for 20 us, at typ (steps bench).
 
 .. figure:: hold_core.png
 

@@ -78,11 +78,11 @@ if {[catch {
     write_columns [file join $folder droop.dat] "time_us change_mv" $rows
 
     # CODE 1 AFTER CODE 0
-    # Steps bench at typ: the LED current around the code-1 strobe at 40 us.
+    # Steps bench at typ: the LED current around the code-1 strobe at 30 us.
     set run [run_folder {steps spec steps typ}]
     set columns [dict get [measure::read_raw [file join $run steps.raw]] columns]
     write_columns [file join $folder steps.dat] "time_us current_ua" \
-        [window $columns i(vled_meter) 35e-6 60e-6 40e-6 1e6]
+        [window $columns i(vled_meter) 25e-6 50e-6 30e-6 1e6]
 } message]} {
     puts stderr "plots: $message"
     exit 1
