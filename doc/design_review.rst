@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before any design work, and a second reading of the plan and the
 specification added three cases. The plan's layout, model, control bench and flow had a review
-of their own (R12 to R16), and so did the first whole channel (R17 and R18). This table keeps
+of their own (R12 to R16), and so did the first whole channel (R17 and R18) and the landed
+design with the switching rail (R19 to R26 and R31 to R33). This table keeps
 each fault with its failing case, what we built against it, and the run that covers it. Figures
 come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
@@ -30,7 +31,8 @@ from their schematics, unless the row says otherwise.
        capacitor's bottom plate leaves the ramp node with track.
      - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner). The
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
-     - open, 3.669 V at fast_hot and 3.375 V at typ, with ``vgate_reset`` at most 2.72 V
+     - closed with the switching rail (R20), 3.600 V at fast_hot and 3.300 V at typ, with
+       ``vgate_reset`` at most 2.73 V
    * - R2
      - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
        could charge the held node and drive about 2 mA into the LED.
@@ -41,7 +43,7 @@ from their schematics, unless the row says otherwise.
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner). The overrange guard and the stopped-clock row are not built.
-     - partly closed, with the sink current at most 2.36 uA and the voltage 3.634 V at fast_hot, pending
+     - partly closed, with the sink current at most 2.14 uA and the voltage 3.600 V at fast_hot. The overrange guard and the stopped-clock row are pending
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -189,3 +191,93 @@ from their schematics, unless the row says otherwise.
        ngspice's trtol at 7, so the longer run stays within 10 CPU-minutes.
      - ``function_typ`` and ``function`` (chain).
      - closed, function_typ 4.49 % at typ and function 20.1 % at slow_cold
+   * - R19
+     - On another machine of the same kind the clean-clone run took 35 minutes and 213
+       CPU-minutes, and the chain timed out at all three corners.
+     - major
+     - The chain is a command bench that runs four cosimulated decks of two strobes side by side.
+       Every bench has a time-out of about three times its longest measured run, and the settle
+       and supply benches start their clock just before the release.
+     - The clean-clone ``.ci/run`` and its bench-time table in the README.
+     - closed where the README's table shows it
+   * - R20
+     - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
+       terminal_voltage read 3.669 V.
+     - blocker
+     - The switching rail VSW (``switch_rail``) supplies every circuit that switches rail to rail,
+       clamped near 3.1 V, and no PMOS well on VDDA faces a node near VSS (attempt 5 in
+       ``doc/attempts``).
+     - ``terminal_voltage``, ``powerup_voltage``, ``rail_level``, ``rail_level_low``,
+       ``rail_start``, ``rail_margin`` and the crossings.
+     - closed at the three corners, 3.600 V at fast_hot (devices across the supply pins)
+   * - R21
+     - The level shifters' thin-oxide pull-down drains reached 1.79 V at fast_hot as ``safe``
+       released.
+     - major
+     - The enable device sits at the bottom of each pull-down stack, so the thin-oxide drain no
+       longer floats under its channel charge.
+     - ``lv_voltage`` and ``lv_voltage_powerup`` (stress and powerup benches).
+     - closed, 1.334 V at fast_hot
+   * - R22
+     - function_typ read 4.49 % against 5 %, since the input pair and the wiring added about
+       0.9 pF to the held node.
+     - minor
+     - The hold capacitor's units are 28.38 um a side, so the held node is 20.01 pF at typ with
+       the input pair and the extracted wiring. The IREF pin voltage is unchanged.
+     - ``function_typ`` (chain).
+     - closed, 1.82 % at typ
+   * - R23
+     - The model's agreement could not see codes 0 to 4, and its code-0 pedestal (+0.444 mV at
+       slow_cold) differed from the pedestal bench's (-0.161 mV).
+     - minor
+     - The model bench runs codes 0 to 4 on the transistors and compares steps. The model took
+       code 0's pedestal while the driver still settled from a code-224 hold, so it now takes it
+       from a rested code 0.
+     - ``model_steps`` (model bench).
+     - closed, at most 0.024 LSB (fast_hot)
+   * - R24
+     - The loop bench could repeat a failed measure's old value, and the pedestal bench took
+       ramped codes at the drive edge.
+     - minor
+     - The loop and floor benches stop on a failed measure. The pedestal bench extrapolates
+       each ramped code to the ramp's stop.
+     - ``phase_margin``, ``floor_margin``, ``pedestal_spread`` and ``core_pedestal``.
+     - closed
+   * - R25
+     - The op-amp's output floor closed a loop at code 0 that no row showed, and the LED flashed
+       at up to 34 uA at the control's release after power-up.
+     - major
+     - The floor bench breaks that loop at code 0. A second pull-down holds the op-amp output at
+       release until the lift has charged the Miller capacitor.
+     - ``floor_margin`` (floor bench) and ``release_current`` (release bench, every LED case).
+     - closed, at least 90.2 deg and at most 1.18 uA
+   * - R26
+     - An inset rail would starve the sink at VDDA 3.0 V.
+     - major
+     - VSW is a clamp, in dropout at VDDA 3.0 V, with 13.6 mV of dropout at slow_cold.
+     - ``rail_level_low`` (stress bench, slow_cold), ``settle`` and ``fullscale``.
+     - closed
+   * - R31
+     - The hold switch's charge PMOS sees VSW on its gate while its source is on the boosted top
+       plate, and diag_current must start after the scan's first reset.
+     - minor
+     - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. The scan is not
+       built.
+     - ``rail_level`` and ``terminal_voltage``. diag_current comes with the scan.
+     - closed for the rail, open for the scan
+   * - R32
+     - The cosimulated chain stopped with a time step too small in the LED at code 192's hold
+       edge at an sf corner.
+     - minor
+     - A PWL-driven run of codes 128 and 192 at that corner passed on the landed circuits, so the
+       cosimulated decks' solver settings were the suspects. With the rail, loosening abstol in
+       the cosimulated decks stopped the chain at typ in the same way, and abstol now keeps its
+       default there. The sf corner is in ``make crossings`` with the chain.
+     - ``function`` at the crossings (``doc/crossings.rst``).
+     - open until the crossings are recorded
+   * - R33
+     - ``make chain`` failed on a fresh clone, since it did not draw the hold core.
+     - minor
+     - Every make target that runs a bench builds the RTL and the layout first.
+     - ``make test`` and ``make chain`` on a fresh clone with an empty HOME.
+     - closed
