@@ -32,7 +32,7 @@ from their schematics, unless the row says otherwise.
      - ``terminal_voltage`` (stress bench, codes 0, 255, 0, every LED case and corner). The
        deck also prints the hold-switch gate at the reset after code 255 (``vgate_reset``).
      - closed with the switching rail (R20), 3.600 V at fast_hot and 3.300 V at typ, with
-       ``vgate_reset`` at most 2.73 V
+       ``vgate_reset`` at most 2.75 V
    * - R2
      - VDDA up with VDDD at 0 V left the level-shifter latches at random, so track and ramp
        could charge the held node and drive about 2 mA into the LED.
