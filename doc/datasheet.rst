@@ -79,11 +79,15 @@ Block diagram
    snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
         | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
         v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
-   level_shifter x4 (1.2 -> 3.3 V) ----+             |
+   level_shifter x4 (1.2 V -> VSW) ----+             |
         ^ safe                                       v
-   supply_monitor (VDDA domain)        driver: opamp --> sink NMOS --> LED_K pad (2 pF)
+   supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF)
                                                 ^         |   clamp, keeper   ^
                                                 +- sense -+- rppd 1.02 kOhm    LED to VLED
+
+   VDDA --> switch_rail --> VSW, min(VDDA - 0.1 V, about 3.1 V): level shifters, supply monitor,
+            (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard
+             PMOS pass)
 
 Pins
 ----

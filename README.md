@@ -4,6 +4,8 @@ snoramp is an 8-bit, 1 mA pulse-width-to-current stimulus channel for an implant
 
 The ramp slope is I/C, with I a 1:5 copy of the 8 µA bench reference, so VDDA does not enter it. The technique comes from the pulse-width-modulated DAC of the doctoral thesis on a CMOS-based multi-sensor optogenetic implant (Section 4.2.6.2, Pulse Width Modulated DAC), which discharged a MOS capacitor from the supply through a long NMOS. We keep the time-to-voltage conversion and replace the MOS capacitor with MIM, the 5 V drive with a 3.3 V sink, the supply-referenced discharge with a ground-referenced constant-current ramp, and the plain switch with a bootstrapped one.
 
+Every circuit that switches rail to rail runs from VSW, a rail that follows VDDA up to a clamp near 3.1 V set by a bandgap on the kit's substrate PNPs, so at VDDA 3.6 V an edge that kicks a node past either end of VSW leaves every device pair under 3.6 V. The level shifters, the supply monitor, the op-amp's second stage with its forcing and release, the driver's NAND and the hold switch's guard sit on VSW, and no PMOS whose terminals reach VSS has its well on VDDA.
+
 Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's 3.3 V devices. The control is synthesisable SystemVerilog, cosimulated in ngspice through `d_cosim` and Icarus where the logic must act, and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the channel, around the same control, takes its parameters from block runs at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
@@ -17,11 +19,15 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
  snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
       | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
       v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
- level_shifter x4 (1.2 -> 3.3 V) ----+             |
+ level_shifter x4 (1.2 V -> VSW) ----+             |
       ^ safe                                       v
- supply_monitor (VDDA domain)        driver: opamp --> sink NMOS --> LED_K pad (2 pF)
+ supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF)
                                               ^         |   clamp, keeper   ^
                                               +- sense -+- rppd 1.02 kOhm    LED to VLED
+
+ VDDA --> switch_rail --> VSW, min(VDDA - 0.1 V, about 3.1 V): level shifters, supply monitor,
+          (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard
+           PMOS pass)
 ```
 
 ## Ports
