@@ -162,104 +162,104 @@ the highest over the three corners. The row is the one that judges the figure in
      - Row
    * - LED current, code 255
      - 20 us after the strobe
-     - 0.799
-     - 0.955
-     - 1.159
+     - 0.822
+     - 0.982
+     - 1.191
      - mA
      - extracted
      - function
    * - LED current, code 0
      - 20 us after the strobe
-     - 0.245
-     - 0.260
-     - 0.618
+     - 0.230
+     - 0.263
+     - 1.027
      - uA
      - extracted
      - function
    * - Current step, code 1 after code 0
      - 20 us after the strobe
-     - 0.705
-     - 0.847
-     - 0.952
+     - 0.723
+     - 0.870
+     - 0.927
      - LSB
      - extracted
      - code1_step
    * - DNL
      - largest over all 256 codes
-     - 0.015
-     - 0.097
-     - 0.193
+     - 0.032
+     - 0.040
+     - 0.043
      - LSB
      - model
      - dnl
    * - INL
      - largest over all 256 codes, endpoint line
-     - 0.104
-     - 0.152
-     - 0.251
+     - 0.072
+     - 0.077
+     - 0.120
      - LSB
      - model
      - inl
    * - Model against transistors
      - held voltage, codes 1, 64, 128, 192, 255
-     - 0.143
-     - 0.205
-     - 0.217
+     - 0.172
+     - 0.219
+     - 0.268
      - LSB
      - model
      - model_agreement
    * - Settling time, code 255 after code 0
      - from the strobe to within 1 LSB
-     - 13.32
      - 13.33
      - 13.35
+     - 13.36
      - us
      - extracted
      - settle
    * - Full-scale change
      - VDDA 3.0 to 3.6 V, −20 to 85 °C, against 3.3 V and 27 °C
-     - −1.33
+     - −1.32
      -
-     - +0.88
+     - +0.86
      - %
      - extracted
      - fullscale
    * - Ramp slope change
      - VDDA 3.0 to 3.6 V
-     - 0.076
-     - 0.088
-     - 0.111
+     - 0.021
+     - 0.024
+     - 0.042
      - %
      - extracted
      - slope_supply
    * - Held voltage droop
      - 200 us at 85 °C, codes 0 and 255
-     - 0.035
-     - 0.035
-     - 0.160
+     - 0.076
+     - 0.076
+     - 0.184
      - mV
      - extracted
      - droop
    * - Pedestal spread
      - codes 0, 1, 64, 128, 192, 255
-     - 0.092
-     - 0.107
-     - 0.118
+     - 0.208
+     - 0.234
+     - 0.273
      - mV
      - extracted
      - pedestal_spread
    * - Driver phase margin
      - normal LED, 2 pF pad, 1 LSB to 1.25 mA
-     - 84.0
-     - 91.4
-     - 95.4
+     - 83.5
+     - 91.3
+     - 95.2
      - deg
      - schematic
      - phase_margin
    * - VDDA current
      - LED excluded, converting
      -
-     - 51.4
+     - 55.2
      -
      - uA
      - extracted
@@ -274,9 +274,9 @@ the highest over the three corners. The row is the one that judges the figure in
      - none (refloop bench)
    * - Largest voltage on a device
      - codes 0, 255, 0, each LED case, VLED 5.0 V
-     - 3.079
-     - 3.375
-     - 3.669
+     - 3.018
+     - 3.300
+     - 3.600
      - V
      - extracted
      - terminal_voltage
@@ -297,9 +297,10 @@ the highest over the three corners. The row is the one that judges the figure in
      - flow
      - hold_slack_slow, hold_slack_fast
 
-The largest device voltage misses its 3.6 V limit at fast_hot, where VDDA is 3.6 V and nodes
-that switch rail to rail overshoot the rails on their own edges. The row stands in
-``signoff/pending``. The IREF pin figure is the pin voltage that the refloop bench prints at each
+The largest device voltage is 3.600 V at fast_hot, where VDDA is 3.6 V, across devices that sit
+between the supply pins themselves. Every circuit that switches rail to rail runs from the
+switching rail VSW, clamped near 3.1 V, so no switching node comes within 0.3 V of the limit.
+The IREF pin figure is the pin voltage that the refloop bench prints at each
 corner, which no row judges. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
 at 1.32 V and −40 °C.
 
@@ -457,8 +458,8 @@ MOS capacitor to MIM
    resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
    below 3.2 V with VLED at 5.0 V, from 2.92 to 2.99 V at typ and at most 3.19 V at fast_hot
    with the normal LED (LED_K in the powerup runs of the same ``.ci/run``, hold core
-   extracted). Every device stays below 3.6 V at typ (3.375 V) and slow_cold (3.079 V), but at
-   fast_hot the largest device voltage is 3.669 V, and that row is still open.
+   extracted). Every device stays at or below 3.6 V, with 3.300 V at typ, 3.018 V at slow_cold and
+   3.600 V at fast_hot, where the largest pairs are devices across the supply pins.
 
 Discharge from the supply to a ground-referenced ramp
    The source design's discharge current followed VDD, so the full-scale time moved from
@@ -469,10 +470,10 @@ Discharge from the supply to a ground-referenced ramp
 Plain switch to bootstrapped switch
    A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
-   code (spread at most 0.118 mV) and the ramp passes up to full scale. With the boost
+   code (spread at most 0.273 mV) and the ramp passes up to full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
-   0.570 LSB and an INL of 7.18 LSB, against 0.015 and 0.104 LSB for the bootstrapped switch.
+   0.651 LSB and an INL of 10.42 LSB, against 0.032 and 0.072 LSB for the bootstrapped switch.
    These figures come from the faults check of the same ``.ci/run``, which applies
-   ``tests/faults/plain_switch.patch`` to a copy of the project. On such a copy the pedestal
-   bench at fast_hot shows why: the ramp slows over the last 30 codes, to half its slope in the
-   last few, and code 255 holds 31.6 mV low.
+   ``tests/faults/plain_switch.patch`` to a copy of the project. On such a copy, before the
+   switching rail, the pedestal bench at fast_hot showed why: the ramp slowed over the last 30
+   codes, to half its slope in the last few, and code 255 held 31.6 mV low.

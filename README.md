@@ -63,28 +63,36 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typ (chain.error_pct) | at most 5 % | 4.49 % | typ | hold core extracted | met |
-| function (chain.error_pct) | at most 30 % | 20.1 % | slow_cold | hold core extracted | met |
-| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.35 µs | fast_hot | hold core extracted | met |
-| fullscale (fullscale.error_pct) | ±5 % | −1.33 % | slow_cold, 3.0 V, 85 °C | hold core extracted | met |
-| slope_supply (slope.supply_pct) | at most 0.5 % | 0.111 % | fast_hot | hold core extracted | met |
-| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.669 V | fast_hot, LED case 0 | hold core extracted | missed, pending |
-| phase_margin (loop.pm_deg) | at least 50° | 84.0° | fast_hot | schematic | met |
-| supply_current (supply.ivdda_ua) | at most 100 µA | 51.4 µA | typ | hold core extracted | met |
-| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.160 mV | fast_hot | hold core extracted | met |
-| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.118 mV | fast_hot | hold core extracted | met |
-| core_pedestal, hold core (pedestal.spread_mv) | at most 2 mV | 0.124 mV | fast_hot | hold core extracted | met |
-| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.164 LSB | typ, sample 4 | hold core extracted | met |
-| code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.705 LSB | slow_cold | hold core extracted | met |
-| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.654 LSB | typ, sample 13 | hold core extracted | met |
-| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.634 V | fast_hot | hold core extracted | missed, pending |
-| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.36 µA | slow_cold | hold core extracted | met |
-| reference_margin, project (refloop.pm_deg) | at least 50° | 65.1° | fast_hot | schematic | met |
+| function_typ (chain.error_pct) | at most 5 % | 1.82 % | typ | hold core extracted | met |
+| function (chain.error_pct) | at most 30 % | 19.09 % | fast_hot | hold core extracted | met |
+| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.37 µs | fast_hot | hold core extracted | met |
+| fullscale (fullscale.error_pct) | ±5 % | −1.32 % | slow_cold, 3.0 V, 85 °C | hold core extracted | met |
+| slope_supply (slope.supply_pct) | at most 0.5 % | 0.042 % | fast_hot | hold core extracted | met |
+| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.600 V | fast_hot, LED case 0 | hold core extracted | met |
+| phase_margin (loop.pm_deg) | at least 50° | 83.5° | fast_hot | schematic | met |
+| supply_current (supply.ivdda_ua) | at most 100 µA | 55.2 µA | typ | hold core extracted | met |
+| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.184 mV | fast_hot | hold core extracted | met |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.273 mV | fast_hot | hold core extracted | met |
+| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.164 LSB | typ, sample 13 | hold core extracted | met |
+| dnl (model.dnl_lsb) | at most 0.5 LSB | 0.043 LSB | slow_cold | model | met |
+| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.120 LSB | slow_cold | model | met |
+| model_agreement (model.agree_lsb) | at most 1 LSB | 0.268 LSB | fast_hot | model against hold core extracted | met |
+| model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.022 LSB | slow_cold | model against hold core extracted | met |
+| code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.723 LSB | slow_cold | hold core extracted | met |
+| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.771 LSB | typ, sample 27 | hold core extracted | met |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.17 µA | slow_cold | hold core extracted | met |
+| rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.182 V | fast_hot, LED case 1 | hold core extracted | met |
+| rail_level_low, project (stress.rail_drop_v, VDDA 3.0 V) | at most 0.1 V | 0.041 V | slow_cold | hold core extracted | met |
+| rail_start, project (powerup.rail_start_pct) | at most 5 % | 0.91 % | typ, order 2 | hold core extracted | met |
+| rail_margin, project (rail_loop.pm_deg) | at least 50° | 60.0° | slow_cold at VDDA 3.6 V | schematic | met |
+| lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot | hold core extracted | met |
+| lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.323 V | fast_hot | hold core extracted | met |
+| floor_margin, project (floor.pm_deg) | at least 50° | 90.2° | slow_cold | schematic | met |
+| release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.29 µA | fast_hot, LED case 2 | hold core extracted | met |
+| reference_margin, project (refloop.pm_deg) | at least 50° | 64.5° | fast_hot | schematic | met |
 | reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | schematic | met |
-| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.32 V | slow_cold | schematic | met |
-| dnl (model.dnl_lsb) | at most 0.5 LSB | 0.193 LSB | slow_cold | model | met |
-| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.251 LSB | slow_cold | model | met |
-| model_agreement (model.agree_lsb) | at most 1 LSB | 0.217 LSB | fast_hot | model against hold core extracted | met |
+| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.31 V | slow_cold | schematic | met |
 | logic_bench (logic.failures) | 0 | 0 | typ | model and RTL | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | typ | RTL | met |
 | flow_violations (flow.violations) | 0 | 0 | flow | routed control | met |
@@ -93,39 +101,17 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
 | hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
 
-At typ the terminal voltage is at most 3.375 V and at slow_cold 3.079 V. At fast_hot, where VDDA is 3.6 V, the boost capacitor's bottom plate in the hold switch and nodes of the level shifters and the supply monitor overshoot the rails on their own edges (see `doc/design_notes.rst`).
+Both configurations print SIGNOFF PASS. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.018 V. The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
 
-The model bench (`model/bench.tcl`) runs one block run of the channel with PWL-driven switches at its corner: a 320-count ramp for the slope table and the switch delays, four codes for the pedestals, long holds for the droop, a second code 0 for the code-0 pedestal once the driver has come down from the code before, and code 255 after code 0 for the driver. It writes those figures into its run folder as the model's parameters, runs the model (`model/snoramp_model.sv`) over every code in Icarus, and runs the transistors at codes 0 to 4, 64, 128, 192 and 255. model_agreement compares the held voltages at codes 1, 64, 128, 192 and 255, and model_steps the steps from code 0 to code 4. Each corner took at most 228 s. The logic bench (`logic/control_bench.sv` and `logic/reset_test.sv`) checked 582 conversions of the model with its nominal parameters (`tests/cases/model_typical.txt`, written by `make model-parameters`), 130 dropped strobes and 25 resets in a ramp, and its held voltages lay at most 0.152 LSB from the model's endpoint line. The flow bench (`flow/run.tcl`) routes the control at 20 MHz in a core of 100.8 by 102.06 µm and times it at the slow corner (1.08 V, 125 °C) and the fast corner (1.32 V, −40 °C).
+The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size fails phase_margin, the hold switch made plain fails dnl at fast_hot, the ramp counter loaded with the code fails logic_bench, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
-The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size gives 25.6° at fast_hot (phase_margin), the hold switch made plain gives a DNL of 0.570 LSB at fast_hot (dnl), the ramp counter loaded with the code gives 554 failures (logic_bench), and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
-
-The driver's input-referred offset, read by the steps bench as the sense node less the held node with code 1 settled, has a sigma of 0.37 mV over the 30 mismatch samples of code1_step_mismatch at typ (mean 0.01 mV, −0.70 to +0.70 mV). The hold core's configuration passes DRC and LVS for all four cells, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
+The hold core's configuration passes DRC, LVS and extraction for all four cells, with the switching rail's `vsw` port drawn on the hold switch and the ramp source, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
 ![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
 
-The figures at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and each process with the other passives) come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`.
+The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. They come from a run before the switching rail, and the crossings have not been run again with it.
 
-The same run took these times, each ngspice run on one thread with eight at once, from the start of a run's deck to the last file it wrote. The whole `.ci/run` took 22 minutes and about 128 CPU-minutes on 8 cores, of which the faults check took 6 minutes at the end.
-
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| steps | 33 | 60 s | 25.8 min |
-| chain (cosimulated) | 3 | 545 s | 24.5 min |
-| fullscale | 12 | 69 s | 12.2 min |
-| model (command, block run, Icarus, five codes) | 3 | 228 s | 9.7 min |
-| powerup | 36 | 21 s | 9.0 min |
-| code0 | 30 | 20 s | 8.5 min |
-| settle (cosimulated) | 3 | 171 s | 7.6 min |
-| stress | 9 | 55 s | 7.2 min |
-| pedestal, in each configuration | 6 | 51 s | 4.5 min |
-| droop | 3 | 72 s | 3.4 min |
-| supply (cosimulated) | 1 | 131 s | 2.2 min |
-| slope | 3 | 34 s | 1.5 min |
-| flow (command, 2 cores) | 1 | 78 s | 1.3 min |
-| loop, refloop, refstart, logic | 13 | 15 s | 0.7 min |
-| faults (three models, three loops, one logic) | 7 | 205 s | 9.7 min |
-
-The chain bench above ran as one deck of all six codes. It now runs as four cosimulated decks side by side, each from its own power-up with two strobes 20.4 µs apart: codes 0 and 1, codes 64 and 128, code 192 after code 128, and code 255 after code 192, where the first code of the last two decks is strobed and not read, so that every code follows the code it followed in the single deck. The reading 20 µs after a strobe still carries a little of the step from the code before: code 192 after an idle channel read 0.30 µA above code 192 after code 128 at typ and 0.46 µA at fast_hot. In runs of the chain bench alone on this machine, outside CI, one or two decks at a time beside other work, a deck took at most 113 s at typ, 172 s at slow_cold and 157 s at fast_hot, where the single deck took 314 s, 370 s and 323 s. The four decks cost about 45 % more CPU than the single deck, for the power-up that each repeats. The currents of codes 0 to 192 agreed with the single deck's within 0.03 µA at every corner and code 255 within 0.08 µA, and error_pct read 4.486 %, 20.099 % and 15.939 % against 4.495 %, 20.093 % and 15.938 %. `CHAIN_JOBS` limits how many decks run at once. The hold core's DRC, LVS and extraction of its four cells took under a minute. function_typ at 4.49 % is close to its limit. The larger input pair of the op-amp adds about 0.4 pF of gate capacitance to the held node. On the all-schematic chain at typ, run while the driver was mended, that moved function_typ from 2.12 % to 3.96 %, and the extracted wiring of the drawn core adds the rest.
+BENCHTIMES
 
 ## Use
 
