@@ -3,8 +3,10 @@ Crossings
 
 The three sign-off corners pair slow transistors with low supply, cold and slow passives, and
 fast transistors with high supply, heat and fast passives. The specification's ranges also allow
-the crossings, so we run each block's shortest bench once at four more corners, held to the same
-limits as the sign-off rows. The configuration is ``sweeps/crossings.toml``, run outside CI by
+the crossings, so we run each block's shortest bench once at five more corners, held to the same
+limits as the sign-off rows. The fifth, sf transistors at the high supply and cold, is where the
+cosimulated chain once stopped at a hold edge. The configuration is ``sweeps/crossings.toml``,
+run outside CI by
 
 ::
 
@@ -52,15 +54,23 @@ configuration.
      - wcs
      - 1.32 V
      - 5.0 V
+   * - sf_cold_high
+     - sf
+     - 3.6 V
+     - -20 °C
+     - wcs
+     - 1.08 V
+     - 5.0 V
 
-The rows that set VLED or the temperature themselves (terminal_voltage, powerup and droop) keep
-those settings here too.
+The rows that set VLED, VDDA or the temperature themselves (terminal_voltage, the power-up and
+rail rows, droop) keep those settings here too.
 
 Results
 -------
 
-One run of ``make crossings`` on 8 cores, 50 CPU-minutes and 8 minutes in all, gave these
-figures. Where a row has several points (LED cases, supply orders), the worst is given.
+One run of ``make crossings`` on 8 cores, in 12 minutes, gave these figures. Where a row has
+several points (LED cases, supply orders), the worst is given. A run that ngspice stopped gives
+no figure, and the table gives the time of the stop instead.
 
 .. list-table::
    :header-rows: 1
@@ -71,92 +81,189 @@ figures. Where a row has several points (LED cases, supply orders), the worst is
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
+     - sf_cold_high
+   * - function (chain)
+     - at most 30 %
+     - 17.83
+     - stopped at 3.56 us
+     - stopped at 4.46 us
+     - 19.63
+     - stopped at 7.25 us
    * - settle (settle)
      - at most 20 us
-     - 13.32
-     - 13.35
-     - 13.34
      - 13.33
+     - stopped at 3.56 us
+     - stopped at 4.46 us
+     - 13.36
+     - stopped at 7.25 us
    * - slope_supply (slope)
      - at most 0.5 %
-     - 0.076
-     - 0.111
-     - 0.104
-     - 0.082
+     - 0.021
+     - 0.042
+     - 0.030
+     - 0.024
+     - 0.018
    * - terminal_voltage (stress)
      - at most 3.6 V
-     - **3.673**
-     - 3.131
-     - 3.176
-     - **3.660**
+     - 3.600
+     - 3.145
+     - 3.208
+     - 3.600
+     - 3.600
    * - phase_margin (loop)
      - at least 50 deg
-     - 95.4
-     - 84.0
-     - 90.2
-     - 91.1
+     - 93.3
+     - 83.5
+     - 90.1
+     - 92.7
+     - 95.5
    * - droop (droop, 85 °C)
      - at most 2 mV
-     - 0.070
-     - 0.160
-     - 0.050
-     - 0.121
+     - 0.114
+     - 0.166
+     - 0.065
+     - 0.141
+     - 0.155
    * - pedestal_spread (pedestal)
      - at most 2 mV
-     - 0.137
-     - 0.092
-     - 0.221
-     - 0.141
+     - no operating point
+     - 0.163
+     - 0.177
+     - 0.281
+     - 0.322
    * - code0_current (code0, no mismatch)
      - at most 1 LSB
      - 0.052
-     - 0.365
-     - 0.080
-     - 0.153
+     - 0.402
+     - 0.071
+     - 0.285
+     - 0.053
    * - code1_step (steps)
      - 0.5 to 1.5 LSB
-     - 0.695
-     - 0.842
-     - 1.067
-     - 0.621
+     - 0.713
+     - 0.853
+     - 1.090
+     - 0.566
+     - stopped at 30.10 us
    * - powerup_voltage (powerup)
      - at most 3.6 V
-     - **3.603**
-     - 3.191
-     - 3.003
-     - **3.631**
+     - 3.600
+     - 3.189
+     - 3.000
+     - 3.600
+     - 3.600
    * - powerup_current (powerup)
      - at most 3.92 uA
-     - 2.70
-     - 1.81
-     - 2.10
-     - 2.58
+     - 2.50
+     - 1.53
+     - 1.92
+     - 2.11
+     - 2.35
    * - reference_margin (refloop)
      - at least 50 deg
-     - 70.6
-     - 67.1
-     - 69.2
-     - 69.3
+     - 70.0
+     - 66.8
+     - 68.7
+     - 69.1
+     - 69.5
    * - reference_start (refstart)
      - ±5 %
      - -1.47
      - -1.75
-     - -1.44
+     - -1.45
      - -1.79
+     - -1.46
    * - reference_pin (refstart)
      - at most 3.0 V
      - 2.33
      - 2.06
      - 2.29
      - 2.09
+     - 2.26
+   * - rail_level (stress)
+     - at most 3.35 V
+     - 3.107
+     - 2.997
+     - 2.997
+     - 3.142
+     - 3.109
+   * - rail_level_low (stress, VDDA 3.0 V)
+     - at most 0.1 V
+     - not run
+     - 0.029
+     - 0.032
+     - not run
+     - not run
+   * - rail_start (powerup)
+     - at most 5 %
+     - 0.55
+     - 0.16
+     - 0.40
+     - 1.05
+     - 0.54
+   * - rail_margin (rail_loop)
+     - at least 50 deg
+     - 60.0
+     - 67.6
+     - 63.7
+     - 64.9
+     - 59.2
+   * - lv_voltage (stress)
+     - at most 1.5 V
+     - 1.112
+     - 1.334
+     - 1.112
+     - 1.334
+     - 1.106
+   * - lv_voltage_powerup (powerup)
+     - at most 1.5 V
+     - 1.081
+     - 1.323
+     - 1.081
+     - 1.323
+     - 1.082
+   * - floor_margin (floor)
+     - at least 50 deg
+     - 90.3
+     - no crossover
+     - 88.9
+     - no crossover
+     - 90.5
+   * - release_current (release)
+     - at most 3.92 uA
+     - 0.72
+     - 3.01, and the corrosion case stopped at 3.56 us
+     - 0.58
+     - 1.07
+     - 0.82
 
-Every block works at every crossing, and every row is met except the two terminal-voltage rows
-at the two crossings with VDDA at 3.6 V. These are the same misses as at fast_hot, where VDDA is
-3.6 V too, and they stand in ``signoff/pending`` as rows of the crossings configuration. At
-slow_cold_high the stress bench's worst pair is the hold switch's bottom-plate clear device,
-whose drain (the boost capacitor's bottom plate) dips below VSS while its gate sits at VDDA. The
-power-up worst pairs are in the supply monitor and the level shifters, as at fast_hot.
+With the switching rail, terminal_voltage and powerup_voltage are met at every crossing. At the
+three crossings with VDDA at 3.6 V they read exactly 3.600 V, and the stress bench names the
+rail's bypass device, which sits across the supply pins, as the worst pair there. Before the
+rail they read 3.673 V and 3.603 V at slow_cold_high and 3.660 V and 3.631 V at
+fast_slow_passives. Every other row that gave a figure meets its limit. Where the floor loop's
+gain stays below 0 dB at every held level the floor bench prints 180 deg, given here as no
+crossover.
 
-The smallest code-1 step, 0.621 LSB at fast_slow_passives, and the largest, 1.067 LSB at
+The smallest code-1 step, 0.566 LSB at fast_slow_passives, and the largest, 1.090 LSB at
 slow_fast_passives, follow the passives, since the sense resistor and the hold capacitor set the
 current of one code.
+
+Runs that stopped
+-----------------
+
+Eighteen runs did not finish, and their rows stand in ``signoff/pending``.
+
+- The chain's four decks and the settle bench share the power-up before their first strobe, and
+  at fast_hot_low, slow_fast_passives and sf_cold_high every one of them stopped with a time
+  step too small at the same instant (3.56, 4.46 and 7.25 us), naming the LED diode. The release
+  bench's corrosion case at fast_hot_low stopped at 3.56 us too, naming the IREF node. In each
+  case the stop comes as the supply monitor's ``safe`` starts to fall, that is, as the forced
+  state is let go.
+- The steps bench at sf_cold_high stopped at 30.10 us, on the first edge of the code-1
+  conversion's reset, naming the LED diode.
+- The pedestal bench at slow_cold_high found no operating point. It is the one bench of the
+  channel that starts from a DC operating point of the powered core rather than from a power-up.
+
+What we found about the stops is in the design notes, under Benches. The cause is not found,
+so the cosimulated chain has no figure at the sf corner yet.

@@ -274,7 +274,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - none (refloop bench)
    * - Largest voltage on a device
      - codes 0, 255, 0, each LED case, VLED 5.0 V
-     - 3.018
+     - 3.052
      - 3.300
      - 3.600
      - V
@@ -378,27 +378,27 @@ is the code-0 current, both read 20 us after their strobe by the chain bench.
      - Full-scale error
      - LSB
    * - typ
-     - 0.260 uA
-     - 3.55 uA
-     - 0.955 mA
-     - −4.49 %
-     - 3.74 uA
+     - 0.263 uA
+     - 3.64 uA
+     - 0.982 mA
+     - −1.82 %
+     - 3.85 uA
    * - slow_cold
-     - 0.245 uA
-     - 3.04 uA
-     - 0.799 mA
-     - −20.1 %
-     - 3.13 uA
+     - 0.230 uA
+     - 3.03 uA
+     - 0.822 mA
+     - −17.8 %
+     - 3.22 uA
    * - fast_hot
-     - 0.618 uA
-     - 4.32 uA
-     - 1.159 mA
-     - +15.9 %
-     - 4.54 uA
+     - 1.027 uA
+     - 4.64 uA
+     - 1.191 mA
+     - +19.1 %
+     - 4.67 uA
 
 The full-scale error follows the MIM capacitance and the rppd resistance, which move together
 by about ±10 % between the kit's passive corners. Over supply and temperature at one process
-corner the full scale moves by at most 1.33 %. The op-amp's input-referred offset has a sigma of
+corner the full scale moves by at most 1.32 %. The op-amp's input-referred offset has a sigma of
 0.37 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
 below 0.164 LSB over the same 30 samples (code0 bench).
 
@@ -458,7 +458,7 @@ MOS capacitor to MIM
    resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
    below 3.2 V with VLED at 5.0 V, from 2.92 to 2.99 V at typ and at most 3.19 V at fast_hot
    with the normal LED (LED_K in the powerup runs of the same ``.ci/run``, hold core
-   extracted). Every device stays at or below 3.6 V, with 3.300 V at typ, 3.018 V at slow_cold and
+   extracted). Every device stays at or below 3.6 V, with 3.300 V at typ, 3.052 V at slow_cold and
    3.600 V at fast_hot, where the largest pairs are devices across the supply pins.
 
 Discharge from the supply to a ground-referenced ramp

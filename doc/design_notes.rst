@@ -412,6 +412,36 @@ Parameters used only in ``.if``
    ``.if`` lines. The LED model now takes its case as an instance parameter, ``state={ledcase}``,
    and the powerup bench writes its supply order into the source times.
 
+Time step too small at the release of the forced state
+   At three of the five crossings every power-up of the chain and settle decks stopped with a
+   time step too small, naming the LED diode, and so did the release bench's corrosion case at
+   fast_hot_low, naming the IREF node. Each stop comes as the supply monitor's ``safe`` starts
+   to fall. A monitor delay capacitor of 12 um in place of 10 um moved the stop at fast_hot_low
+   from 3.56 to 4.90 us with the release, and one of 8 um let the run through. In the stopped
+   runs we took apart, the run got through with the level shifters kept forced, the driver kept
+   forced, the hold core kept in reset, or the LED replaced by 1 GOhm, and it stopped again
+   with the LED replaced by the rupture case's capacitor, naming the rail's substrate PNP. None
+   of these is a design change, and none shows a fault: wherever the release bench finishes,
+   the LED current at the release stays under 3.1 uA.
+
+   With a step limit of 50 ns in place of 5 ns, 18 of the 30 mismatch samples of the code0
+   bench at typ stopped at the release. At that limit, 7 of 8 of those samples stopped again
+   with the monitor's delay inverter made a Schmitt trigger, and 3 of 8 with rst and park held
+   high through the release. abstol 1e-12, gmin 1e-11, rshunt 1e12, maxord 1 and a larger
+   pivot tolerance each let some stopped runs through and stopped others, and KLU and itl4 up
+   to 100 changed nothing. Ideal resistors in place of the kit's rppd and rhigh did not remove
+   the stop in the one run we tried. The LED's junction charge moved into a fixed 5 pF
+   capacitor beside its diode, since ngspice's diode counts its charge current in its own
+   convergence test, let the chain finish at four crossings rather than two, but the chain then
+   stopped at fast_slow_passives, so the LED model is unchanged. The benches keep their 5 ns
+   step limit, and the stops stand in ``signoff/pending`` until their cause is found.
+
+Pedestal bench without a power-up
+   The pedestal bench starts from a DC operating point of the hold core, the driver and the
+   rail, which failed at slow_cold_high in ``make crossings`` even with ngspice's transient
+   start. It passes at the sign-off corners. Raising its supplies from zero, as the channel's
+   other benches do, means moving every time in its measures, and it is listed until then.
+
 Model
 -----
 

@@ -8,7 +8,8 @@ design with the switching rail (R19 to R26 and R31 to R33). This table keeps
 each fault with its failing case, what we built against it, and the run that covers it. Figures
 come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
-from their schematics, unless the row says otherwise.
+from their schematics, unless the row says otherwise. The crossings' figures come from
+``make crossings`` (``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ from their schematics, unless the row says otherwise.
      - Every copy is cascoded, with its drain at the pin voltage, and built from the same
        1 uA unit as the input device.
      - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
-     - closed, 4.49 % at typ and fullscale within -1.33 %
+     - closed, function_typ 1.82 % at typ and fullscale within -1.32 %
    * - R5
      - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
        supply dependence.
@@ -90,8 +91,9 @@ from their schematics, unless the row says otherwise.
      - BUSY stays high for 3 counts after the hold, and a strobe edge seen while the
        sequence is busy is dropped. CODE must be stable from 1 count before to 4 counts after
        the strobe.
-     - The control bench is not built yet. The chain bench keeps its strobes to the window.
-     - open (listed)
+     - ``logic_bench`` (control bench), which strobes during BUSY in every phase and moves CODE
+       at both edges of its window.
+     - closed, 130 strobes dropped during BUSY and 0 failures over 582 conversions
    * - R9
      - VLED rising before VDDA, with the rupture case, divides onto LED_K as 5.0 x 10/12 V,
        and the keeper is unbiased without VDDA. A fast VLED edge also beats the keeper's
@@ -101,7 +103,7 @@ from their schematics, unless the row says otherwise.
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K, at most 2.96 V with VLED first in the rupture case, read from the powerup waveforms of the same run. The power-up row still fails, as in R2
+     - closed at LED_K, at most 2.96 V with VLED first in the rupture case, read from the powerup waveforms of the same run. powerup_voltage is met, at 3.600 V at fast_hot
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.
@@ -167,7 +169,8 @@ from their schematics, unless the row says otherwise.
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the whole run with the model, logic and flow benches and four faults took 22 minutes
+     - open, the clean-clone run took 25 min 23 s and 153 CPU-minutes on 8 cores (listed as
+       ``ci_budget``)
        and about 128 CPU-minutes on 8 cores, the model bench at most 228 s a corner and the
        chain at slow_cold 545 s, but an earlier clean-clone run of the same circuits had that
        chain run at 678 s, past 10 CPU-minutes (listed as ``chain_budget``)
@@ -190,7 +193,7 @@ from their schematics, unless the row says otherwise.
      - The chain reads every code from 20 to 20.3 us after its strobe. The cosimulated decks keep
        ngspice's trtol at 7, so the longer run stays within 10 CPU-minutes.
      - ``function_typ`` and ``function`` (chain).
-     - closed, function_typ 4.49 % at typ and function 20.1 % at slow_cold
+     - closed, function_typ 1.82 % at typ and function 19.09 % at fast_hot
    * - R19
      - On another machine of the same kind the clean-clone run took 35 minutes and 213
        CPU-minutes, and the chain timed out at all three corners.
@@ -199,7 +202,8 @@ from their schematics, unless the row says otherwise.
        Every bench has a time-out of about three times its longest measured run, and the settle
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
-     - closed where the README's table shows it
+     - closed for the time-outs, with every run under a third of its bench's time-out. Open for
+       the CPU budget, since the run took 25 min 23 s and 153 CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.
@@ -209,7 +213,8 @@ from their schematics, unless the row says otherwise.
        ``doc/attempts``).
      - ``terminal_voltage``, ``powerup_voltage``, ``rail_level``, ``rail_level_low``,
        ``rail_start``, ``rail_margin`` and the crossings.
-     - closed at the three corners, 3.600 V at fast_hot (devices across the supply pins)
+     - closed at the three corners and the five crossings, 3.600 V at fast_hot (devices across
+       the supply pins)
    * - R21
      - The level shifters' thin-oxide pull-down drains reached 1.79 V at fast_hot as ``safe``
        released.
@@ -264,17 +269,18 @@ from their schematics, unless the row says otherwise.
      - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. The scan is not
        built.
      - ``rail_level`` and ``terminal_voltage``. diag_current comes with the scan.
-     - closed for the rail, open for the scan
+     - closed for the rail, open for the scan (listed as ``diagnostic_scan``)
    * - R32
      - The cosimulated chain stopped with a time step too small in the LED at code 192's hold
        edge at an sf corner.
      - minor
-     - A PWL-driven run of codes 128 and 192 at that corner passed on the landed circuits, so the
-       cosimulated decks' solver settings were the suspects. With the rail, loosening abstol in
-       the cosimulated decks stopped the chain at typ in the same way, and abstol now keeps its
-       default there. The sf corner is in ``make crossings`` with the chain.
-     - ``function`` at the crossings (``doc/crossings.rst``).
-     - open until the crossings are recorded
+     - The sf corner is in ``make crossings`` with the chain. With the rail, the chain stops
+       earlier there, at 7.25 us, as the supply monitor releases the forced state, and the chain
+       and settle decks stop the same way at fast_hot_low and slow_fast_passives. Changes to the
+       LED model, the monitor, the forcing and the solver moved these stops or let some runs
+       through, but none removed them (design notes, Benches).
+     - ``function`` and ``settle`` at the crossings (``doc/crossings.rst``).
+     - open, the cause not found
    * - R33
      - ``make chain`` failed on a fresh clone, since it did not draw the hold core.
      - minor

@@ -101,7 +101,7 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
 | hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
 
-Both configurations print SIGNOFF PASS. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.018 V. The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
+Both configurations print SIGNOFF PASS. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.052 V (the corrosion case). The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
 
 The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size fails phase_margin, the hold switch made plain fails dnl at fast_hot, the ramp counter loaded with the code fails logic_bench, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
@@ -109,9 +109,34 @@ The hold core's configuration passes DRC, LVS and extraction for all four cells,
 
 ![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
 
-The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. They come from a run before the switching rail, and the crossings have not been run again with it.
+The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. With the switching rail, terminal_voltage and powerup_voltage are met at all five crossings, at exactly 3.600 V where VDDA is 3.6 V. At three crossings (fast_hot_low, slow_fast_passives and sf_cold_high) ngspice stopped the chain and settle decks with a time step too small as the supply monitor released the forced state, and three more runs stopped or found no operating point. Their cause is not found, and they stand in `signoff/pending`.
 
-BENCHTIMES
+### Bench times
+
+The same clean-clone run took 25 min 23 s and 153 CPU-minutes on 8 cores, from the build through both configurations with their faults. Each bench's runs are timed below by the wall time of each ngspice run or command, under the load of the whole run, so the runs of a bench overlap and their sum is not CPU time. Each bench's `minutes` is at least three times its longest run here.
+
+| Configuration | Bench | Runs | Longest run | All runs |
+|---|---|---|---|---|
+| snoramp | fullscale | 12 | 181 s | 23.5 min |
+| snoramp | steps, with 30 mismatch samples at typ | 33 | 63 s | 23.0 min |
+| snoramp | chain (command, four cosimulated decks side by side) | 3 | 462 s | 20.6 min |
+| snoramp | settle (cosimulated) | 3 | 367 s | 15.5 min |
+| snoramp | model (command, block run, Icarus, nine codes) | 3 | 321 s | 12.6 min |
+| snoramp | code0, 30 mismatch samples at typ | 30 | 23 s | 9.8 min |
+| snoramp | powerup | 36 | 18 s | 8.5 min |
+| snoramp | stress | 9 | 61 s | 6.9 min |
+| snoramp | droop | 3 | 67 s | 3.3 min |
+| snoramp | slope | 3 | 69 s | 2.9 min |
+| snoramp | release | 9 | 25 s | 2.7 min |
+| snoramp | pedestal | 3 | 64 s | 2.6 min |
+| snoramp | supply (cosimulated) | 1 | 101 s | 1.7 min |
+| snoramp | flow (command) | 1 | 73 s | 1.2 min |
+| snoramp | loop, floor, rail_loop, logic, refstart, refloop | 22 | 12 s | 1.4 min |
+| snoramp | faults (three model runs, three loop runs, one logic run) | 7 | 292 s | 12.1 min |
+| hold_core | pedestal | 3 | 71 s | 3.0 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 12 s |
+
+The twelve chain decks took 377 to 460 s of ngspice analysis time each, about 80 of the 153 CPU-minutes. The first deck at typ, run again alone on the idle machine, took 168 s against its 381 s in the run, so the loaded machine more than doubles the CPU time of a run. The run is under its aim of 30 minutes of wall time but over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget.
 
 ## Use
 
