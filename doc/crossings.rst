@@ -124,13 +124,13 @@ no figure, and the table gives the time of the stop instead.
      - 0.065
      - 0.141
      - 0.155
-   * - pedestal_spread (pedestal)
+   * - pedestal_spread (pedestal, powered up)
      - at most 2 mV
-     - no operating point
-     - 0.163
-     - 0.177
-     - 0.281
-     - 0.322
+     - 0.298
+     - 0.182
+     - 0.203
+     - 0.315
+     - 0.347
    * - code0_current (code0, no mismatch)
      - at most 1 LSB
      - 0.052
@@ -252,7 +252,7 @@ current of one code.
 Runs that stopped
 -----------------
 
-Eighteen runs did not finish, and their rows stand in ``signoff/pending``.
+Seventeen runs did not finish, and their rows stand in ``signoff/pending``.
 
 - The chain's four decks and the settle bench share the power-up before their first strobe, and
   at fast_hot_low, slow_fast_passives and sf_cold_high every one of them stopped with a time
@@ -262,8 +262,10 @@ Eighteen runs did not finish, and their rows stand in ``signoff/pending``.
   state is let go.
 - The steps bench at sf_cold_high stopped at 30.10 us, on the first edge of the code-1
   conversion's reset, naming the LED diode.
-- The pedestal bench at slow_cold_high found no operating point. It is the one bench of the
-  channel that starts from a DC operating point of the powered core rather than from a power-up.
+- The pedestal bench at slow_cold_high found no operating point, since it started from a DC
+  operating point of the powered core. It now raises its supplies in its first microsecond, as
+  the channel's other benches do, and its row above comes from that bench, run at the five
+  crossings after the rest.
 
 What we found about the stops is in the design notes, under Benches. The cause is not found,
 so the cosimulated chain has no figure at the sf corner yet.

@@ -437,10 +437,11 @@ Time step too small at the release of the forced state
    step limit, and the stops stand in ``signoff/pending`` until their cause is found.
 
 Pedestal bench without a power-up
-   The pedestal bench starts from a DC operating point of the hold core, the driver and the
+   The pedestal bench started from a DC operating point of the hold core, the driver and the
    rail, which failed at slow_cold_high in ``make crossings`` even with ngspice's transient
-   start. It passes at the sign-off corners. Raising its supplies from zero, as the channel's
-   other benches do, means moving every time in its measures, and it is listed until then.
+   start. The bench now raises its supplies and the bench reference in its first microsecond
+   and starts its codes at 10 us, and it read 0.298 mV there. At typ the spread moved from
+   0.234 to 0.262 mV.
 
 Model
 -----
