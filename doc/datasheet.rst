@@ -242,9 +242,9 @@ the highest over the three corners. The row is the one that judges the figure in
      - droop
    * - Pedestal spread
      - codes 0, 1, 64, 128, 192, 255
-     - 0.208
-     - 0.234
-     - 0.273
+     - 0.253
+     - 0.262
+     - 0.290
      - mV
      - extracted
      - pedestal_spread
@@ -470,7 +470,7 @@ Discharge from the supply to a ground-referenced ramp
 Plain switch to bootstrapped switch
    A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
-   code (spread at most 0.273 mV) and the ramp passes up to full scale. With the boost
+   code (spread at most 0.290 mV) and the ramp passes up to full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
    0.651 LSB and an INL of 10.42 LSB, against 0.032 and 0.072 LSB for the bootstrapped switch.
    These figures come from the faults check of the same ``.ci/run``, which applies

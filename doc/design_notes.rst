@@ -421,8 +421,8 @@ Time step too small at the release of the forced state
    runs we took apart, the run got through with the level shifters kept forced, the driver kept
    forced, the hold core kept in reset, or the LED replaced by 1 GOhm, and it stopped again
    with the LED replaced by the rupture case's capacitor, naming the rail's substrate PNP. None
-   of these is a design change, and none shows a fault: wherever the release bench finishes,
-   the LED current at the release stays under 3.1 uA.
+   of these is a design change, and none shows a fault, since wherever the release bench
+   finishes the LED current at the release stays under 3.1 uA.
 
    With a step limit of 50 ns in place of 5 ns, 18 of the 30 mismatch samples of the code0
    bench at typ stopped at the release. At that limit, 7 of 8 of those samples stopped again

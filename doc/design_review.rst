@@ -169,7 +169,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run took 25 min 23 s and 153 CPU-minutes on 8 cores (listed as
+     - open, the clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores (listed as
        ``ci_budget``)
        and about 128 CPU-minutes on 8 cores, the model bench at most 228 s a corner and the
        chain at slow_cold 545 s, but an earlier clean-clone run of the same circuits had that
@@ -203,7 +203,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
      - closed for the time-outs, with every run under a third of its bench's time-out. Open for
-       the CPU budget, since the run took 25 min 23 s and 153 CPU-minutes on 8 cores
+       the CPU budget, since the run took 29 min 56 s and 184 CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.

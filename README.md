@@ -72,7 +72,7 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | phase_margin (loop.pm_deg) | at least 50° | 83.5° | fast_hot | schematic | met |
 | supply_current (supply.ivdda_ua) | at most 100 µA | 55.2 µA | typ | hold core extracted | met |
 | droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.184 mV | fast_hot | hold core extracted | met |
-| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.273 mV | fast_hot | hold core extracted | met |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.290 mV | fast_hot | hold core extracted | met |
 | code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.164 LSB | typ, sample 13 | hold core extracted | met |
 | dnl (model.dnl_lsb) | at most 0.5 LSB | 0.043 LSB | slow_cold | model | met |
 | inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.120 LSB | slow_cold | model | met |
@@ -113,30 +113,30 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The same clean-clone run took 25 min 23 s and 153 CPU-minutes on 8 cores, from the build through both configurations with their faults. Each bench's runs are timed below by the wall time of each ngspice run or command, under the load of the whole run, so the runs of a bench overlap and their sum is not CPU time. Each bench's `minutes` is at least three times its longest run here.
+The same clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores, from the build through both configurations with their faults. Each bench's runs are timed below by the wall time of each ngspice run or command, under the load of the whole run, so the runs of a bench overlap and their sum is not CPU time. Each bench's `minutes` is at least three times its longest run here.
 
 | Configuration | Bench | Runs | Longest run | All runs |
 |---|---|---|---|---|
-| snoramp | fullscale | 12 | 181 s | 23.5 min |
-| snoramp | steps, with 30 mismatch samples at typ | 33 | 63 s | 23.0 min |
-| snoramp | chain (command, four cosimulated decks side by side) | 3 | 462 s | 20.6 min |
-| snoramp | settle (cosimulated) | 3 | 367 s | 15.5 min |
-| snoramp | model (command, block run, Icarus, nine codes) | 3 | 321 s | 12.6 min |
-| snoramp | code0, 30 mismatch samples at typ | 30 | 23 s | 9.8 min |
-| snoramp | powerup | 36 | 18 s | 8.5 min |
-| snoramp | stress | 9 | 61 s | 6.9 min |
-| snoramp | droop | 3 | 67 s | 3.3 min |
-| snoramp | slope | 3 | 69 s | 2.9 min |
-| snoramp | release | 9 | 25 s | 2.7 min |
-| snoramp | pedestal | 3 | 64 s | 2.6 min |
-| snoramp | supply (cosimulated) | 1 | 101 s | 1.7 min |
-| snoramp | flow (command) | 1 | 73 s | 1.2 min |
-| snoramp | loop, floor, rail_loop, logic, refstart, refloop | 22 | 12 s | 1.4 min |
-| snoramp | faults (three model runs, three loop runs, one logic run) | 7 | 292 s | 12.1 min |
-| hold_core | pedestal | 3 | 71 s | 3.0 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 12 s |
+| snoramp | steps, with 30 mismatch samples at typ | 33 | 76 s | 33.7 min |
+| snoramp | fullscale | 12 | 177 s | 25.4 min |
+| snoramp | chain (command, four cosimulated decks side by side) | 3 | 490 s | 21.9 min |
+| snoramp | model (command, block run, Icarus, nine codes) | 3 | 394 s | 16.2 min |
+| snoramp | settle (cosimulated) | 3 | 377 s | 15.9 min |
+| snoramp | code0, 30 mismatch samples at typ | 30 | 33 s | 12.8 min |
+| snoramp | powerup | 36 | 24 s | 9.8 min |
+| snoramp | stress | 9 | 68 s | 7.8 min |
+| snoramp | droop | 3 | 87 s | 4.3 min |
+| snoramp | release | 9 | 37 s | 4.0 min |
+| snoramp | pedestal | 3 | 86 s | 3.5 min |
+| snoramp | slope | 3 | 76 s | 3.4 min |
+| snoramp | supply (cosimulated) | 1 | 130 s | 2.2 min |
+| snoramp | flow (command) | 1 | 90 s | 1.5 min |
+| snoramp | loop, floor, rail_loop, logic, refstart, refloop | 22 | 16 s | 2.0 min |
+| snoramp | faults (three model runs, three loop runs, one logic run) | 7 | 335 s | 14.0 min |
+| hold_core | pedestal | 3 | 76 s | 3.1 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 9 s |
 
-The twelve chain decks took 377 to 460 s of ngspice analysis time each, about 80 of the 153 CPU-minutes. The first deck at typ, run again alone on the idle machine, took 168 s against its 381 s in the run, so the loaded machine more than doubles the CPU time of a run. The run is under its aim of 30 minutes of wall time but over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget.
+The twelve chain decks took 389 to 487 s of ngspice analysis time each, about 86 of the 184 CPU-minutes. The first deck at typ took 168 s alone on the idle machine against 396 s in this run, so the loaded machine more than doubles the CPU time of a run. An earlier clean-clone run of the same circuits, before the pedestal bench gained its power-up, took 25 min 23 s and 153 CPU-minutes, with every figure but the pedestal spread the same, so the run time moves by a fifth from run to run on this machine. The run is just under its aim of 30 minutes of wall time and over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget.
 
 ## Use
 
