@@ -169,11 +169,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores (listed as
-       ``ci_budget``)
-       and about 128 CPU-minutes on 8 cores, the model bench at most 228 s a corner and the
-       chain at slow_cold 545 s, but an earlier clean-clone run of the same circuits had that
-       chain run at 678 s, past 10 CPU-minutes (listed as ``chain_budget``)
+     - open, the clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores, the model
+       bench at most 394 s a corner and each chain deck at most 487 s (listed as ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.

@@ -109,7 +109,7 @@ The hold core's configuration passes DRC, LVS and extraction for all four cells,
 
 ![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
 
-The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. With the switching rail, terminal_voltage and powerup_voltage are met at all five crossings, at exactly 3.600 V where VDDA is 3.6 V. At three crossings (fast_hot_low, slow_fast_passives and sf_cold_high) ngspice stopped the chain and settle decks with a time step too small as the supply monitor released the forced state, and three more runs stopped or found no operating point. Their cause is not found, and they stand in `signoff/pending`.
+The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. With the switching rail, terminal_voltage and powerup_voltage are met at all five crossings, at exactly 3.600 V where VDDA is 3.6 V. At three crossings (fast_hot_low, slow_fast_passives and sf_cold_high) ngspice stopped the chain and settle decks with a time step too small as the supply monitor released the forced state, and two more runs stopped with a time step too small. Their cause is not found, and they stand in `signoff/pending`.
 
 ### Bench times
 
