@@ -433,8 +433,53 @@ Time step too small at the release of the forced state
    the stop in the one run we tried. The LED's junction charge moved into a fixed 5 pF
    capacitor beside its diode, since ngspice's diode counts its charge current in its own
    convergence test, let the chain finish at four crossings rather than two, but the chain then
-   stopped at fast_slow_passives, so the LED model is unchanged. The benches keep their 5 ns
-   step limit, and the stops stand in ``signoff/pending`` until their cause is found.
+   stopped at fast_slow_passives, so the LED model is unchanged.
+
+   Single runs change their outcome with almost any edit, so we then counted stops over the 30
+   fixed-seed mismatch samples of the steps deck at typ, run to 12 us with a 20 ns step limit.
+   17 of 30 stopped with the diode holding its junction charge in a fixed 5 pF capacitor and
+   13 of 30 with the LED model as it is. 21 of 30 stopped with the LED replaced by a 10 pF
+   capacitor, so no LED current flows, and 17 of 30 with the sink's clamp stack removed, so
+   the LED is not the cause. With the monitor's ``safe`` replaced by an ideal source falling
+   at 7 us, 18 of 30 stopped within 15 ns of 7 us, and 14 of 30 with a 300 ns fall. Releasing
+   only the rst shifter stopped 14 of 30, with rst reaching only the hold core 9 and only the
+   driver 7, and with nothing released 2 runs still stopped as the monitor's delay inverter
+   switched. An ideal VSW source with no resistance stopped none of 30, but the same source
+   behind 100 Ohm and the rail's 50 pF stopped 13. Inside the rail, removing the bypass
+   diode, the overshoot dump or the start-up leaker, or feeding the error amplifier an ideal
+   reference, left 14 to 23 stops. Of the solver settings, maxord 1 stopped none of 30 but took
+   5.7 times the CPU time, and abstol 1e-12, reltol 1e-3 and the trapezoidal method stopped 13,
+   27 and 22. In every stopped run each step from the step limit down to 2.5e-20 s fails from
+   the same accepted time, with itl4 up to 500. So the stop comes when a soft VSW, which every
+   switching circuit shares, carries the switching of the forced state's release or of the
+   monitor itself, under ngspice's second-order Gear method. We found no circuit fault in it.
+   The benches keep their 5 ns step limit, under which the three corners of CI have never
+   stopped, and the stops at the crossings stand in ``signoff/pending``.
+
+CPU time of CI
+   The time that ngspice prints at the end of a run is wall time. With ngspice wrapped to log
+   its own CPU time, ``signoff run signoff/snoramp.toml`` at 0f09945 took 27 min 24 s and 148
+   CPU-minutes, of which ngspice took 143.5. The chain took 39.6 (its twelve decks 2.2 to 3.3
+   CPU-minutes each), steps 22.5 over its 33 runs, fullscale 13.2, the model bench 12.0 and its
+   plain-switch fault 9.9 more, code0 9.5, powerup 7.9, settle 7.0 and stress 6.3, and the
+   other benches 15.6 together. A chain deck that printed 657 s there used 3.3 CPU-minutes,
+   because each corner's four decks beside the other benches put up to 19 processes on the 8
+   cores. With the build, the tests and the hold core's configuration, CI comes to about 164
+   CPU-minutes against its budget of 120. We have tried three ways to close the gap.
+
+   #. The chain's split into four decks and the cosimulated decks' own solver settings
+      (reltol 1e-3, chgtol 1e-13 and xtrtol 7) brought a clean-clone run from 213 to between
+      153 and 184 CPU-minutes.
+   #. A step limit of 20 or 50 ns in place of 5 ns on the PWL-driven decks, where the step
+      limit sets most of the time steps. With the LED's junction charge in a fixed capacitor,
+      the nominal steps deck at typ then took 27 and 18 s in place of 53 s, with code1_lsb
+      within 0.002 LSB, but 17 and 19 of its 30 mismatch samples stopped at the release of the
+      forced state (note above), and 13 of 30 stopped at 20 ns with the LED model as it is.
+   #. maxord 1, which let every sample through at a 20 ns limit but took 5.7 times the CPU
+      time, and reltol 1e-3 on the PWL-driven decks, which saved about a tenth at 5 ns and
+      stopped 27 of 30 samples at 20 ns.
+
+   The budget stays unmet, and ``ci_budget`` in ``signoff/pending`` holds its figure.
 
 Pedestal bench without a power-up
    The pedestal bench started from a DC operating point of the hold core, the driver and the
