@@ -37,7 +37,7 @@ Xdut iref rst track ramp park led_k vdda vddd 0 channel
 * scripts/terminal_stress.tcl reads stress.raw. The sink current is the sense voltage over
 * the nominal 1.02 kOhm.
 .control
-tran 5n 12u
+tran 5n 28u
 meas tran vsense_peak max v(xdut.sense)
 let isink_peak_ua = vsense_peak / 1.02k * 1e6
 print isink_peak_ua
@@ -46,8 +46,8 @@ write stress.raw
 
 * RAIL START
 * VSW 2 us after VDDA reaches 3.0 V, or its final value where that is lower, against VSW at
-* the end of the run.
-meas tran vdda_final find v(vdda) at=11.9u
+* the end of the run, 20 us after the last supply has risen.
+meas tran vdda_final find v(vdda) at=27.9u
 let threshold = 2.999
 if vdda_final < 3.0
   let threshold = vdda_final - 0.001
@@ -55,8 +55,9 @@ end
 meas tran vdda_ready when v(vdda)=$&threshold rise=1
 let check_time = vdda_ready + 2u
 meas tran vsw_check find v(xdut.vsw) at=$&check_time
-meas tran vsw_final find v(xdut.vsw) at=11.9u
+meas tran vsw_final find v(xdut.vsw) at=27.9u
 let rail_start_pct = 100 * abs(vsw_check / vsw_final - 1)
-print rail_start_pct
+let rail_settled_v = vsw_final
+print rail_start_pct rail_settled_v
 rusage time
 .endc

@@ -36,7 +36,7 @@ setplot const
 let pm_deg = 360
 let points = 0
 let dropout_points = 0
-foreach load 0 1u 5u 15u 30u
+foreach load 0 1u 5u 15u 30u 45u 65u
   alterparam iload = $load
   reset
   op

@@ -29,9 +29,18 @@ Vcode7 code7_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 * scripts/settle_time.tcl finds the last time the current is more than 1 LSB from its mean
 * over the last 2 us of the run.
 .control
-save i(vled_meter) v(strobe)
+shell ln -sf "$ROOT/build/rtl/snoramp_control.vvp" snoramp_control.vvp
+save i(vled_meter) v(strobe) v(busy)
 tran 5n 36u
 meas tran strobe_s when v(strobe)=0.5 rise=2
+
+* CONTROL ANSWER
+* A control that never ran leaves BUSY low, and the measures below then fail the run.
+meas tran busy_code0 when v(busy)=0.5 rise=1 from=11u to=12u
+meas tran busy_code255 when v(busy)=0.5 rise=1 from=14u to=15u
+let busy_code0_ns = 1e9 * (busy_code0 - 11u)
+let busy_code255_ns = 1e9 * (busy_code255 - 14u)
+print busy_code0_ns busy_code255_ns
 let iled = i(vled_meter)
 set filetype=ascii
 write settle.raw iled

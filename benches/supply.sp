@@ -9,8 +9,9 @@
 
 * LOGIC INPUTS
 * The clock starts at 7.5 us and RST_N is released at 8 us and code 255 is strobed at 14 us.
+* RST_N is low again from 35 to 41 us, so the reset's own current is measured too.
 Vclk clk_source 0 pulse(0 {vddd} 7.525u 1n 1n 24n 50n)
-Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd})
+Vrst_n rst_n_source 0 pwl(0 0 8u 0 8.001u {vddd} 35u {vddd} 35.001u 0)
 Vstrobe strobe_source 0 pwl(0 0 14u 0 14.001u {vddd} 14.5u {vddd} 14.501u 0)
 Vcode0 code0_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 Vcode1 code1_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
@@ -24,12 +25,22 @@ Vcode7 code7_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 .include pins.sp
 
 * MEASUREMENT
-* The mean is taken over 20 us from the strobe, which holds the whole conversion.
+* The mean is taken over 20 us from the strobe, which holds the whole conversion, and over the
+* last 5 us of the reset.
 .control
-save i(vvdda)
-tran 5n 34u
+shell ln -sf "$ROOT/build/rtl/snoramp_control.vvp" snoramp_control.vvp
+save i(vvdda) v(busy)
+tran 5n 41u
 meas tran ivdda avg i(vvdda) from=14u to=34u
+meas tran ivdda_reset avg i(vvdda) from=36u to=41u
 let ivdda_ua = -ivdda * 1e6
-print ivdda_ua
+let ivdda_reset_ua = -ivdda_reset * 1e6
+print ivdda_ua ivdda_reset_ua
+
+* CONTROL ANSWER
+* A control that never ran leaves BUSY low, and the measure below then fails the run.
+meas tran busy_code255 when v(busy)=0.5 rise=1 from=14u to=15u
+let busy_code255_ns = 1e9 * (busy_code255 - 14u)
+print busy_code255_ns
 rusage time
 .endc

@@ -19,7 +19,9 @@ Xinput_code0 code0_in code0 vddd vss sg13g2_buf_2
 
 * CONTROL
 * The control is the RTL itself, run by Icarus. Its bridges switch at half of VDDD and
-* give 100 ps edges into the kit buffers of the channel.
+* give 100 ps edges into the kit buffers of the channel. ngspice lowercases the deck, and a
+* project path with capitals then named no file, so the compiled control is named relative to
+* the run folder, where each cosimulated deck links it.
 Asample [clk_in rst_n_in strobe_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in]
 + [clk_d rst_n_d strobe_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_sample
 Acontrol [clk_d rst_n_d strobe_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
@@ -27,7 +29,7 @@ Acontrol [clk_d rst_n_d strobe_d code7_d code6_d code5_d code4_d code3_d code2_d
 Adrive [rst_d track_d ramp_d park_d busy_d] [rst track ramp park busy_out] logic_drive
 .model logic_sample adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model logic_drive dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p input_load=1e-15)
-.model snoramp_control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snoramp_control.vvp"]
+.model snoramp_control d_cosim simulation="ivlng" sim_args=["snoramp_control.vvp"]
 
 * OUTPUT BUFFER
 Xoutput_busy busy busy_out vddd vss sg13g2_buf_2

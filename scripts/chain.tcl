@@ -4,6 +4,7 @@
 # allows. scripts/chain_error.tcl then reads the decks' logs.
 
 set root [pwd]
+source [file join $root scripts measure.tcl]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "chain: $name is not set"
@@ -66,15 +67,18 @@ proc pwl {name node changes} {
     return "$text)\n"
 }
 
-# The control's RTL path is the project's, which a deck in the run folder cannot name as
-# $ROOT, so the deck includes a copy of the top level with the paths filled in.
+# A deck in the run folder includes a copy of the top level with the channel's path filled in,
+# and finds the compiled control through a link in the folder.
 proc top_level {} {
     global root folder
     set stream [open [file join $root circuits snoramp.sp]]
     set text [read $stream]
     close $stream
-    set text [string map [list {$ROOT} $root ".include channel.sp" ".include [file join $root circuits channel.sp]"] $text]
+    set text [string map [list ".include channel.sp" ".include [file join $root circuits channel.sp]"] $text]
     write_file [file join $folder snoramp.sp] $text
+    set link [file join $folder snoramp_control.vvp]
+    file delete $link
+    file link -symbolic $link [file join $root build rtl snoramp_control.vvp]
 }
 
 proc deck {name lead codes} {
@@ -90,6 +94,8 @@ proc deck {name lead codes} {
         set strobe [expr {$first + $index * $spacing}]
         lappend strobes $strobe 1 [expr {$strobe + 0.5e-6}] 0
         lappend changes [expr {$strobe - 0.5e-6}] $code
+        append measures "meas tran busy_strobe[expr {$index + 1}] when v(busy)=0.5 rise=1\
+            from=[microseconds $strobe] to=[microseconds [expr {$strobe + 1e-6}]]\n"
         if {$code ni $codes} {
             continue
         }
@@ -177,6 +183,11 @@ if {[catch {
     }
     if {[llength $failed]} {
         error "ngspice failed on [join $failed {, }] (see their logs)"
+    }
+
+    # A control that never ran leaves BUSY low after a strobe.
+    foreach name $names group $groups {
+        measure::strobes_answered [file join $folder $name.log] [llength [concat {*}$group]]
     }
 } message]} {
     puts stderr "chain: $message"

@@ -55,6 +55,23 @@ proc measure::chain_error {currents codes} {
     return $worst
 }
 
+# CONTROL ANSWER
+# A cosimulated deck prints busy_strobeN, the time BUSY rose within 1 us of its Nth strobe. The
+# count of strobes it answered, or an error for the first strobe with no rise.
+proc measure::strobes_answered {path count} {
+    set figures [read_figures $path]
+    for {set strobe 1} {$strobe <= $count} {incr strobe} {
+        if {![dict exists $figures busy_strobe$strobe]} {
+            error "BUSY did not rise after strobe $strobe in [file tail $path]"
+        }
+        number [dict get $figures busy_strobe$strobe] "the BUSY time of strobe $strobe in [file tail $path]"
+    }
+    if {$count < 1} {
+        error "no strobes to check in [file tail $path]"
+    }
+    return $count
+}
+
 # The currents iled_codeN of the logs of decks that each ran a few codes, as a dict of code and
 # current. A code read by two decks is an error, since either could be stale.
 proc measure::chain_currents {paths} {

@@ -127,6 +127,31 @@ test chain-currents-garbled {a garbled current fails} -body {
     measure::chain_currents [list $first]
 } -returnCodes error -match glob -result {the current at code 0 in deck8.log is not a number*}
 
+# CONTROL ANSWER
+test answered-all {every strobe answered gives the count} -body {
+    set path [write_file $scratch/answer1.log "busy_strobe1 = 9.1e-06\nbusy_strobe2 = 2.95e-05\n"]
+    measure::strobes_answered $path 2
+} -result 2
+
+test answered-second-missing {a strobe with no BUSY rise fails} -body {
+    set path [write_file $scratch/answer2.log "busy_strobe1 = 9.1e-06\nError: measure  busy_strobe2  (WHEN) : out of interval\n"]
+    measure::strobes_answered $path 2
+} -returnCodes error -result {BUSY did not rise after strobe 2 in answer2.log}
+
+test answered-first-missing {the first strobe is checked too} -body {
+    set path [write_file $scratch/answer3.log "busy_strobe2 = 2.95e-05\n"]
+    measure::strobes_answered $path 2
+} -returnCodes error -result {BUSY did not rise after strobe 1 in answer3.log}
+
+test answered-garbled {a garbled BUSY time fails} -body {
+    set path [write_file $scratch/answer4.log "busy_strobe1 = nan\n"]
+    measure::strobes_answered $path 1
+} -returnCodes error -match glob -result {the BUSY time of strobe 1 in answer4.log is not a number*}
+
+test answered-no-log {a missing log fails} -body {
+    measure::strobes_answered $scratch/no_answer.log 1
+} -returnCodes error -match glob -result {no log at*}
+
 # SETTLING
 # A step at 13 us that settles with a 1 us time constant, from a strobe at 1 us.
 proc step_waveform {final sign} {
