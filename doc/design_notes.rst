@@ -374,8 +374,9 @@ Loop bench reused a failed measure
 Cosimulated runs too slow
    At reltol 1e-4 the cosimulated chain took 14 CPU-minutes at typ, against 8, because every
    clock edge through the kit buffers cuts the time step. The three cosimulated decks now set
-   reltol to 1e-3 and abstol and chgtol to ten times their defaults. The chain took 3.4
-   CPU-minutes at typ then, and its six currents moved by at most 0.01 uA.
+   reltol to 1e-3 and chgtol to ten times its default, and keep the configuration's abstol of
+   1e-13. The chain took 3.4 CPU-minutes at typ then, and its six currents moved by at most
+   0.01 uA.
 
 Chain read before settling
    The chain averaged each code's LED current 3.5 to 4 us after its hold, where code 1 read
