@@ -75,6 +75,23 @@ foreach level 0.004 0.1 0.5 1.02 1.275
 end
 print points
 print pm_deg
+
+* GATE MARGIN
+* The sink gate's headroom at full scale: the highest output of the op-amp with its input far
+* above the sense node, less the gate voltage that the loop sets at 1.275 V on the held node.
+* Each operating point has a plot of its own, so the first is kept as text.
+alterparam held = 1.275
+reset
+op
+let needed = v(xvoltage.gate)
+set gate_needed = "$&needed"
+alterparam held = 2
+reset
+op
+let gate_top = v(xvoltage.gate)
+let gate_needed = $gate_needed
+let gate_margin_v = gate_top - gate_needed
+print gate_needed gate_top gate_margin_v
 rusage time
 .endc
 

@@ -4,11 +4,11 @@
 
 * MIRROR INPUT
 * Five units take the 8 uA, so each carries the 1.6 uA of the output unit.
-XMinput1 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; 1.6 uA a unit, long for DIBL and matching
-XMinput2 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
-XMinput3 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
-XMinput4 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
-XMinput5 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; unit as above
+XMinput1 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; 1.6 uA a unit, long for DIBL, 12 um square for about 0.3 % of current mismatch
+XMinput2 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; unit as above
+XMinput3 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; unit as above
+XMinput4 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; unit as above
+XMinput5 mirror_gate mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; unit as above
 XMcascode_input1 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; same density as the output cascode, so both mirror drains match
 XMcascode_input2 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
 XMcascode_input3 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
@@ -16,7 +16,7 @@ XMcascode_input4 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit a
 XMcascode_input5 ref ref mirror_gate mirror_gate sg13_hv_pmos w=4u l=4u ; unit as above
 
 * MIRROR OUTPUT
-XMoutput mirror_drain mirror_gate vdda vdda sg13_hv_pmos w=4u l=4u ; one unit of the five
+XMoutput mirror_drain mirror_gate vdda vdda sg13_hv_pmos w=12u l=12u ; one unit of the five
 XMcascode_output tail ref mirror_drain mirror_drain sg13_hv_pmos w=4u l=4u ; output resistance near 100 GOhm
 
 * STEERING PAIR

@@ -113,6 +113,31 @@ Light at release after power-up
    the source current when the output is let go. The release bench then read at most 1.18 uA at
    every corner and LED case (release_current).
 
+Light at release at the fs crossing
+   At fs transistors, VDDA 3.0 V, 85 C and fast passives (``fs_hot_low`` in
+   ``sweeps/crossings.toml``, ``signoff sim sweeps/crossings.toml release --corner fs_hot_low``)
+   the release bench read 8.99 uA with the normal LED, 2.05 uA with corrosion and 13.5 uA with
+   the open shaft. We found three parts to it. The second pull-down let go at mid-rail of the
+   late release while the slow PMOS lift was still on, and the rest of the lift's charge reached
+   the output through the Miller capacitor (the gate rose to 0.47 V and the LED passed 9 uA
+   130 ns after the release). The late-release inverter now has a strong PMOS and a weak NMOS,
+   so the pull-down lets go only as the lift turns off, and the same corner read 6.47, 1.96 and
+   9.56 uA. Then the released op-amp kicked the floating held node from -0.18 to +0.77 mV
+   through the input pair's gates, since the reset switch opens with the control's release and
+   the first conversion comes later, and at this corner the floor itself holds the gate where
+   the sink passes 2 to 4 uA. Both remain, and ``release_current`` at that crossing stands in
+   ``signoff/pending``.
+
+Lift through the forced state
+   The lift stays on for the whole forced state and drives its 40 uA through the null resistor
+   and the short into the pull-downs, so the channel drew 90.9 uA from VDDA in reset against
+   55.2 uA in a conversion (supply bench, typ), and VSW fell by about 95 mV each time RST_N or
+   VDDD fell (stress bench, typ). A PMOS in series with the lift, gated by hold, kept the lift to
+   the 200 ns after release, and the supply deck then stopped at typ with a time step too small
+   at 5.18 us, the release of the forced state at power-up, so the change was taken out. The
+   reset current stays within its row's 100 uA, and the dips stand in ``signoff/pending`` under
+   ``rail_ripple``.
+
 Second stage on the switching rail
    With its source on VSW, the second stage took its bias from a PMOS diode on VDDA, which sets
    the wrong current while VSW sits up to 0.5 V below VDDA. The source is now ten 4/2 um units on

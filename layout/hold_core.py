@@ -97,10 +97,18 @@ def draw_reset_switch(layout):
 
 # RAMP SOURCE
 # The mirror row from left to right: d a dummy, A to E the halves of the input units, O the
-# output unit's halves.
+# output unit's halves. Each half is a two-finger device of 6 um by 12 um turned a quarter, so
+# its gates lie across the row: sources on the outer strips, the drain on the middle one. Well
+# ties run below and above the row, the mirror's lines above the upper tie, the cascodes above
+# those.
 MIRROR_ROW = "dABCDEOOEDCBAd"
-FINGER = 5.4
-CASCODE = 5.2
+HALF_PITCH = 4.0  # 3 um fingers and 1 um gaps for the gate contacts
+HALF_WIDTH = 3.0
+HALF_GAP = HALF_PITCH - HALF_WIDTH
+DRAIN_STRIP = 12.53  # the middle strip, between the two 12 um gates
+ROW_TOP = 25.06
+BUSES = ROW_TOP + 1.8
+CASCODE = BUSES + 3.2
 INPUT_CASCODE = 2.5
 OUTPUT_CASCODE = 51.2
 STEERING = 66.2
@@ -111,38 +119,75 @@ def draw_ramp_source(layout):
     cell = layout.create_cell("ramp_source")
 
     # MIRROR ROW
-    # One drawn well and one thick-oxide area over the row, its tie and the park PMOS, so
-    # no notch is left between the PCells' own.
-    right = len(MIRROR_ROW) * FINGER - 0.1
-    rect(cell, "NWell", -0.62, -2.42, right, 2.62)
-    rect(cell, "ThickGateOx", -0.62, -2.45, right, 2.62)
-    place(cell, device(layout, "ntap1", w="74.8u", l="1u"), 0.04, -1.8)
-    finger = device(layout, "pmosHV", w="2u", l="4u", ng="1")
+    # One drawn well, implant and thick-oxide area over the row and its ties, so no notch is
+    # left between the PCells' own.
+    right = (len(MIRROR_ROW) - 1) * HALF_PITCH + HALF_WIDTH
+    rect(cell, "NWell", -1.0, -2.42, right + 1.0, ROW_TOP + 2.42)
+    rect(cell, "ThickGateOx", -1.0, -2.45, right + 1.0, ROW_TOP + 2.45)
+    rect(cell, "pSD", -0.4, -0.18, right + 0.4, ROW_TOP + 0.18)
+    # A tie below and above, since no P+ may lie 20 um from one (LU.a).
+    tie = device(layout, "ntap1", w="54.9u", l="1u")
+    place(cell, tie, 0.04, -1.8)
+    place(cell, tie, 0.04, ROW_TOP + 0.8)
+    half = device(layout, "pmosHV", w="6u", l="12u", ng="2")  # half of a 12 um square unit
+    for index in range(len(MIRROR_ROW)):
+        place(cell, half, index * HALF_PITCH + HALF_WIDTH, 0, rotation=90)
+
+    # SOURCES
+    # A plate over the outer strips on each side to its tie, and a column at each end.
+    rect(cell, "Metal1", -0.67, -1.2, right + 0.67, 0.23)
+    rect(cell, "Metal1", -0.67, ROW_TOP - 0.23, right + 0.67, ROW_TOP + 1.2)
+    for x in (-0.52, right + 0.52):
+        rect(cell, "Metal1", x - 0.15, -1.2, x + 0.15, ROW_TOP + 1.2)
+
+    # GATES
+    # Poly joins the gates of neighbouring halves across each gap. A contact in every gap
+    # beside an input half ties the gates to that half's drain.
+    for index in range(len(MIRROR_ROW) - 1):
+        pair = MIRROR_ROW[index:index + 2]
+        if "d" in pair:
+            continue
+        x = index * HALF_PITCH + HALF_WIDTH + HALF_GAP / 2
+        rect(cell, "GatPoly", x - HALF_GAP / 2 + 0.18, 0.34, x + HALF_GAP / 2 - 0.18,
+             ROW_TOP - 0.34)
+        if pair != "OO":
+            via(cell, "GatPoly", "Metal1", x, DRAIN_STRIP)
+
+    # DRAINS
     drains = []
     for index, unit in enumerate(MIRROR_ROW):
-        x = index * FINGER
-        place(cell, finger, x, 0)
-        via(cell, "GatPoly", "Metal1", x + 2.34, 2.3, columns=8)
-        rect(cell, "Metal1", x + 0.07, -1.2, x + 0.23, 0)
+        x = index * HALF_PITCH
+        centre = x + HALF_WIDTH / 2
         if unit == "d":
-            rect(cell, "Metal1", x + 4.45, -1.2, x + 4.61, 0)
-            rect(cell, "Metal1", x + 1.0, 2.2, x + 4.61, 2.45)
-            rect(cell, "Metal1", x + 4.45, 2.0, x + 4.61, 2.45)
-            continue
-        rect(cell, "Metal1", x + 1.0, 2.2, x + 3.7, 2.45)
-        via(cell, "Metal1", "Metal2", x + 2.34, 2.325)
-        # Each drain strap drops on its bus: the gate line, or the output line above it.
-        top = 3.45 if unit == "O" else 2.5
-        rect(cell, "Metal1", x + 4.38, 2.0, x + 4.68, top)
-        via(cell, "Metal1", "Metal2", x + 4.53, top - 0.225)
-        if unit == "O":
-            drains.append(x + 4.53)
+            # dummy gates and drain out to the end column
+            end = -0.52 if index == 0 else right + 0.52
+            rect(cell, "GatPoly", end - 0.34, 0.34, end + 0.34, ROW_TOP - 0.34)
+            via(cell, "GatPoly", "Metal1", end, DRAIN_STRIP)
+            rect(cell, "Metal1", min(end, x), DRAIN_STRIP - 0.08, max(end, x + HALF_WIDTH),
+                 DRAIN_STRIP + 0.08)
+        elif unit == "O":
+            # output drain up to the output line, over the gate line
+            via(cell, "Metal1", "Metal3", centre, DRAIN_STRIP)
+            rect(cell, "Metal3", centre - 0.145, DRAIN_STRIP, centre + 0.145, BUSES + 1.225)
+            via(cell, "Metal2", "Metal3", centre, BUSES + 1.225)
+            drains.append(centre)
+        else:
+            # input drain to the gate contacts beside it and up to the gate line
+            left = x - HALF_GAP / 2 if MIRROR_ROW[index - 1] != "d" else x
+            reach = x + HALF_WIDTH + (HALF_GAP / 2 if MIRROR_ROW[index + 1] != "d" else 0)
+            rect(cell, "Metal1", left, DRAIN_STRIP - 0.08, reach, DRAIN_STRIP + 0.08)
+            via(cell, "Metal1", "Metal2", centre, DRAIN_STRIP)
+            rect(cell, "Metal2", centre - 0.145, DRAIN_STRIP, centre + 0.145, BUSES + 0.5)
 
     # MIRROR BUSES
-    rect(cell, "Metal2", FINGER + 1.0, 2.15, 12 * FINGER + 4.68, 2.5)
-    rect(cell, "Metal2", min(drains) - 0.15, 3.0, OUTPUT_CASCODE + 9.06, 3.45)
-    rect(cell, "Metal2", INPUT_CASCODE, 3.9, INPUT_CASCODE + 43.95 + 0.15, 4.25)
-    rect(cell, "Metal2", FINGER + 1.0, 2.15, FINGER + 1.35, 4.25)
+    # The gate line above the row, the output line above it and the input cascodes' sources
+    # above that; the first input half's line climbs on to the sources.
+    inputs = [index * HALF_PITCH + HALF_WIDTH / 2 for index, unit in enumerate(MIRROR_ROW)
+              if unit not in "dO"]
+    rect(cell, "Metal2", min(inputs) - 0.145, BUSES + 0.15, max(inputs) + 0.145, BUSES + 0.5)
+    rect(cell, "Metal2", min(drains) - 0.15, BUSES + 1.0, OUTPUT_CASCODE + 9.06, BUSES + 1.45)
+    rect(cell, "Metal2", INPUT_CASCODE, BUSES + 1.9, INPUT_CASCODE + 43.95 + 0.15, BUSES + 2.25)
+    rect(cell, "Metal2", min(inputs) - 0.145, BUSES + 0.5, min(inputs) + 0.145, BUSES + 2.25)
 
     # CASCODE WELLS
     top = CASCODE + 4.52
@@ -157,13 +202,13 @@ def draw_ramp_source(layout):
     place(cell, device(layout, "pmosHV", w="20u", l="4u", ng="10"), x0, CASCODE)
     place(cell, device(layout, "ntap1", w="44u", l="1u"), x0, CASCODE + 2.9)
     via(cell, "Metal1", "Metal3", x0 + 0.5, CASCODE + 3.4)
-    rect(cell, "Metal3", x0 + 0.355, 4.075, x0 + 0.645, CASCODE + 3.4)
-    via(cell, "Metal2", "Metal3", x0 + 0.5, 4.075)
+    rect(cell, "Metal3", x0 + 0.355, BUSES + 2.075, x0 + 0.645, CASCODE + 3.4)
+    via(cell, "Metal2", "Metal3", x0 + 0.5, BUSES + 2.075)
     for strip in range(11):
         x = x0 + strip * 4.38 + 0.15
         if strip % 2 == 0:
-            rect(cell, "Metal1", x - 0.15, 3.85, x + 0.15, CASCODE)
-            via(cell, "Metal1", "Metal2", x, 4.075)
+            rect(cell, "Metal1", x - 0.15, BUSES + 1.85, x + 0.15, CASCODE)
+            via(cell, "Metal1", "Metal2", x, BUSES + 2.075)
         else:
             rect(cell, "Metal1", x - 0.15, CASCODE + 2.0, x + 0.15, CASCODE + 2.5)
             via(cell, "Metal1", "Metal2", x, CASCODE + 2.325)
@@ -180,10 +225,10 @@ def draw_ramp_source(layout):
     rect(cell, "Metal1", x0 + 8.83, CASCODE + 0.8, x0 + 9.6, CASCODE + 1.2)
     for strip in (0, 2):
         x = x0 + strip * 4.38 + 0.15
-        rect(cell, "Metal1", x - 0.15, 3.0, x + 0.15, CASCODE)
-        via(cell, "Metal1", "Metal2", x, 3.225)
-    rect(cell, "Metal1", x0 + 4.38, 4.25, x0 + 4.68, CASCODE)
-    via(cell, "Metal1", "Metal2", x0 + 4.53, 4.45)
+        rect(cell, "Metal1", x - 0.15, BUSES + 1.0, x + 0.15, CASCODE)
+        via(cell, "Metal1", "Metal2", x, BUSES + 1.225)
+    rect(cell, "Metal1", x0 + 4.38, BUSES + 2.25, x0 + 4.68, CASCODE)
+    via(cell, "Metal1", "Metal2", x0 + 4.53, BUSES + 2.45)
     for gate in range(2):
         x = x0 + gate * 4.38 + 2.34
         via(cell, "GatPoly", "Metal1", x, CASCODE + 2.3, columns=8)
@@ -193,25 +238,24 @@ def draw_ramp_source(layout):
     x0 = STEERING
     place(cell, device(layout, "pmosHV", w="4u", l="0.5u", ng="2"), x0, CASCODE)
     place(cell, device(layout, "ntap1", w="1u", l="2u"), x0 + 2.66, CASCODE)
-    rect(cell, "Metal1", x0 + 2.9, 4.3, x0 + 3.4, CASCODE + 0.5)
-    via(cell, "Metal1", "Metal2", x0 + 3.15, 4.45)
-    rect(cell, "Metal1", x0, 3.55, x0 + 0.3, CASCODE)
-    via(cell, "Metal1", "Metal3", x0 + 0.15, 3.7)
-    rect(cell, "Metal1", x0 + 0.88, 4.25, x0 + 1.18, CASCODE)
-    via(cell, "Metal1", "Metal2", x0 + 1.03, 4.45)
-    rect(cell, "Metal1", x0 + 1.76, 2.85, x0 + 2.06, CASCODE)
-    via(cell, "Metal1", "Metal3", x0 + 1.91, 3.0)
-    rect(cell, "Metal2", OUTPUT_CASCODE + 4.38, 4.3, x0 + 3.4, 4.6)
+    rect(cell, "Metal1", x0 + 2.9, BUSES + 2.3, x0 + 3.4, CASCODE + 0.5)
+    via(cell, "Metal1", "Metal2", x0 + 3.15, BUSES + 2.45)
+    rect(cell, "Metal1", x0, BUSES + 1.55, x0 + 0.3, CASCODE)
+    via(cell, "Metal1", "Metal3", x0 + 0.15, BUSES + 1.7)
+    rect(cell, "Metal1", x0 + 0.88, BUSES + 2.25, x0 + 1.18, CASCODE)
+    via(cell, "Metal1", "Metal2", x0 + 1.03, BUSES + 2.45)
+    rect(cell, "Metal1", x0 + 1.76, BUSES + 0.85, x0 + 2.06, CASCODE)
+    via(cell, "Metal1", "Metal3", x0 + 1.91, BUSES + 1.0)
+    rect(cell, "Metal2", OUTPUT_CASCODE + 4.38, BUSES + 2.3, x0 + 3.4, BUSES + 2.6)
     for x in (x0 + 0.59, x0 + 1.47):
         via(cell, "GatPoly", "Metal2", x, CASCODE + 2.3)
         rect(cell, "Metal2", x - 0.145, CASCODE + 2.2, x + 0.145, CASCODE + 4.0)
 
     # NODE AND VSS LINES
-    rect(cell, "Metal3", x0 + 0.0, 3.55, 73.95, 3.85)
-    rect(cell, "Metal3", 73.65, -8.65, 73.95, 3.85)
-    rect(cell, "Metal3", x0 + 1.76, 2.85, 72.75, 3.15)
-    rect(cell, "Metal3", 72.45, -10.15, 72.75, 3.15)
-
+    rect(cell, "Metal3", x0 + 0.0, BUSES + 1.55, 73.95, BUSES + 1.85)
+    rect(cell, "Metal3", 73.65, -8.65, 73.95, BUSES + 1.85)
+    rect(cell, "Metal3", x0 + 1.76, BUSES + 0.85, 72.75, BUSES + 1.15)
+    rect(cell, "Metal3", 72.45, -10.15, 72.75, BUSES + 1.15)
     # PARK RC
     rppd = device(layout, "rppd", w="0.5u", l="40u", b="0")
     place(cell, rppd, 1.0, -3.4, rotation=270)

@@ -52,7 +52,7 @@ def assemble():
 
 
 def snapshot(view, box, height):
-    view.zoom_box(box.enlarged(4.0, 4.0))
+    view.zoom_box(box.enlarged(4.0, 8.0))  # room for the cell names above the cells
     return view.get_pixels_with_options(WIDTH, height)
 
 
