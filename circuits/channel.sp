@@ -1,13 +1,13 @@
 * channel
 
-.include channel_bias.sp
+.include reference_input.sp
 .include hold_core.sp
 .include driver.sp
 .include level_shifter.sp
 .include supply_monitor.sp
 .include switch_rail.sp
 
-.subckt channel bias rst track ramp park led_k vdda vddd vss
+.subckt channel iref rst track ramp park led_k vdda vddd vss
 
 * LOGIC BUFFERS
 Xbuffer_rst rst_logic rst vddd vss sg13g2_buf_2
@@ -28,9 +28,8 @@ Xshift_track track_logic track_high track_low vss safe vddd vsw vss level_shifte
 Xshift_ramp ramp_logic ramp_high ramp_low vss safe vddd vsw vss level_shifter
 Xshift_park park_logic park_high park_low safe vss vddd vsw vss level_shifter
 
-* BIAS
-* The channel's 8 uA comes from one output of the distribution.
-Xbias bias ramp_ref opamp_ref boost_ref nbias ncas vdda vss channel_bias
+* REFERENCE
+Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda vss reference_input
 
 * HOLD CORE
 Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vsw vss hold_core

@@ -95,19 +95,15 @@ XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 m
 
 * RELEASE
 * A shorted capacitor let the output follow the first stage up to its operating point at
-* release and lit the LED. A lift stays on about 400 ns after release, so the first stage
+* release and lit the LED. A lift stays on about 200 ns after release, so the first stage
 * output starts high, as in normal forcing, and the capacitor holds the output down while it
 * settles. The short leaves the first stage output only a null resistor's drop above the output,
 * under the drivers' threshold, so releasing the pull-down with the short let the 20 uA source
 * lift the sink gate for 20 ns. A second pull-down now holds the output until the lift has
 * charged the capacitor and the drivers carry the source current.
-* The lift stays on through the whole forced state too, where it turns the input pair round
-* into the mirror's diodes, so it is half as strong for twice as long as at first, to keep the
-* reset current under 100 uA. An enable that closed it in the forced state stopped the
-* cosimulated decks at typ with a time step too small.
-XRlate release release_late vss rhigh w=0.5u l=140u b=0 ; about 400 kOhm, with the capacitor about 400 ns
+XRlate release release_late vss rhigh w=0.5u l=70u b=0 ; about 200 kOhm, with the capacitor about 200 ns
 XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
-XMlift first_out release_late vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ; about 20 uA, charges the capacitor by about 1 V in 300 ns
+XMlift first_out release_late vsw vsw sg13_hv_pmos w=1u l=2u ng=1 ; about 40 uA, charges the capacitor by about 1 V in 150 ns
 XMhold_late_p hold_late release_late vsw vsw sg13_hv_pmos w=4u l=0.45u ng=1 ; strong, so hold_late falls only once the lift is off
 XMhold_late_n hold_late release_late vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 XMpull_late out hold_late vss vss sg13_hv_nmos w=1u l=1u ng=1 ; off as the lift turns off
