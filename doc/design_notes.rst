@@ -125,18 +125,24 @@ Light at release at the fs crossing
    9.56 uA. Then the released op-amp kicked the floating held node from -0.18 to +0.77 mV
    through the input pair's gates, since the reset switch opens with the control's release and
    the first conversion comes later, and at this corner the floor itself holds the gate where
-   the sink passes 2 to 4 uA. Both remain, and ``release_current`` at that crossing stands in
-   ``signoff/pending``.
+   the sink passes 2 to 4 uA. With the lift halved for the reset current (next note) and the
+   channel biased through the array's blocks, the same corner read 13.6, 2.61 and 21.0 uA,
+   since the weaker lift leaves the first stage lower when the second pull-down lets go. The
+   flash remains, and ``release_current`` at that crossing stands in ``signoff/pending``.
 
 Lift through the forced state
-   The lift stays on for the whole forced state and drives its 40 uA through the null resistor
-   and the short into the pull-downs, so the channel drew 90.9 uA from VDDA in reset against
-   55.2 uA in a conversion (supply bench, typ), and VSW fell by about 95 mV each time RST_N or
-   VDDD fell (stress bench, typ). A PMOS in series with the lift, gated by hold, kept the lift to
-   the 200 ns after release, and the supply deck then stopped at typ with a time step too small
-   at 5.18 us, the release of the forced state at power-up, so the change was taken out. The
-   reset current stays within its row's 100 uA, and the dips stand in ``signoff/pending`` under
-   ``rail_ripple``.
+   The lift stays on for the whole forced state, and there it raises the first stage's output
+   above the pair's tail, so the input pair runs backwards and its 34 uA go into the mirror's
+   diodes. The channel drew 90.9 uA from VDDA in reset against 55.2 uA in a conversion (supply
+   bench, typ), and VSW fell by about 95 mV each time RST_N or VDDD fell (stress bench, typ).
+   We tried three changes. A PMOS in series with the lift, gated by hold, kept the lift to the
+   time after release, but the cosimulated supply deck then stopped at typ at 5.18 us with a
+   time step too small, at the monitor's release in power-up, and so did the supply and settle
+   decks when we tried it again with the channel biased through the array's blocks. Keeping the
+   Miller short only for the first 200 ns of the forced state saved 2 uA. A lift half as wide
+   with twice the delay brought the reset current to 93.8 uA with the array's bias, but that
+   channel stopped in the clean-clone run (next section). The lift is as before, and the reset
+   current and the dips stand in ``signoff/pending``.
 
 Second stage on the switching rail
    With its source on VSW, the second stage took its bias from a PMOS diode on VDDA, which sets
@@ -183,6 +189,26 @@ Slow recovery at slow_cold
 Supply monitor hysteresis
    A 20 us VDDD ramp showed 0.15 V of apparent hysteresis. It was the lag of the detector node,
    which the 80 nA load swings by 3 V. The DC hysteresis is 20 to 40 mV.
+
+Bias from the array's blocks
+----------------------------
+
+The array's bias blocks are built: the reference input on its own ground VSSR with a single
+cascoded 8 uA copy, a distribution of eighteen cascoded PMOS copies of 8 uA, and a channel bias
+that turns one copy into the channel's ramp, op-amp and boost references and its nbias and ncas
+lines. In a channel built from them the rows held at typ (function_typ, code1_step, fullscale,
+supply_current 75.0 uA), and two channels' held code 255 matched to 0.42 % (1 sigma over 30
+samples, with the 12 um mirror). The channel bias's diode and ramp copy run at about 0.49 V over
+threshold (18/22 um, 396 um2) with the diode cascoded to its copies' drain voltage, which gave a
+ramp copy sigma of 0.229 % over 200 instances, and the distribution's copies matched to 0.13 to
+0.14 %.
+
+Stops with the array's bias
+   In the clean-clone run of the channel built from these blocks, the chain's four decks and the
+   settle bench at fast_hot (at 3.32 us) and one fullscale run at typ (at 5.42 us) stopped with
+   a time step too small during power-up, as in the note on the forced state's release. The
+   blocks and their benches are kept on the branch ``array-bias`` and stay out of the channel
+   until those stops are understood, and ``array_bias`` stands in ``signoff/pending``.
 
 Hold core
 ---------
@@ -266,6 +292,17 @@ Bottom plate below VSS on the extracted switch
    the device's gate is at VDDA, 3.669 V at fast_hot, where the schematic's worst pair was a
    level shifter's at 3.653 V. We have not yet found the coupling that moves the plate. The row
    stays open with the other overshoots at VDDA 3.6 V.
+
+Ramp mirror of 12 um units
+   The mirror's 4/4 um units matched to about 0.9 % of current, and two channels would differ by
+   1.4 to 1.7 %. Each unit is now 12/12 um, drawn as two halves of 6/12 um (two fingers of
+   3 um) turned across the row, in the same order as before (dummy, input halves A to E, the
+   output's two halves, E to A, dummy). Poly fills the gaps to join the gates, and a contact in
+   each gap beside an input half ties its gate to its drain. The first DRC run failed with 14
+   latch-up errors (LU.a, no P+ more than 20 um from a tie), so the row has a well tie below and
+   above it. The cell grew from 1775 to 3611 um2, upward only, and the core's box from 186 by 240
+   to 186 by 253 um. In a run of the extracted ramp source alone over 30 fixed-seed samples at
+   typ, the output's sigma against a fifth of its input fell from 0.74 to 0.26 %.
 
 Level shifter
 -------------

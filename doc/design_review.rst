@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any design work, and a second reading of the plan and the
 specification added three cases. The plan's layout, model, control bench and flow had a review
 of their own (R12 to R16), and so did the first whole channel (R17 and R18) and the landed
-design with the switching rail (R19 to R26 and R31 to R33). This table keeps
+design with the switching rail (R19 to R26 and R31 to R33), and the channel with the array's
+plan (R34 to R49). This table keeps
 each fault with its failing case, what we built against it, and the run that covers it. Figures
 come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
@@ -284,3 +285,120 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - Every make target that runs a bench builds the RTL and the layout first.
      - ``make test`` and ``make chain`` on a fresh clone with an empty HOME.
      - closed
+   * - R34
+     - ``rail_start`` compared VSW with itself 2 us later, so a rail stuck low read about 0 %.
+     - major
+     - The powerup run lasts 20 us past the last supply, the figure takes VSW there, and
+       ``rail_settled`` bounds that level from below. The ``rail_start`` bench has its row,
+       ``rail_current``.
+     - ``rail_start``, ``rail_settled`` (powerup bench) and ``rail_current`` (rail_start bench).
+     - closed, {rail_start} and at least {rail_settled}
+   * - R35
+     - The chain took half of CI, and the cosimulated decks claimed a default abstol that the
+       configuration does not set.
+     - major
+     - The decks set abstol 1e-13 where they describe it. ngspice's own CPU time, logged per run,
+       shows the chain at 39.6 of 143.5 ngspice CPU-minutes (design notes, Benches).
+     - The README's table of CPU time per bench.
+     - open, listed as ``ci_budget``
+   * - R36
+     - The README held a placeholder and the review table figures of older runs.
+     - minor
+     - The README, datasheet and this table take their figures from one clean-clone run.
+     - The clean-clone run's values against the documents.
+     - closed
+   * - R37
+     - The forced state drew 91 uA from VDDA against 55 uA in a conversion, through the lift.
+     - major
+     - ``supply_reset`` reads a reset window, and ``rail_margin`` runs to 65 uA of load. Gating
+       the lift to the release stopped the cosimulated decks at typ (design notes, Driver).
+     - ``supply_reset`` and ``rail_margin``.
+     - open, {supply_reset} in reset against {supply_current} in a conversion (listed as
+       ``reset_current``)
+   * - R38
+     - A reset or a VDDD collapse while a code is lit was not simulated.
+     - major
+     - The stress bench ends one code-255 hold with RST_N and another with VDDD falling, in each
+       LED case.
+     - ``terminal_voltage`` and ``lv_voltage`` (stress bench).
+     - closed, {terminal_voltage}
+   * - R39
+     - VSW ripple of about 105 mV, judged by no row.
+     - major
+     - ``rail_ripple`` bounds the span of VSW over the stress run. The forced state's lift and a
+       saturated op-amp still move VSW by more than 50 mV.
+     - ``rail_ripple`` (stress bench).
+     - open, {rail_ripple}
+   * - R40
+     - The sink's gate margin at ss, -20 C and fast passives was put at 0.27 V.
+     - minor
+     - The loop bench measures it: the op-amp's highest output with the sink as its load, less
+       the gate at 1.275 V on the held node.
+     - ``gate_margin`` (loop bench), in CI and at the crossings.
+     - closed, at least {gate_margin}, and 0.58 V at slow_fast_passives
+   * - R41
+     - From a clone on a path with capitals the chain ran without its control.
+     - major
+     - The control is named by a lowercase path in each run folder, where the deck links it, and
+       every cosimulated deck fails unless BUSY rises after each strobe.
+     - A run of the chain and settle benches at typ from a clone under ``/tmp/CapsRun/SnoRamp``
+       (function_typ 1.83 %, settle 13.35 us), and the tests of ``strobes_answered``.
+     - closed
+   * - R42
+     - The release flash returned at fs, 3.0 V, 85 C and fast passives.
+     - major
+     - The late pull-down now lets go with the lift. The flash at that corner comes also from the
+       released op-amp lifting the floating held node and from the floor's level there.
+     - ``release_current`` at ``fs_hot_low`` (``sweeps/crossings.toml``).
+     - open, 9.56 uA there (design notes, Driver)
+   * - R43
+     - Runs stopped with a time step too small naming the LED.
+     - major
+     - Counted over 30 mismatch samples at a 20 ns step limit, the stops come with the release of
+       the forced state on a soft VSW, with or without the LED (design notes, Benches). The
+       benches keep their 5 ns step limit.
+     - The crossings and the steps bench's samples.
+     - open, the cause in ngspice not found
+   * - R44
+     - A weak-inversion channel bias would miss its matching and pull full scale low.
+     - major
+     - The channel bias runs its diode and ramp copy at about 0.49 V over threshold, 396 um2
+       each, with its diode cascoded to its copies' drain voltage (0.229 % over 200 instances).
+       With it the channel stopped at power-up in the clean-clone run, so it is kept out.
+     - ``array_match`` and the channel's own rows, once the bias is in the channel.
+     - open, listed as ``array_bias``
+   * - R45
+     - The drawn ramp mirror matched to 0.9 %.
+     - major
+     - Its units are 12 by 12 um, drawn again with the same common centroid.
+     - ``signoff/hold_core.toml`` on the redrawn mirror, and 30 samples of the extracted ramp
+       source alone at typ (0.26 % against 0.74 % before). ``array_match`` comes with the bias.
+     - closed
+   * - R46
+     - The crosstalk deck would test the case with the least coupling.
+     - major
+     - A reference input on its own ground, VSSR, is built with the array's bias blocks. The
+       crosstalk deck comes with the array.
+     - ``array_crosstalk``, with the array.
+     - open, the array is not built
+   * - R47
+     - The array bench would not fit CI's time.
+     - major
+     - As the plan says, with timing runs before the bench joins CI.
+     - The array's timing runs.
+     - open, the array is not built
+   * - R48
+     - The forced state would take the channel past 100 uA once biased from the array's blocks.
+     - major
+     - ``supply_reset`` reads a reset window. With the array's bias and a lift half as strong the
+       channel drew 93.8 uA in reset, but that channel stopped at power-up.
+     - ``supply_reset``.
+     - open, {supply_reset} in reset with the present bias
+   * - R49
+     - Smaller points: the stress measurement skips the rail's substrate PNPs without saying so,
+       ``scripts/chain.tcl`` has no tests, and the design notes quoted chain times from before the
+       split.
+     - minor
+     - The chain's check that the control answered has its tests. The rest is not done.
+     - The measurement's tests.
+     - open
