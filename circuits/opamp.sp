@@ -104,9 +104,9 @@ XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 m
 XRlate release release_late vss rhigh w=0.5u l=70u b=0 ; about 200 kOhm, with the capacitor about 200 ns
 XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
 XMlift first_out release_late vsw vsw sg13_hv_pmos w=1u l=2u ng=1 ; about 40 uA, charges the capacitor by about 1 V in 150 ns
-XMhold_late_p hold_late release_late vsw vsw sg13_hv_pmos w=4u l=0.45u ng=1 ; strong, so hold_late falls only once the lift is off
-XMhold_late_n hold_late release_late vss vss sg13_hv_nmos w=0.5u l=4u ng=1
-XMpull_late out hold_late vss vss sg13_hv_nmos w=1u l=1u ng=1 ; off as the lift turns off
+XMhold_late_p hold_late release_late vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1
+XMhold_late_n hold_late release_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMpull_late out hold_late vss vss sg13_hv_nmos w=1u l=1u ng=1 ; off at mid-rail, before the lift ends
 
 * COMPENSATION
 XRnull first_out miller vss rppd w=0.5u l=60u b=0 ; about 30 kOhm, over twice 1/gm of the second stage, so the zero sits near crossover

@@ -16,6 +16,16 @@ which calls ``signoff run sweeps/crossings.toml``. The four cells of the hold co
 extracted from their layout and every other block from its schematic, as in the sign-off
 configuration.
 
+Two corners joined the configuration after the run recorded here and have not had a whole run:
+``fs_hot_low`` (fs transistors, VDDA 3.0 V, 85 °C, fast passives, VDDD 1.08 V, VLED 4.7 V) and
+``sf_hot_high`` (sf transistors, VDDA 3.6 V, 85 °C, fast resistors, slow capacitors, VDDD
+1.08 V, VLED 5.0 V). Only the release bench has run at ``fs_hot_low``, by
+``signoff sim sweeps/crossings.toml release --corner fs_hot_low``. It read 8.99, 2.05 and
+13.5 uA in the normal, corrosion and open-shaft cases, against 3.92 uA, so release_current is
+missed there (design notes, Driver). The benches
+have also changed since the run below (the stress and powerup benches run longer, the ramp
+mirror is drawn again), so its figures are of the earlier design.
+
 .. list-table::
    :header-rows: 1
 

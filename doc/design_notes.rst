@@ -117,18 +117,20 @@ Light at release at the fs crossing
    At fs transistors, VDDA 3.0 V, 85 C and fast passives (``fs_hot_low`` in
    ``sweeps/crossings.toml``, ``signoff sim sweeps/crossings.toml release --corner fs_hot_low``)
    the release bench read 8.99 uA with the normal LED, 2.05 uA with corrosion and 13.5 uA with
-   the open shaft. We found three parts to it. The second pull-down let go at mid-rail of the
-   late release while the slow PMOS lift was still on, and the rest of the lift's charge reached
+   the open shaft. We found three parts to it. The second pull-down lets go at mid-rail of the
+   late release while the slow PMOS lift is still on, and the rest of the lift's charge reaches
    the output through the Miller capacitor (the gate rose to 0.47 V and the LED passed 9 uA
-   130 ns after the release). The late-release inverter now has a strong PMOS and a weak NMOS,
-   so the pull-down lets go only as the lift turns off, and the same corner read 6.47, 1.96 and
-   9.56 uA. Then the released op-amp kicked the floating held node from -0.18 to +0.77 mV
-   through the input pair's gates, since the reset switch opens with the control's release and
-   the first conversion comes later, and at this corner the floor itself holds the gate where
-   the sink passes 2 to 4 uA. With the lift halved for the reset current (next note) and the
-   channel biased through the array's blocks, the same corner read 13.6, 2.61 and 21.0 uA,
-   since the weaker lift leaves the first stage lower when the second pull-down lets go. The
-   flash remains, and ``release_current`` at that crossing stands in ``signoff/pending``.
+   130 ns after the release). The released op-amp then kicks the floating held node from -0.18
+   to +0.77 mV through the input pair's gates, since the reset switch opens with the control's
+   release and the first conversion comes later, and at this corner the floor itself holds the
+   gate where the sink passes 2 to 4 uA. A late-release inverter with a strong PMOS and a weak
+   NMOS, so that the pull-down lets go only as the lift turns off, brought the corner to 6.47,
+   1.96 and 9.56 uA and met the row at the three corners of CI. With the ramp mirror drawn
+   again as well, though, the clean-clone run stopped every PWL-driven bench at fast_hot at
+   3.32 us with a time step too small, in power-up, while either change alone let the steps
+   bench through there. The inverter is as before, and ``release_current`` at that crossing
+   stands in ``signoff/pending``. With the lift halved for the reset current (next note) and the
+   channel biased through the array's blocks, the corner read 13.6, 2.61 and 21.0 uA.
 
 Lift through the forced state
    The lift stays on for the whole forced state, and there it raises the first stage's output

@@ -347,10 +347,11 @@ from their schematics, unless the row says otherwise. The crossings' figures com
    * - R42
      - The release flash returned at fs, 3.0 V, 85 C and fast passives.
      - major
-     - The late pull-down now lets go with the lift. The flash at that corner comes also from the
-       released op-amp lifting the floating held node and from the floor's level there.
+     - The flash comes from the late pull-down letting go while the slow lift is on, the released
+       op-amp lifting the floating held node, and the floor's level there. A late pull-down that
+       lets go with the lift helped there but stopped CI's runs at fast_hot with the new mirror.
      - ``release_current`` at ``fs_hot_low`` (``sweeps/crossings.toml``).
-     - open, 9.56 uA there (design notes, Driver)
+     - open, 13.5 uA there (design notes, Driver)
    * - R43
      - Runs stopped with a time step too small naming the LED.
      - major
