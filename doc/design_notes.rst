@@ -518,8 +518,15 @@ Time step too small at the release of the forced state
    the same accepted time, with itl4 up to 500. So the stop comes when a soft VSW, which every
    switching circuit shares, carries the switching of the forced state's release or of the
    monitor itself, under ngspice's second-order Gear method. We found no circuit fault in it.
-   The benches keep their 5 ns step limit, under which the three corners of CI have never
-   stopped, and the stops at the crossings stand in ``signoff/pending``.
+   The benches keep their 5 ns step limit, and the stops at the crossings stand in
+   ``signoff/pending``.
+
+   The three corners of CI are not safe from it either. Two changes that each passed their
+   benches at the three corners, the redrawn ramp mirror and a late-release inverter, stopped
+   every PWL-driven bench at fast_hot at 3.32 us together, and the channel biased through the
+   array's blocks stopped the chain and settle at fast_hot (3.32 us) and a fullscale run at typ
+   (5.42 us). Each change to a circuit on VSW therefore has to pass a whole clean-clone run
+   before it stays.
 
 CPU time of CI
    The time that ngspice prints at the end of a run is wall time. With ngspice wrapped to log

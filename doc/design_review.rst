@@ -170,8 +170,9 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores, the model
-       bench at most 394 s a corner and each chain deck at most 487 s (listed as ``ci_budget``)
+     - open, the clean-clone run took 27 min 45 s and 170 CPU-minutes on 8 cores, the model
+       bench at most 322 s a corner and each chain deck at most 3.3 CPU-minutes (listed as
+       ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.
@@ -201,7 +202,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
      - closed for the time-outs, with every run under a third of its bench's time-out. Open for
-       the CPU budget, since the run took 29 min 56 s and 184 CPU-minutes on 8 cores
+       the CPU budget, since the run took 27 min 45 s and 170 CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.
@@ -292,7 +293,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``rail_settled`` bounds that level from below. The ``rail_start`` bench has its row,
        ``rail_current``.
      - ``rail_start``, ``rail_settled`` (powerup bench) and ``rail_current`` (rail_start bench).
-     - closed, {rail_start} and at least {rail_settled}
+     - closed, at most 0.95 % and at least 2.905 V, in 35 of 36 runs (one stopped in power-up,
+       listed in ``signoff/pending``)
    * - R35
      - The chain took half of CI, and the cosimulated decks claimed a default abstol that the
        configuration does not set.
@@ -313,7 +315,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - ``supply_reset`` reads a reset window, and ``rail_margin`` runs to 65 uA of load. Gating
        the lift to the release stopped the cosimulated decks at typ (design notes, Driver).
      - ``supply_reset`` and ``rail_margin``.
-     - open, {supply_reset} in reset against {supply_current} in a conversion (listed as
+     - open, 90.9 uA in reset against 55.2 uA in a conversion (listed as
        ``reset_current``)
    * - R38
      - A reset or a VDDD collapse while a code is lit was not simulated.
@@ -321,21 +323,21 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The stress bench ends one code-255 hold with RST_N and another with VDDD falling, in each
        LED case.
      - ``terminal_voltage`` and ``lv_voltage`` (stress bench).
-     - closed, {terminal_voltage}
+     - closed, 3.600 V at fast_hot
    * - R39
      - VSW ripple of about 105 mV, judged by no row.
      - major
      - ``rail_ripple`` bounds the span of VSW over the stress run. The forced state's lift and a
        saturated op-amp still move VSW by more than 50 mV.
      - ``rail_ripple`` (stress bench).
-     - open, {rail_ripple}
+     - open, 165.3 mV at fast_hot with the corroded contact
    * - R40
      - The sink's gate margin at ss, -20 C and fast passives was put at 0.27 V.
      - minor
      - The loop bench measures it: the op-amp's highest output with the sink as its load, less
        the gate at 1.275 V on the held node.
      - ``gate_margin`` (loop bench), in CI and at the crossings.
-     - closed, at least {gate_margin}, and 0.58 V at slow_fast_passives
+     - closed, at least 0.60 V, and 0.58 V at slow_fast_passives
    * - R41
      - From a clone on a path with capitals the chain ran without its control.
      - major
@@ -394,7 +396,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - ``supply_reset`` reads a reset window. With the array's bias and a lift half as strong the
        channel drew 93.8 uA in reset, but that channel stopped at power-up.
      - ``supply_reset``.
-     - open, {supply_reset} in reset with the present bias
+     - open, 90.9 uA in reset with the present bias
    * - R49
      - Smaller points: the stress measurement skips the rail's substrate PNPs without saying so,
        ``scripts/chain.tcl`` has no tests, and the design notes quoted chain times from before the

@@ -63,8 +63,8 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typ (chain.error_pct) | at most 5 % | 1.82 % | typ | hold core extracted | met |
-| function (chain.error_pct) | at most 30 % | 19.09 % | fast_hot | hold core extracted | met |
+| function_typ (chain.error_pct) | at most 5 % | 1.83 % | typ | hold core extracted | met |
+| function (chain.error_pct) | at most 30 % | 19.07 % | fast_hot | hold core extracted | met |
 | settle (settle.settle_us, from the strobe) | at most 20 µs | 13.37 µs | fast_hot | hold core extracted | met |
 | fullscale (fullscale.error_pct) | ±5 % | −1.32 % | slow_cold, 3.0 V, 85 °C | hold core extracted | met |
 | slope_supply (slope.supply_pct) | at most 0.5 % | 0.042 % | fast_hot | hold core extracted | met |
@@ -72,22 +72,27 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | phase_margin (loop.pm_deg) | at least 50° | 83.5° | fast_hot | schematic | met |
 | supply_current (supply.ivdda_ua) | at most 100 µA | 55.2 µA | typ | hold core extracted | met |
 | droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.184 mV | fast_hot | hold core extracted | met |
-| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.290 mV | fast_hot | hold core extracted | met |
-| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.164 LSB | typ, sample 13 | hold core extracted | met |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.286 mV | fast_hot | hold core extracted | met |
+| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.128 LSB | typ, sample 6 | hold core extracted | met |
 | dnl (model.dnl_lsb) | at most 0.5 LSB | 0.043 LSB | slow_cold | model | met |
 | inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.120 LSB | slow_cold | model | met |
 | model_agreement (model.agree_lsb) | at most 1 LSB | 0.268 LSB | fast_hot | model against hold core extracted | met |
 | model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.022 LSB | slow_cold | model against hold core extracted | met |
 | code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.723 LSB | slow_cold | hold core extracted | met |
-| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.771 LSB | typ, sample 27 | hold core extracted | met |
-| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met |
-| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.17 µA | slow_cold | hold core extracted | met |
+| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.669 LSB | typ, sample 16 | hold core extracted | met |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met in 35 of 36 runs, one stopped |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.17 µA | slow_cold | hold core extracted | met in 35 of 36 runs, one stopped |
 | rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.182 V | fast_hot, LED case 1 | hold core extracted | met |
 | rail_level_low, project (stress.rail_drop_v, VDDA 3.0 V) | at most 0.1 V | 0.041 V | slow_cold | hold core extracted | met |
-| rail_start, project (powerup.rail_start_pct) | at most 5 % | 0.91 % | typ, order 2 | hold core extracted | met |
-| rail_margin, project (rail_loop.pm_deg) | at least 50° | 60.0° | slow_cold at VDDA 3.6 V | schematic | met |
+| rail_start, project (powerup.rail_start_pct, against VSW 20 µs after the last supply) | at most 5 % | 0.95 % | typ, order 3 | hold core extracted | met in 35 of 36 runs, one stopped |
+| rail_settled, project (powerup.rail_settled_v) | at least 2.9 V | 2.905 V | slow_cold, order 1 | hold core extracted | met in 35 of 36 runs, one stopped |
+| rail_current, project (rail_start.iq_ua) | at most 5 µA | 4.36 µA | fast_hot | schematic | met |
+| rail_ripple, project (stress.rail_ripple_mv) | at most 50 mV | 165.3 mV | fast_hot, LED case 1 | hold core extracted | missed, pending |
+| supply_reset, project (supply.ivdda_reset_ua) | at most 100 µA | 90.9 µA | typ | hold core extracted | met |
+| gate_margin, project (loop.gate_margin_v) | at least 0.3 V | 0.60 V | slow_cold | schematic | met |
+| rail_margin, project (rail_loop.pm_deg, 0 to 65 µA of load) | at least 50° | 54.6° | slow_cold at VDDA 3.6 V | schematic | met |
 | lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot | hold core extracted | met |
-| lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.323 V | fast_hot | hold core extracted | met |
+| lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.323 V | fast_hot | hold core extracted | met in 35 of 36 runs, one stopped |
 | floor_margin, project (floor.pm_deg) | at least 50° | 90.2° | slow_cold | schematic | met |
 | release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.29 µA | fast_hot, LED case 2 | hold core extracted | met |
 | reference_margin, project (refloop.pm_deg) | at least 50° | 64.5° | fast_hot | schematic | met |
@@ -101,7 +106,7 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
 | hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
 
-Both configurations print SIGNOFF PASS. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.052 V (the corrosion case). The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
+`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists: rail_ripple, and the five rows of the powerup bench, whose run at fast_hot with the corroded contact in supply order 3 stopped with a time step too small at 7.33 µs (the stop that the design notes describe under Benches). The stress run now also ends one code-255 hold with RST_N and another with VDDD falling, and VSW dips by about 95 mV in the forced state that follows, because the op-amp's lift runs through it. The cosimulated decks link the compiled control into their run folder, so a clone on a path with capitals runs them (chain at typ from `/tmp/CapsRun/SnoRamp`: function_typ 1.83 %), and fail unless BUSY rises after every strobe. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.052 V (the corrosion case). The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
 
 The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size fails phase_margin, the hold switch made plain fails dnl at fast_hot, the ramp counter loaded with the code fails logic_bench, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
@@ -113,30 +118,30 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The same clean-clone run took 29 min 56 s and 184 CPU-minutes on 8 cores, from the build through both configurations with their faults. Each bench's runs are timed below by the wall time of each ngspice run or command, under the load of the whole run, so the runs of a bench overlap and their sum is not CPU time. Each bench's `minutes` is at least three times its longest run here.
+The clean-clone run of 7957ac0, with an empty HOME, took 27 min 45 s and 170 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 163 of the 170 CPU-minutes. Each bench's `minutes` is at least three times its longest run here.
 
-| Configuration | Bench | Runs | Longest run | All runs |
+| Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
-| snoramp | steps, with 30 mismatch samples at typ | 33 | 76 s | 33.7 min |
-| snoramp | fullscale | 12 | 177 s | 25.4 min |
-| snoramp | chain (command, four cosimulated decks side by side) | 3 | 490 s | 21.9 min |
-| snoramp | model (command, block run, Icarus, nine codes) | 3 | 394 s | 16.2 min |
-| snoramp | settle (cosimulated) | 3 | 377 s | 15.9 min |
-| snoramp | code0, 30 mismatch samples at typ | 30 | 33 s | 12.8 min |
-| snoramp | powerup | 36 | 24 s | 9.8 min |
-| snoramp | stress | 9 | 68 s | 7.8 min |
-| snoramp | droop | 3 | 87 s | 4.3 min |
-| snoramp | release | 9 | 37 s | 4.0 min |
-| snoramp | pedestal | 3 | 86 s | 3.5 min |
-| snoramp | slope | 3 | 76 s | 3.4 min |
-| snoramp | supply (cosimulated) | 1 | 130 s | 2.2 min |
-| snoramp | flow (command) | 1 | 90 s | 1.5 min |
-| snoramp | loop, floor, rail_loop, logic, refstart, refloop | 22 | 16 s | 2.0 min |
-| snoramp | faults (three model runs, three loop runs, one logic run) | 7 | 335 s | 14.0 min |
-| hold_core | pedestal | 3 | 76 s | 3.1 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 9 s |
+| snoramp | chain (command, four cosimulated decks side by side) | 3 | 461 s | 40.0 min |
+| snoramp | steps, with 30 mismatch samples at typ | 33 | 63 s | 22.5 min |
+| snoramp | powerup | 36 | 39 s | 16.4 min |
+| snoramp | fullscale | 12 | 159 s | 12.9 min |
+| snoramp | model (command, block run, Icarus, nine codes) | 3 | 322 s | 12.3 min |
+| snoramp | stress | 9 | 101 s | 11.7 min |
+| snoramp | code0, 30 mismatch samples at typ | 30 | 23 s | 9.7 min |
+| snoramp | settle (cosimulated) | 3 | 371 s | 7.1 min |
+| snoramp | droop | 3 | 66 s | 3.3 min |
+| snoramp | pedestal | 3 | 71 s | 2.8 min |
+| snoramp | release | 9 | 25 s | 2.7 min |
+| snoramp | slope | 3 | 64 s | 2.2 min |
+| snoramp | supply (cosimulated) | 1 | 117 s | 1.9 min |
+| snoramp | loop, rail_start, rail_loop, floor, refstart, refloop | 24 | 15 s | 1.9 min |
+| snoramp | flow and logic (commands) | 2 | 68 s | no ngspice |
+| snoramp | faults (three model runs, three loop runs, one logic run) | 9 | | 12.4 min |
+| hold_core | pedestal | 3 | 75 s | 3.2 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 10 s of wall time |
 
-The twelve chain decks took 389 to 487 s of ngspice analysis time each, about 86 of the 184 CPU-minutes. The first deck at typ took 168 s alone on the idle machine against 396 s in this run, so the loaded machine more than doubles the CPU time of a run. An earlier clean-clone run of the same circuits, before the pedestal bench gained its power-up, took 25 min 23 s and 153 CPU-minutes, with every figure but the pedestal spread the same, so the run time moves by a fifth from run to run on this machine. The run is just under its aim of 30 minutes of wall time and over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget.
+The time that ngspice prints at the end of a run is wall time, not CPU time: a chain deck that printed up to 461 s used about 3.3 CPU-minutes, because each corner's four decks run beside the other benches on 8 cores. The run is under its aim of 30 minutes of wall time and over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`) with the three attempts in the design notes.
 
 ## Use
 
