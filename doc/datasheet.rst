@@ -242,9 +242,9 @@ the highest over the three corners. The row is the one that judges the figure in
      - droop
    * - Pedestal spread
      - codes 0, 1, 64, 128, 192, 255
-     - 0.253
-     - 0.262
-     - 0.290
+     - 0.252
+     - 0.259
+     - 0.286
      - mV
      - extracted
      - pedestal_spread
@@ -381,7 +381,7 @@ is the code-0 current, both read 20 us after their strobe by the chain bench.
      - 0.263 uA
      - 3.64 uA
      - 0.982 mA
-     - −1.82 %
+     - −1.83 %
      - 3.85 uA
    * - slow_cold
      - 0.230 uA
@@ -399,8 +399,8 @@ is the code-0 current, both read 20 us after their strobe by the chain bench.
 The full-scale error follows the MIM capacitance and the rppd resistance, which move together
 by about ±10 % between the kit's passive corners. Over supply and temperature at one process
 corner the full scale moves by at most 1.32 %. The op-amp's input-referred offset has a sigma of
-0.37 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
-below 0.164 LSB over the same 30 samples (code0 bench).
+0.40 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
+below 0.128 LSB over the same 30 samples (code0 bench).
 
 Plots
 -----
@@ -470,7 +470,7 @@ Discharge from the supply to a ground-referenced ramp
 Plain switch to bootstrapped switch
    A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
-   code (spread at most 0.290 mV) and the ramp passes up to full scale. With the boost
+   code (spread at most 0.286 mV) and the ramp passes up to full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
    0.651 LSB and an INL of 10.42 LSB, against 0.032 and 0.072 LSB for the bootstrapped switch.
    These figures come from the faults check of the same ``.ci/run``, which applies
