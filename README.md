@@ -118,7 +118,7 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The clean-clone run of 7957ac0, with an empty HOME, took 27 min 45 s and 170 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 163 of the 170 CPU-minutes. Each bench's `minutes` is at least three times its longest run here.
+The clean-clone run of 7957ac0, with an empty HOME, took 27 min 45 s and 170 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 163 of the 170 CPU-minutes. Each bench's `minutes` is at least three times its longest run here. A second clean-clone run, of 0bfef12, which changes only `signoff/pending` and the documents, gave the same figures in 30 min 42 s and 186 CPU-minutes, with every longest run under a third of its bench's `minutes` (fullscale 165 s, settle 354 s, chain 457 s, model 347 s).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
