@@ -1,6 +1,8 @@
 * snoramp floor: phase margin of the op-amp's output floor at code 0 with the normal LED and the pad
 
 .include ../circuits/reference_input.sp
+.include ../circuits/distribution.sp
+.include ../circuits/channel_bias.sp
 .include ../circuits/driver.sp
 .include ../circuits/switch_rail.sp
 .include ../tests/cases/led.sp
@@ -23,8 +25,11 @@ Iref vss iref 8u
 Rshunt iref vss 1meg
 Cpad_iref iref vss 2p
 Xrail vdda vsw vss switch_rail
-Xreference iref vdda bias vdda nbias ncas vdda vss reference_input
-Xamplifier held sense out floor bias nbias ncas vsw vdda vsw vss opamp
+Xreference iref copy vdda vss reference_input
+Xdistribution copy bias_in open1 open2 open3 open4 open5 open6 open7 open8 open9 open10 open11
++ open12 open13 open14 open15 open16 open17 vdda vss distribution
+Xbias bias_in vdda bias vdda nbias ncas vdda vss channel_bias
+Xamplifier held sense out floor bias nbias ncas vsw vss vdda vsw vss opamp
 Vinject floor out dc 0 ac {inject_voltage}
 Iinject vss out dc 0 ac {inject_current}
 Xsink led_k out sense nbias ncas vss sink

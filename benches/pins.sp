@@ -11,5 +11,5 @@ Rcode5 code5_source code5 50
 Rcode6 code6_source code6 50
 Rcode7 code7_source code7 50
 
-Xdut iref clk rst_n strobe code7 code6 code5 code4 code3 code2 code1 code0 busy led_k vdda vddd 0 snoramp
+Xdut iref clk rst_n strobe code7 code6 code5 code4 code3 code2 code1 code0 busy led_k vdda vddd 0 0 snoramp
 Cload_busy busy 0 50f

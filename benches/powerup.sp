@@ -31,7 +31,8 @@ Rpark park_drive park 50
 Rtrack track 0 50
 Rramp ramp 0 50
 
-Xdut iref rst track ramp park led_k vdda vddd 0 channel
+Xdut bias rst track ramp park led_k vdda vddd 0 channel
+.include bias.sp
 
 * MEASUREMENT
 * scripts/terminal_stress.tcl reads stress.raw. The sink current is the sense voltage over

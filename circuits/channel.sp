@@ -1,13 +1,13 @@
 * channel
 
-.include reference_input.sp
+.include channel_bias.sp
 .include hold_core.sp
 .include driver.sp
 .include level_shifter.sp
 .include supply_monitor.sp
 .include switch_rail.sp
 
-.subckt channel iref rst track ramp park led_k vdda vddd vss
+.subckt channel bias rst track ramp park led_k vdda vddd vss
 
 * LOGIC BUFFERS
 Xbuffer_rst rst_logic rst vddd vss sg13g2_buf_2
@@ -28,8 +28,9 @@ Xshift_track track_logic track_high track_low vss safe vddd vsw vss level_shifte
 Xshift_ramp ramp_logic ramp_high ramp_low vss safe vddd vsw vss level_shifter
 Xshift_park park_logic park_high park_low safe vss vddd vsw vss level_shifter
 
-* REFERENCE
-Xreference iref ramp_ref opamp_ref boost_ref nbias ncas vdda vss reference_input
+* BIAS
+* The channel's 8 uA comes from one output of the distribution.
+Xbias bias ramp_ref opamp_ref boost_ref nbias ncas vdda vss channel_bias
 
 * HOLD CORE
 Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_low rst_high held sense vdda vsw vss hold_core
@@ -38,7 +39,7 @@ Xcore ramp_ref boost_ref ramp_high ramp_low track_high track_low park_high park_
 * The sink gate is held at VSS while rst and park are both high, as the control's reset and the
 * safe state set them. With only the safe state, VLED rising after VDDA found the op-amp output
 * high and flashed the LED.
-Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high vdda vsw vss driver
+Xdriver held sense led_k opamp_ref nbias ncas rst_high park_high safe vdda vsw vss driver
 
 * WIRE LOADS
 Cw_rst rst_logic vss 20f

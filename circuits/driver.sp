@@ -3,9 +3,9 @@
 .include opamp.sp
 .include sink.sp
 
-.subckt driver held sense led_k bias nbias ncas reset park vdda vsw vss
+.subckt driver held sense led_k bias nbias ncas reset park safe vdda vsw vss
 
-Xamplifier held sense gate gate bias nbias ncas release vdda vsw vss opamp
+Xamplifier held sense gate gate bias nbias ncas release safe vdda vsw vss opamp
 Xsink led_k gate sense nbias ncas vss sink
 
 * SAFE STATE

@@ -1,6 +1,6 @@
 * opamp
 
-.subckt opamp inp inn out floor bias nbias ncas release vdda vsw vss
+.subckt opamp inp inn out floor bias nbias ncas release safe vdda vsw vss
 
 * BIAS MIRROR
 XMbias bias bias vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; 4 uA unit at about 0.2 V overdrive
@@ -95,15 +95,24 @@ XMpull out hold vss vss sg13_hv_nmos w=1u l=1u ng=1 ; holds the output near 50 m
 
 * RELEASE
 * A shorted capacitor let the output follow the first stage up to its operating point at
-* release and lit the LED. A lift stays on about 200 ns after release, so the first stage
-* output starts high, as in normal forcing, and the capacitor holds the output down while it
-* settles. The short leaves the first stage output only a null resistor's drop above the output,
-* under the drivers' threshold, so releasing the pull-down with the short let the 20 uA source
-* lift the sink gate for 20 ns. A second pull-down now holds the output until the lift has
-* charged the capacitor and the drivers carry the source current.
-XRlate release release_late vss rhigh w=0.5u l=70u b=0 ; about 200 kOhm, with the capacitor about 200 ns
+* release and lit the LED. A lift runs for about 400 ns after release and charges the
+* capacitor, so the first stage output starts high and the capacitor holds the output down
+* while it settles. The short leaves the first stage output only a null resistor's drop above
+* the output, under the drivers' threshold, so releasing the pull-down with the short let the
+* 20 uA source lift the sink gate for 20 ns. A second pull-down now holds the output until the
+* lift has charged the capacitor and the drivers carry the source current.
+XRlate release release_late vss rhigh w=0.5u l=140u b=0 ; about 400 kOhm, with the capacitor about 400 ns
 XClate release_late vss cap_cmim w=26u l=26u ; 1 pF
-XMlift first_out release_late vsw vsw sg13_hv_pmos w=1u l=2u ng=1 ; about 40 uA, charges the capacitor by about 1 V in 150 ns
+* In a reset the enable keeps the lift off, where it turned the input pair round into the
+* mirror's diodes and drew about 34 uA from VSW. Starting at release, the lift needs the
+* 400 ns, since 200 ns left the LED passing 6.2 uA at fast_hot. In the supply monitor's safe
+* state the lift stays on, because with it off there the cosimulated decks stopped in power-up
+* with a time step too small (design notes, Driver).
+XMlift_enable lift_source hold vsw vsw sg13_hv_pmos w=4u l=0.45u ng=1 ; on once hold falls at release
+XMlift_safe lift_source safe_bar vsw vsw sg13_hv_pmos w=4u l=0.45u ng=1 ; on while safe is high
+XMsafe_bar_p safe_bar safe vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1
+XMsafe_bar_n safe_bar safe vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMlift first_out release_late lift_source vsw sg13_hv_pmos w=1u l=2u ng=1 ; about 40 uA, charges the capacitor by about 1 V in 150 ns
 XMhold_late_p hold_late release_late vsw vsw sg13_hv_pmos w=1u l=0.45u ng=1
 XMhold_late_n hold_late release_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMpull_late out hold_late vss vss sg13_hv_nmos w=1u l=1u ng=1 ; off at mid-rail, before the lift ends
@@ -125,6 +134,8 @@ Cw_release release vss 20f
 Cw_hold hold vss 5f
 Cw_release_late release_late vss 5f
 Cw_hold_late hold_late vss 5f
+Cw_lift_source lift_source vss 5f
+Cw_safe_bar safe_bar vss 5f
 Cw_floor_reference floor_reference vss 5f
 Cw_floor_tail floor_tail vss 5f
 Cw_floor floor vss 20f

@@ -1,8 +1,10 @@
 * snoramp
 
+.include reference_input.sp
+.include distribution.sp
 .include channel.sp
 
-.subckt snoramp iref clk rst_n strobe code7 code6 code5 code4 code3 code2 code1 code0 busy led_k vdda vddd vss
+.subckt snoramp iref clk rst_n strobe code7 code6 code5 code4 code3 code2 code1 code0 busy led_k vdda vddd vss vssr
 
 * INPUT BUFFERS
 Xinput_clk clk_in clk vddd vss sg13g2_buf_2
@@ -34,6 +36,13 @@ Adrive [rst_d track_d ramp_d park_d busy_d] [rst track ramp park busy_out] logic
 * OUTPUT BUFFER
 Xoutput_busy busy busy_out vddd vss sg13g2_buf_2
 
-Xchannel iref rst track ramp park led_k vdda vddd vss channel
+* REFERENCE AND DISTRIBUTION
+* The reference input sits on its own ground pin, VSSR. One output of the distribution feeds the
+* channel, and the other seventeen are left open, where they draw nothing.
+Xreference iref copy vdda vssr reference_input
+Xdistribution copy channel_bias open1 open2 open3 open4 open5 open6 open7 open8 open9 open10
++ open11 open12 open13 open14 open15 open16 open17 vdda vss distribution
+
+Xchannel channel_bias rst track ramp park led_k vdda vddd vss channel
 
 .ends snoramp

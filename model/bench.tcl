@@ -45,7 +45,8 @@ proc deck {name schedule saved} {
     append text "* SWITCHES\n"
     append text [model::switch_sources $schedule]
     append text "Rrst rst_drive rst 50\nRtrack track_drive track 50\nRramp ramp_drive ramp 50\nRpark park_drive park 50\n"
-    append text "Xdut iref rst track ramp park led_k vdda vddd 0 channel\n\n"
+    append text "Xdut bias rst track ramp park led_k vdda vddd 0 channel\n"
+    append text ".include [file join $root benches bias.sp]\n\n"
     append text ".control\nsave $saved\ntran 5n [format %.8gu [expr {$stop * 1e6}]]\n"
     append text "write $name.raw $saved\nrusage time\n.endc\n.end\n"
     return $text

@@ -67,14 +67,14 @@ proc pwl {name node changes} {
     return "$text)\n"
 }
 
-# A deck in the run folder includes a copy of the top level with the channel's path filled in,
+# A deck in the run folder includes a copy of the top level with its include paths filled in,
 # and finds the compiled control through a link in the folder.
 proc top_level {} {
     global root folder
     set stream [open [file join $root circuits snoramp.sp]]
     set text [read $stream]
     close $stream
-    set text [string map [list ".include channel.sp" ".include [file join $root circuits channel.sp]"] $text]
+    regsub -all -line {^\.include (\S+)$} $text ".include [file join $root circuits]/\\1" text
     write_file [file join $folder snoramp.sp] $text
     set link [file join $folder snoramp_control.vvp]
     file delete $link
