@@ -24,8 +24,11 @@ XMdetect_inv_p vddd_high detect vsw vsw sg13_hv_pmos w=0.5u l=4u ng=1 ; long to 
 XMdetect_inv_n vddd_high detect vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 XMdelay_inv_p delay_bar delay vsw vsw sg13_hv_pmos w=0.5u l=4u ng=1 ; long to limit crossing current
 XMdelay_inv_n delay_bar delay vss vss sg13_hv_nmos w=0.5u l=4u ng=1
-XMdelay_buf_p delay_done delay_bar vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1
-XMdelay_buf_n delay_done delay_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMdelay_buf_p delay_done delay_bar vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ; long, see below
+XMdelay_buf_n delay_done delay_bar vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+* With a 0.45 um buffer the chain and settle decks of the channel biased through the array's
+* blocks stopped at fast_hot with a time step too small as delay_done rose. With the longer
+* buffer, whose edge is slower, the settle deck ran through at the three corners.
 
 * SAFE IS NOT (VDDD HIGH AND DELAY DONE)
 XMsafe_p1 safe vddd_high vsw vsw sg13_hv_pmos w=2u l=0.45u ng=1 ; drives four level shifters and the driver
