@@ -132,19 +132,31 @@ Light at release at the fs crossing
    stands in ``signoff/pending``. With the lift halved for the reset current (next note) and the
    channel biased through the array's blocks, the corner read 13.6, 2.61 and 21.0 uA.
 
+   The lift as it now stands (next note) starts only at the release and runs for about 400 ns,
+   so at the release the first stage's output starts from the forced level and the lift's whole
+   charge goes into the Miller capacitor before the second pull-down lets go. With a 200 ns
+   window the LED passed 6.19 uA at fast_hot, and with 400 ns the release bench read 0.874 uA at
+   typ, 1.10 uA at fast_hot and 0.632 uA at slow_cold, and 0.56 to 0.88 uA over the three LED
+   cases at ``fs_hot_low``.
+
 Lift through the forced state
-   The lift stays on for the whole forced state, and there it raises the first stage's output
-   above the pair's tail, so the input pair runs backwards and its 34 uA go into the mirror's
+   The lift stayed on for the whole forced state, and there it raised the first stage's output
+   above the pair's tail, so the input pair ran backwards and its 34 uA went into the mirror's
    diodes. The channel drew 90.9 uA from VDDA in reset against 55.2 uA in a conversion (supply
    bench, typ), and VSW fell by about 95 mV each time RST_N or VDDD fell (stress bench, typ).
-   We tried three changes. A PMOS in series with the lift, gated by hold, kept the lift to the
-   time after release, but the cosimulated supply deck then stopped at typ at 5.18 us with a
-   time step too small, at the monitor's release in power-up, and so did the supply and settle
-   decks when we tried it again with the channel biased through the array's blocks. Keeping the
-   Miller short only for the first 200 ns of the forced state saved 2 uA. A lift half as wide
-   with twice the delay brought the reset current to 93.8 uA with the array's bias, but that
-   channel stopped in the clean-clone run (next section). The lift is as before, and the reset
-   current and the dips stand in ``signoff/pending``.
+   A PMOS in series with the lift, gated by hold, kept the lift to the time after release, but
+   the cosimulated supply deck then stopped at typ at 5.12 to 5.18 us with a time step too
+   small, as the supply monitor's delay edge rose in power-up. It stopped there with the
+   switching rail as it is and with a stiffer one, with the enable smoothed by 100 kOhm and
+   0.3 pF, and with the lift halved (5.14 us). Keeping the Miller short only for the first
+   200 ns of the forced state saved 2 uA, and a lift half as wide with twice the delay brought
+   the reset current to 93.8 uA with the array's bias, but that channel stopped in the
+   clean-clone run (Bias from the array's blocks). The enable now has a second PMOS in
+   parallel, on while the supply monitor's ``safe`` is high, so the lift runs through the
+   monitor's safe state at power-up as before and is off in a reset that the control alone
+   sets. The channel then drew 74.8 uA in reset against 75.1 uA in a conversion (supply bench,
+   typ, with the array's bias). A fall of VDDD still sets the monitor's safe state and so
+   still turns the lift on.
 
 Second stage on the switching rail
    With its source on VSW, the second stage took its bias from a PMOS diode on VDDA, which sets
@@ -198,19 +210,25 @@ Bias from the array's blocks
 The array's bias blocks are built: the reference input on its own ground VSSR with a single
 cascoded 8 uA copy, a distribution of eighteen cascoded PMOS copies of 8 uA, and a channel bias
 that turns one copy into the channel's ramp, op-amp and boost references and its nbias and ncas
-lines. In a channel built from them the rows held at typ (function_typ, code1_step, fullscale,
-supply_current 75.0 uA), and two channels' held code 255 matched to 0.42 % (1 sigma over 30
-samples, with the 12 um mirror). The channel bias's diode and ramp copy run at about 0.49 V over
-threshold (18/22 um, 396 um2) with the diode cascoded to its copies' drain voltage, which gave a
-ramp copy sigma of 0.229 % over 200 instances, and the distribution's copies matched to 0.13 to
-0.14 %.
+lines. The channel is built from them. At typ, before the lift's gate, the rows held (function_typ,
+code1_step, fullscale, supply_current 75.0 uA), and two channels' held code 255 matched to 0.42 %
+(1 sigma over 30 samples, with the 12 um mirror). The channel bias's diode and ramp copy run at
+about 0.49 V over threshold (18/22 um, 396 um2) with the diode cascoded to its copies' drain
+voltage, which gave a ramp copy sigma of 0.229 % over 200 instances, and the distribution's copies
+matched to 0.13 to 0.14 %.
 
 Stops with the array's bias
    In the clean-clone run of the channel built from these blocks, the chain's four decks and the
    settle bench at fast_hot (at 3.32 us) and one fullscale run at typ (at 5.42 us) stopped with
-   a time step too small during power-up, as in the note on the forced state's release. The
-   blocks and their benches are kept on the branch ``array-bias`` and stay out of the channel
-   until those stops are understood, and ``array_bias`` stands in ``signoff/pending``.
+   a time step too small during power-up, as in the note on the forced state's release, and the
+   blocks left the channel for a while. With the lift gated (Driver) the chain's decks and the
+   settle bench at fast_hot stopped again at 3.3225 us, the same instant, which is the start of
+   the supply monitor's ``delay_done`` edge. We tried four changes to the monitor on the settle
+   deck. 0.2 pF more on ``safe`` let fast_hot through but stopped typ at 5.22 us, and a weaker
+   NAND or a stronger delay buffer still stopped at fast_hot. A delay buffer of 2 um in place of
+   0.45 um, whose edge is slower, let the settle deck through at the three corners, and it stays.
+   A step limit of 2 ns in place of 5 ns let the run through as well, but costs CPU time in
+   every whole-channel bench.
 
 Hold core
 ---------
@@ -406,6 +424,36 @@ Pass gate past VDDA
    follower whose drain sat on VSS (3.6004 V, powerup bench, fast_hot). A diode now keeps the
    follower's drain off VSS.
 
+Ripple over the stress run
+   VSW spans up to 165.3 mV over the stress run at fast_hot with the corroded contact, against
+   the 50 mV of ``rail_ripple``. The rail's closed-loop output resistance is about 1.6 to
+   3 kOhm, so each load step of the forced state's lift or of a saturated op-amp moves VSW by
+   tens of mV. We tried four changes at fast_hot with corrosion, on the stress bench.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 70 30
+
+      * - Change
+        - Ripple (mV)
+      * - none
+        - 165.3
+      * - A: gain resistor twice as long, 100 pF of MOS decoupling on VSW
+        - 96.4
+      * - B: A with the lift gated off in a reset
+        - 91.2
+      * - C: gain resistor twice as long, 140 pF of MOS under the MIM, the lift gated
+        - 82.9
+      * - D: gain resistor three times as long
+        - 74.2
+
+   C kept ``rail_margin`` at 60.8, 55.0 and 65.8 deg (typ, slow_cold, fast_hot), while D fell
+   to 46.3 deg at typ and 39.4 deg at slow_cold, under the row's 50 deg. With C, the gated lift
+   and the array's bias the stress run read 49.3 mV with the normal LED and 85.4 mV with
+   corrosion, but the rupture case stopped with a time step too small at 30.00003 us, naming
+   the rail's PNP. The rail is unchanged, and ``rail_ripple`` stands in ``signoff/pending``
+   with these attempts and the figure of the clean-clone run.
+
 Benches
 -------
 
@@ -527,6 +575,42 @@ Time step too small at the release of the forced state
    array's blocks stopped the chain and settle at fast_hot (3.32 us) and a fullscale run at typ
    (5.42 us). Each change to a circuit on VSW therefore has to pass a whole clean-clone run
    before it stays.
+
+   With the array's bias and the lift gated, we counted the stops again over the 30 samples of
+   the steps deck at typ, run to 12 us. The device that a stop names is always a junction, the
+   LED's diode or the rail's PNP, and in ngspice's diode and bipolar code the convergence test
+   takes in the junction's charge current, whose conductance grows as the step shrinks.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 70 30
+
+      * - Variant
+        - Stops in 30
+      * - as built, 20 ns step limit
+        - 18
+      * - 100 pF of MOS decoupling on VSW, 20 ns
+        - 8
+      * - 400 pF of MOS decoupling on VSW, 20 ns
+        - 13
+      * - as built, 10 ns
+        - 9
+      * - 100 pF of MOS decoupling on VSW, 10 ns
+        - 2
+      * - rail attempt C (Switching rail), 10 ns
+        - 6
+      * - trtol 21, 20 ns
+        - 21
+      * - chgtol 1e-12, 20 ns
+        - 27
+      * - trtol 21 and chgtol 1e-12, 20 ns
+        - 25
+      * - as built, 5 ns (628 CPU-s)
+        - 0
+      * - maxord 1, 5 ns (2.8 times the CPU time)
+        - 1
+
+   The benches keep their 5 ns step limit.
 
 CPU time of CI
    The time that ngspice prints at the end of a run is wall time. With ngspice wrapped to log

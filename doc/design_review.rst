@@ -293,8 +293,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``rail_settled`` bounds that level from below. The ``rail_start`` bench has its row,
        ``rail_current``.
      - ``rail_start``, ``rail_settled`` (powerup bench) and ``rail_current`` (rail_start bench).
-     - closed, at most 0.95 % and at least 2.905 V, in 35 of 36 runs (one stopped in power-up,
-       listed in ``signoff/pending``)
+     - closed, at most 1.89 % and at least 2.960 V, in all 36 runs
    * - R35
      - The chain took half of CI, and the cosimulated decks claimed a default abstol that the
        configuration does not set.
@@ -312,11 +311,11 @@ from their schematics, unless the row says otherwise. The crossings' figures com
    * - R37
      - The forced state drew 91 uA from VDDA against 55 uA in a conversion, through the lift.
      - major
-     - ``supply_reset`` reads a reset window, and ``rail_margin`` runs to 65 uA of load. Gating
-       the lift to the release stopped the cosimulated decks at typ (design notes, Driver).
+     - ``supply_reset`` reads a reset window, and ``rail_margin`` runs to 65 uA of load. The
+       lift's enable is on after the release and in the supply monitor's safe state, and off in a
+       reset that the control alone sets (design notes, Driver).
      - ``supply_reset`` and ``rail_margin``.
-     - open, 90.9 uA in reset against 55.2 uA in a conversion (listed as
-       ``reset_current``)
+     - closed, 74.8 uA in reset against 75.0 uA in a conversion
    * - R38
      - A reset or a VDDD collapse while a code is lit was not simulated.
      - major
@@ -327,10 +326,11 @@ from their schematics, unless the row says otherwise. The crossings' figures com
    * - R39
      - VSW ripple of about 105 mV, judged by no row.
      - major
-     - ``rail_ripple`` bounds the span of VSW over the stress run. The forced state's lift and a
-       saturated op-amp still move VSW by more than 50 mV.
+     - ``rail_ripple`` bounds the span of VSW over the stress run. A saturated op-amp still moves
+       VSW by more than 50 mV, and four attempts on the rail are in the design notes (Switching
+       rail).
      - ``rail_ripple`` (stress bench).
-     - open, 165.3 mV at fast_hot with the corroded contact
+     - open, 165.5 mV at fast_hot with the corroded contact
    * - R40
      - The sink's gate margin at ss, -20 C and fast passives was put at 0.27 V.
      - minor
@@ -349,33 +349,37 @@ from their schematics, unless the row says otherwise. The crossings' figures com
    * - R42
      - The release flash returned at fs, 3.0 V, 85 C and fast passives.
      - major
-     - The flash comes from the late pull-down letting go while the slow lift is on, the released
-       op-amp lifting the floating held node, and the floor's level there. A late pull-down that
-       lets go with the lift helped there but stopped CI's runs at fast_hot with the new mirror.
-     - ``release_current`` at ``fs_hot_low`` (``sweeps/crossings.toml``).
-     - open, 13.5 uA there (design notes, Driver)
+     - The flash came from the late pull-down letting go while the slow lift was on, the released
+       op-amp lifting the floating held node, and the floor's level there. The lift now starts
+       at the release and runs for 400 ns, so its charge goes into the Miller capacitor before
+       the pull-down lets go (design notes, Driver).
+     - ``release_current`` at ``fs_hot_low`` (``signoff sim sweeps/crossings.toml release
+       --corner fs_hot_low``).
+     - closed, 0.56, 0.73 and 0.88 uA there (normal, corrosion, open shaft)
    * - R43
      - Runs stopped with a time step too small naming the LED.
      - major
      - Counted over 30 mismatch samples at a 20 ns step limit, the stops come with the release of
-       the forced state on a soft VSW, with or without the LED (design notes, Benches). The
-       benches keep their 5 ns step limit.
+       the forced state on a soft VSW, with or without the LED, and name a junction whose charge
+       current ngspice's convergence test takes in (design notes, Benches). The benches keep
+       their 5 ns step limit, and the supply monitor's delay buffer at 2 um let the channel with
+       the array's bias through power-up at fast_hot.
      - The crossings and the steps bench's samples.
-     - open, the cause in ngspice not found
+     - open at the crossings, which have not run since; none of CI's runs stopped
    * - R44
      - A weak-inversion channel bias would miss its matching and pull full scale low.
      - major
      - The channel bias runs its diode and ramp copy at about 0.49 V over threshold, 396 um2
        each, with its diode cascoded to its copies' drain voltage (0.229 % over 200 instances).
-       With it the channel stopped at power-up in the clean-clone run, so it is kept out.
-     - ``array_match`` and the channel's own rows, once the bias is in the channel.
-     - open, listed as ``array_bias``
+       The channel takes its bias from it.
+     - ``array_match`` and the channel's own rows.
+     - closed, two channels matched to 0.416 % (1 sigma over 30 samples)
    * - R45
      - The drawn ramp mirror matched to 0.9 %.
      - major
      - Its units are 12 by 12 um, drawn again with the same common centroid.
      - ``signoff/hold_core.toml`` on the redrawn mirror, and 30 samples of the extracted ramp
-       source alone at typ (0.26 % against 0.74 % before). ``array_match`` comes with the bias.
+       source alone at typ (0.26 % against 0.74 % before), and ``array_match``.
      - closed
    * - R46
      - The crosstalk deck would test the case with the least coupling.
@@ -393,10 +397,10 @@ from their schematics, unless the row says otherwise. The crossings' figures com
    * - R48
      - The forced state would take the channel past 100 uA once biased from the array's blocks.
      - major
-     - ``supply_reset`` reads a reset window. With the array's bias and a lift half as strong the
-       channel drew 93.8 uA in reset, but that channel stopped at power-up.
+     - ``supply_reset`` reads a reset window. With the lift off in a reset the channel biased
+       from the array's blocks draws less in reset than in a conversion.
      - ``supply_reset``.
-     - open, 90.9 uA in reset with the present bias
+     - closed, 74.8 uA in reset
    * - R49
      - Smaller points: the stress measurement skips the rail's substrate PNPs without saying so,
        ``scripts/chain.tcl`` has no tests, and the design notes quoted chain times from before the
