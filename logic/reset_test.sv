@@ -3,21 +3,23 @@
 
 module reset_test;
 
-  logic clk, rst_n, strobe;
+  logic clk, rst_n, strobe, diag, monitor;
   logic [7:0] code;
-  logic rst, track, ramp, park, busy;
+  logic rst, track, ramp, park, busy, scan;
+  logic [2:0] status;
 
   snoramp_control control (.*);
 
   // Outputs seen unknown at any look after RST_N fell, and outputs seen away from their reset level.
-  logic [4:0] unknown = '0;
-  logic [4:0] wrong = '0;
-  localparam logic [4:0] Expected = 5'b10010;  // rst track ramp park busy
+  localparam int Outputs = 9;
+  logic [Outputs-1:0] unknown = '0;
+  logic [Outputs-1:0] wrong = '0;
+  localparam logic [Outputs-1:0] Expected = 9'b10010_0_000;  // rst track ramp park busy, scan, status
 
   task automatic look();
-    logic [4:0] levels;
-    levels = {rst, track, ramp, park, busy};
-    for (int i = 0; i < 5; i++) begin
+    logic [Outputs-1:0] levels;
+    levels = {rst, track, ramp, park, busy, scan, status};
+    for (int i = 0; i < Outputs; i++) begin
       if ($isunknown(levels[i])) unknown[i] = 1'b1;
       else if (levels[i] !== Expected[i]) wrong[i] = 1'b1;
     end
@@ -29,6 +31,8 @@ module reset_test;
     rst_n = 1'bx;
     strobe = 1'bx;
     code = 'x;
+    diag = 1'bx;
+    monitor = 1'bx;
     #100;
 
     // RESET WITH THE OTHER INPUTS UNKNOWN
@@ -45,8 +49,9 @@ module reset_test;
       #1 look();
     end
 
-    $display("reset levels rst %b track %b ramp %b park %b busy %b, expected %b %b %b %b %b",
-        rst, track, ramp, park, busy, Expected[4], Expected[3], Expected[2], Expected[1], Expected[0]);
+    $display("reset levels rst %b track %b ramp %b park %b busy %b scan %b status %b, expected %b %b %b %b %b %b %b",
+        rst, track, ramp, park, busy, scan, status, Expected[8], Expected[7], Expected[6], Expected[5],
+        Expected[4], Expected[3], Expected[2:0]);
     $display("outputs away from their reset level: %0d", $countones(wrong));
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;

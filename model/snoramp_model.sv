@@ -6,38 +6,54 @@ module snoramp_model (
     input  logic       rst_n,
     input  logic       strobe,
     input  logic [7:0] code,
+    input  logic       diag,
+    input  logic [1:0] led_case,    // 0 normal LED, 1 corroded contact, 2 open shaft
     output logic       busy,
+    output logic [2:0] status,
     output real        held,        // held node, V
-    output real        led_current  // LED cathode current, A
+    output real        cathode,     // LED cathode, V
+    output real        led_current  // LED current, A
 );
 
   localparam int TableSize = 512;
   localparam real Step = 10.0e-9;  // integration step, s
 
   // CONTROL
-  logic rst, track, ramp, park;
+  logic rst, track, ramp, park, scan, monitor;
 
   snoramp_control control (
       .clk(clk),
       .rst_n(rst_n),
       .strobe(strobe),
       .code(code),
+      .diag(diag),
+      .monitor(monitor),
       .rst(rst),
       .track(track),
       .ramp(ramp),
       .park(park),
-      .busy(busy)
+      .busy(busy),
+      .scan(scan),
+      .status(status)
   );
 
   // PARAMETERS
   // Read from the file named by +parameters=FILE, which the model bench writes from its block run.
   // Lines are "name value", or "table voltage value" for the three tables; # starts a comment.
-  localparam int Scalars = 14;
+  // The first 14 scalars come from the block run. The cathode's may be left out, and then take
+  // the benches' LED (tests/cases/led.sp at 27 C), VLED 5.0 V, the pad and the sink's 5 pF clamp
+  // divider. v_floor is an estimate of the sink's saturation voltage at scan currents.
+  localparam int Required = 14;
+  localparam int Scalars = 24;
   string scalar_names[Scalars] = '{
       "v_reset", "start_step", "pedestal_zero", "delay_rst_rise", "delay_rst_fall",
       "delay_track_rise", "delay_track_fall", "delay_ramp_rise", "delay_ramp_fall",
-      "v_offset", "r_sense", "i_keeper", "tau_driver", "recovery"};
-  real scalar[Scalars];
+      "v_offset", "r_sense", "i_keeper", "tau_driver", "recovery",
+      "v_led", "led_is", "led_n", "led_rs", "r_corrosion", "c_rupture", "c_pad", "c_sink",
+      "v_floor", "v_monitor"};
+  real scalar[Scalars] = '{
+      0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+      5.0, 7.7e-19, 3.0, 300.0, 500.0e3, 10.0e-12, 2.0e-12, 5.0e-12, 0.1, 1.0};
 
   real v_reset;           // held node once the reset switch is open
   real start_step;        // held node step at the steering edge
@@ -46,8 +62,15 @@ module snoramp_model (
   real delay_track_rise, delay_track_fall;
   real delay_ramp_rise, delay_ramp_fall;
   real v_offset, r_sense, i_keeper;          // i = max(0, v - v_offset) / r_sense + i_keeper
-  real tau_driver;        // lag of the LED current behind the held node, s
+  real tau_driver;        // lag of the sink current behind the held node, s
   real recovery;          // further delay as the driver leaves code 0, s
+  real v_led;             // LED anode rail, V
+  real led_is, led_n, led_rs;  // LED diode at 27 C: saturation current, ideality, series resistance
+  real r_corrosion;       // corroded contact in series with the LED
+  real c_rupture;         // open shaft, in place of the LED
+  real c_pad, c_sink;     // cathode pad, and the sink's clamp divider at the cathode
+  real v_floor;           // cathode below which the sink and keeper leave saturation
+  real v_monitor;         // cathode monitor's threshold
 
   // Ramp rate (V/s), hold step (V) and droop (V/s), each against the held voltage.
   localparam int Slope = 0, Pedestal = 1, Droop = 2;
@@ -101,7 +124,7 @@ module snoramp_model (
       end
     end
     $fclose(file);
-    foreach (scalar_names[i]) if (!given[i]) $fatal(1, "%s: no value of %s", path, scalar_names[i]);
+    for (int i = 0; i < Required; i++) if (!given[i]) $fatal(1, "%s: no value of %s", path, scalar_names[i]);
     if (table_count[Slope] < 2 || table_count[Pedestal] < 1 || table_count[Droop] < 1)
       $fatal(1, "%s: a table is empty", path);
     v_reset = scalar[0];
@@ -118,10 +141,22 @@ module snoramp_model (
     i_keeper = scalar[11];
     tau_driver = scalar[12];
     recovery = scalar[13];
+    v_led = scalar[14];
+    led_is = scalar[15];
+    led_n = scalar[16];
+    led_rs = scalar[17];
+    r_corrosion = scalar[18];
+    c_rupture = scalar[19];
+    c_pad = scalar[20];
+    c_sink = scalar[21];
+    v_floor = scalar[22];
+    v_monitor = scalar[23];
     if (r_sense <= 0.0 || tau_driver <= 0.0) $fatal(1, "%s: r_sense and tau_driver must be positive", path);
+    if (led_is <= 0.0 || led_n <= 0.0 || c_pad + c_sink <= 0.0 || v_floor <= 0.0)
+      $fatal(1, "%s: led_is, led_n, c_pad + c_sink and v_floor must be positive", path);
   endtask
 
-  // HELD NODE AND LED CURRENT
+  // HELD NODE AND SINK CURRENT
   // advance() integrates from the last update to now in steps of at most Step, so that every
   // switch edge acts at its own time.
   logic rst_switch = 1'b1, track_switch = 1'b0, ramp_switch = 1'b0;  // as the switches see them
@@ -129,8 +164,10 @@ module snoramp_model (
   logic dark = 1'b1;     // the op-amp sits at its floor while the held node is below the offset
   real time_done = 0.0;
   real time_lit = 0.0;   // when the held node last rose above the offset, s
+  real sink_current;     // what the sink and keeper draw while the cathode is above its floor, A
+  logic cathode_high = 1'b0;  // cathode above the monitor's threshold
 
-  function automatic real led_target(input real v);
+  function automatic real sink_target(input real v);
     return (v > v_offset ? (v - v_offset) / r_sense : 0.0) + i_keeper;
   endfunction
 
@@ -149,19 +186,87 @@ module snoramp_model (
         time_lit = time_done;
       end
       if (!dark && time_done - time_lit >= recovery)
-        led_current += (led_target(held) - led_current) * (1.0 - $exp(-h / tau_driver));
+        sink_current += (sink_target(held) - sink_current) * (1.0 - $exp(-h / tau_driver));
       else if (dark)
-        led_current += (i_keeper - led_current) * (1.0 - $exp(-h / tau_driver));
+        sink_current += (i_keeper - sink_current) * (1.0 - $exp(-h / tau_driver));
+      step_cathode(h);
     end
+    cathode_high = cathode > v_monitor;
+  endtask
+
+  // CATHODE
+  // The cathode node holds the pad and the sink's clamp divider, and with an open shaft the 10 pF
+  // in place of the LED. The sink and keeper draw sink_current above v_floor and in proportion to
+  // the cathode below it. The LED's diode makes the node stiff, so each step is taken backward:
+  // c (v - cathode) / h = i - draw(v), with v the cathode that the LED branch leaves at current i.
+  localparam real ThermalVoltage = 0.025865;  // at 27 C, V
+  localparam real Tolerance = 1.0e-9;         // relative, on the LED current
+  localparam real Smallest = 1.0e-18;         // A, far below anything the LED carries
+
+  // The monitor is enabled by the scan, and reads low otherwise.
+  assign monitor = scan && cathode_high;
+
+  function automatic real draw(input real v);
+    if (v >= v_floor) return sink_current;
+    if (v <= 0.0) return 0.0;
+    return sink_current * v / v_floor;
+  endfunction
+
+  function automatic real branch_cathode(input real i, input real r_series);
+    return v_led - (r_series + led_rs) * i - led_n * ThermalVoltage * $ln(1.0 + i / led_is);
+  endfunction
+
+  // Newton's method on the LED current, kept inside a bracket that halves (in the logarithm)
+  // whenever a step would leave it. The residual falls as the current rises.
+  task automatic step_cathode(input real h);
+    real c, r_series, low, high, i, v, residual, slope, next;
+    c = c_pad + c_sink;
+
+    // OPEN SHAFT
+    if (led_case == 2) begin
+      c += c_rupture;
+      v = cathode - h * sink_current / c;
+      if (v < v_floor) v = cathode * (c / h) / (c / h + sink_current / v_floor);
+      led_current = c_rupture * (cathode - v) / h;
+      cathode = v;
+      return;
+    end
+
+    // LED, WITH OR WITHOUT THE CORRODED CONTACT
+    r_series = led_case == 1 ? r_corrosion : 0.0;
+    low = 0.0;
+    high = v_led / (r_series + led_rs);
+    i = led_current > Smallest && led_current < high ? led_current : Smallest;
+    for (int n = 0; n < 100; n++) begin
+      v = branch_cathode(i, r_series);
+      residual = c * (v - cathode) / h + draw(v) - i;
+      if (residual > 0.0) low = i;
+      else high = i;
+      slope = (c / h + (v > 0.0 && v < v_floor ? sink_current / v_floor : 0.0))
+          * (-(r_series + led_rs) - led_n * ThermalVoltage / (led_is + i)) - 1.0;
+      next = i - residual / slope;
+      if (next - i <= Tolerance * i && i - next <= Tolerance * i) begin
+        i = next;
+        break;
+      end
+      if (!(next > low && next < high)) next = $sqrt((low > Smallest ? low : Smallest) * high);
+      i = next;
+    end
+    led_current = i;
+    cathode = branch_cathode(i, r_series);
   endtask
 
   string parameters;
 
+  // The cathode starts where the keeper leaves it, from one long step.
   initial begin
     if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "no +parameters=FILE given");
     read_parameters(parameters);
     held = 0.0;
-    led_current = i_keeper;
+    sink_current = i_keeper;
+    cathode = 0.0;
+    led_current = 0.0;
+    step_cathode(1.0);
   end
 
   always #(Step * 1.0e9) advance();

@@ -10,8 +10,11 @@ module sweep;
   logic rst_n = 1'b0;
   logic strobe = 1'b0;
   logic [7:0] code = '0;
+  logic diag = 1'b0;
+  logic [1:0] led_case = 2'd0;
   logic busy;
-  real held, led_current;
+  logic [2:0] status;
+  real held, cathode, led_current;
 
   snoramp_model channel (.*);
 
