@@ -40,13 +40,13 @@ Vparkb parkb 0 pwl(0 0 1u 0 1.001u {vsw_level} 14.2u {vsw_level} 14.201u 0)
 Xbias1 bias_in1 ramp_ref1 opamp_ref1 boost_ref1 nbias1 ncas1 vdda 0 channel_bias
 Vramp_meter1 ramp_ref1 core_ref1 0
 XPopamp1 opamp_ref1 opamp_ref1 vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-Xcore1 core_ref1 boost_ref1 ramp rampb track trackb park parkb rst held1 sense1 vdda vsw 0 hold_core
+Xcore1 core_ref1 boost_ref1 ramp rampb track trackb park parkb rst held1 sense1 node1 vdda vsw 0 hold_core
 Esense1 sense1 0 held1 0 1
 
 Xbias2 bias_in2 ramp_ref2 opamp_ref2 boost_ref2 nbias2 ncas2 vdda 0 channel_bias
 Vramp_meter2 ramp_ref2 core_ref2 0
 XPopamp2 opamp_ref2 opamp_ref2 vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-Xcore2 core_ref2 boost_ref2 ramp rampb track trackb park parkb rst held2 sense2 vdda vsw 0 hold_core
+Xcore2 core_ref2 boost_ref2 ramp rampb track trackb park parkb rst held2 sense2 node2 vdda vsw 0 hold_core
 Esense2 sense2 0 held2 0 1
 
 * WIRE LOADS

@@ -31,7 +31,7 @@ Rpark park_drive park 50
 Rtrack track 0 50
 Rramp ramp 0 50
 
-Xdut bias rst track ramp park led_k vdda vddd 0 channel
+Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel
 .include bias.sp
 
 * MEASUREMENT

@@ -18,7 +18,7 @@ Rrst rst_drive rst 50
 Rtrack track_drive track 50
 Rramp ramp_drive ramp 50
 Rpark park_drive park 50
-Xdut bias rst track ramp park led_k vdda vddd 0 channel
+Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel
 .include bias.sp
 
 * MEASUREMENT

@@ -57,7 +57,7 @@ Xreference iref copy vdda 0 reference_input
 Xdistribution copy bias_in open1 open2 open3 open4 open5 open6 open7 open8 open9 open10 open11
 + open12 open13 open14 open15 open16 open17 vdda 0 distribution
 Xbias bias_in ramp_ref opamp_ref boost_ref nbias ncas vdda 0 channel_bias
-Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense vdda vsw 0 hold_core
+Xcore ramp_ref boost_ref ramp ramp_low track track_low park park_low rst held sense node vdda vsw 0 hold_core
 Xdriver held sense led_k opamp_ref nbias ncas 0 0 0 vdda vsw 0 driver
 
 * WIRE LOADS

@@ -5,7 +5,7 @@
 .include reset_switch.sp
 .include hold_capacitor.sp
 
-.subckt hold_core ref bias ramp rampb track trackb park parkb rst held sense vdda vsw vss
+.subckt hold_core ref bias ramp rampb track trackb park parkb rst held sense node vdda vsw vss
 
 Xsource ref ramp rampb park parkb node sense vdda vsw vss ramp_source
 Xswitch node held track trackb bias vdda vsw vss hold_switch

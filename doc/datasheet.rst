@@ -71,23 +71,24 @@ Block diagram
 
 ::
 
-   IREF 8 uA --> reference_input --> ramp_ref 8 uA, opamp_ref 4 uA, boost_ref 2 uA, keeper line
-                                       |
-   CLK STROBE CODE[7:0] RST_N          v
+   IREF 8 uA --> reference_input (VSSR) --> distribution, 18 x 8 uA --> channel_bias
+                                       | ramp_ref 8 uA, opamp_ref, boost_ref, nbias, ncas
+   CLK STROBE CODE[7:0] DIAG RST_N     v
         |                        ramp_source (PMOS cascode 5:1, steering pair, dump, park)
-        v                              | ramp node
+        v                              | ramp node ---------> overrange_guard --> force
    snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
-        | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
+        | rst track ramp park scan     | held node --+-- hold_capacitor 20 pF -- VSS
         v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
-   level_shifter x4 (1.2 V -> VSW) ----+             |
-        ^ safe                                       v
-   supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF)
-                                                ^         |   clamp, keeper   ^
-                                                +- sense -+- rppd 1.02 kOhm    LED to VLED
+   level_shifter x5 (1.2 V -> VSW) ----+             |
+        ^ force = safe or trip                       v
+   supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF) -- LED to VLED
+                                                ^         |   clamp, keeper   |
+                                                +- sense -+- rppd 1.02 kOhm   |
+   BUSY STATUS[2:0] <-- control <-- monitor -- cathode_monitor (on VSW, enabled by scan)
 
    VDDA --> switch_rail --> VSW, min(VDDA - 0.1 V, about 3.1 V): level shifters, supply monitor,
-            (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard
-             PMOS pass)
+            (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard,
+             PMOS pass)      overrange guard, cathode monitor
 
 Pins
 ----
@@ -110,7 +111,11 @@ Pins
    * - VSS
      - ground
      - 0 V
-     - one ground, tied to the substrate
+     - the channel's ground, tied to the substrate
+   * - VSSR
+     - ground
+     - 0 V
+     - the reference input's own ground, returned with IREF's source
    * - IREF
      - input
      - 8 uA into the pin
@@ -132,10 +137,19 @@ Pins
      - input
      - VDDD levels
      - stable from 1 count before to 4 counts after the strobe edge
+   * - DIAG
+     - input
+     - VDDD levels
+     - high at the strobe edge makes the strobe start a diagnostic scan in place of a
+       conversion, held as CODE
    * - BUSY
      - output
      - VDDD levels
-     - high from the captured strobe to 3 counts after the hold
+     - high from the captured strobe to 3 counts after the hold, or after a scan's end
+   * - STATUS[2:0]
+     - output
+     - VDDD levels
+     - the last scan's verdict, 0 after reset and after a scan that a reset cut short
    * - LED_K
      - output
      - 0 to 1 mA sink
@@ -361,6 +375,276 @@ BUSY falls 3 counts after the hold. A strobe that rises while BUSY is high is dr
 and the supply monitor until VDDD is valid, force rst and park high and track and ramp low at
 once, so the capacitor is discharged and the LED is dark. The control bench in
 ``logic/control_bench.sv`` checks this sequence on the model.
+
+A strobe with DIAG high runs a diagnostic scan of two held steps of 400 counts each. Counts are
+numbered from the edge that takes the strobe, and SCAN, which enables the cathode monitor, is
+high from that edge to count 798.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Counts
+     - rst
+     - track
+     - ramp
+     - park
+     - Monitor
+   * - sync
+     - 2
+     - 0
+     - 0
+     - 0
+     - 1
+     - off
+   * - step A reset
+     - 8
+     - 1
+     - 1
+     - 0
+     - 0
+     - on
+   * - step A gap
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - on
+   * - step A ramp
+     - 2
+     - 0
+     - 1
+     - 1
+     - 0
+     - on
+   * - step A hold, code 2 (7.84 uA)
+     - 387
+     - 0
+     - 0
+     - 0
+     - 1
+     - sampled at count 398
+   * - step B reset
+     - 8
+     - 1
+     - 1
+     - 0
+     - 0
+     - on
+   * - step B gap
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - on
+   * - step B hold, code 0
+     - 391
+     - 0
+     - 0
+     - 0
+     - 1
+     - sampled at count 798
+   * - tail
+     - 3
+     - 0
+     - 0
+     - 0
+     - 1
+     - off
+
+STATUS takes the verdict at count 798 and BUSY falls at count 801. The monitor reaches the
+control through two synchronising registers, so each sample is the monitor's output two counts
+earlier. A strobe during a scan is dropped, RST_N low cuts a scan short and clears STATUS to 0,
+and a strobe with DIAG low after a scan converts as before. The control bench checks the verdict
+in the three LED cases, scans cut by RST_N, strobes during a scan and a conversion after a scan.
+
+Overrange guard
+---------------
+
+A comparator on the ramp node, with a bandgap reference of its own on three substrate PNPs,
+latches a trip when the node passes about 1.25 V. That is above the highest code-255 level at any
+corner and below the level at which the hold switch's boosted gate would pass 3.6 V (about 1.46 V
+at slow_cold), so a stopped clock does not ramp the node past it. A trip sets the level shifters' force inputs, as the
+supply monitor's safe state does: rst and park go high and track and ramp low, so the capacitor
+is discharged and the sink gate held at VSS. Only the control's own rst, taken from the logic
+before the level shifters, clears the latch, so the channel stays dark until the next strobe's
+reset, and a stopped clock does not restart the LED.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Row
+   * - Trip voltage
+     - ramp node from 1.0 to 1.5 V over 50 us
+     - XX
+     - XX
+     - XX
+     - V
+     - schematic
+     - guard_trip
+   * - Guard current
+     - VDDA and VSW together, tripped or not
+     - XX
+     - XX
+     - XX
+     - uA
+     - schematic
+     - guard_current
+   * - Highest ramp node
+     - clock stopped for 100 us in a code-255 ramp
+     - XX
+     - XX
+     - XX
+     - V
+     - extracted
+     - stopped_clock_node
+   * - LED current during the stop
+     - from 2 us after the trip to the restart
+     - XX
+     - XX
+     - XX
+     - LSB
+     - extracted
+     - stopped_clock
+   * - Code 128 after the stop
+     - against code 128 before it, 20 us after each strobe
+     - XX
+     - XX
+     - XX
+     - LSB
+     - extracted
+     - stopped_clock_code
+   * - Steps of codes 240 to 255
+     - VDDA 3.0 V, against the mean step
+     - XX
+     - XX
+     - XX
+     - LSB
+     - extracted
+     - top_codes, top_codes_max
+
+At the seven crossings of ``sweeps/crossings.toml`` (``signoff sim`` of the guard bench at each)
+the trip lies between 1.241 and 1.276 V, and the guard's start, latch and release rows hold.
+
+Diagnostic scan
+---------------
+
+The scan tells the three states of the stimulation site apart by the cathode's voltage, as the
+self-diagnostic function of the source thesis does (Section 3.6, Self-Diagnostic Function). At
+code 2 a sound LED carries 7.84 uA with its cathode well above VSS, while a corroded contact's
+500 kOhm or an open shaft lets the sink pull the cathode down. At code 0 the cathode of a sound
+or corroded site rises back towards VLED less the LED's knee, while an open shaft, with no DC
+path, stays low. A comparator on LED_K against about 1.0 V, on VSW and enabled only through a
+fifth level shifter during a scan, reads the two states, and a thick-oxide inverter on VDDD
+brings its output to the control.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATUS
+     - Monitor, step A
+     - Monitor, step B
+     - Verdict
+   * - 0
+     -
+     -
+     - no verdict: after reset, or a scan cut short by RST_N
+   * - 1
+     - high
+     - high
+     - normal
+   * - 2
+     - low
+     - high
+     - corroded contact
+   * - 3
+     - low
+     - low
+     - open shaft
+   * - 4
+     - high
+     - low
+     - monitor fault
+
+The cathode's voltage at the two sampling times comes from the diag bench, which drives the two
+steps through the level shifters, the whole channel and the monitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LED case
+     - Corner
+     - Cathode, step A
+     - Cathode, step B
+     - Verdict
+   * - XX
+     - XX
+     - XX
+     - XX
+     - XX
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Row
+   * - Wrong verdicts
+     - three LED cases
+     - XX
+     - XX
+     - XX
+     -
+     - extracted
+     - diag_verdict
+   * - LED current in a scan
+     - from the end of the first reset to the end of the scan
+     - XX
+     - XX
+     - XX
+     - uA
+     - extracted
+     - diag_current
+   * - Monitor threshold
+     - cathode falling and rising
+     - XX
+     - XX
+     - XX
+     - V
+     - schematic
+     - monitor_threshold
+   * - Monitor current
+     - enabled, from VSW
+     - XX
+     - XX
+     - XX
+     - uA
+     - schematic
+     - monitor_current
+   * - Monitor current
+     - disabled, from VSW
+     - XX
+     - XX
+     - XX
+     - uA
+     - schematic
+     - monitor_idle
 
 Offset and full-scale error before trim
 ---------------------------------------

@@ -454,6 +454,58 @@ Ripple over the stress run
    the rail's PNP. The rail is unchanged, and ``rail_ripple`` stands in ``signoff/pending``
    with these attempts and the figure of the clean-clone run.
 
+Overrange guard
+---------------
+
+The guard (``circuits/overrange_guard.sp``) compares the ramp node with a bandgap voltage of its
+own near 1.25 V and latches a trip. Its core runs on 0.1 uA with 24 substrate PNPs against one,
+and a copy of the core current through an rhigh resistor on a third PNP makes the threshold, so
+the threshold holds its ratio of resistors across the passive corners. Its failures, from its own
+``guard`` bench.
+
+Core in its low state
+   The core has a second, nearly stable state at a few nA. In a run of the guard alone with
+   ``safe`` held low, so that the start-up never acts, the threshold stood at 0.02 to 0.03 V at
+   typ, slow_cold and fast_hot. A leaker lifts a start node while the
+   supply monitor's ``safe`` is high, unless a copy of the core current holds it down, and a kick
+   device then pulls the PMOS gate line into the NMOS diode. The guard therefore starts in the
+   safe state that every power-up passes through, and draws nothing for its start-up after it.
+
+Leaker's gate kicked the start node
+   With the leaker switched at its gate, its 175 fF of gate kicked the start node to VSW. Its
+   gate now stays on VSS and a small PMOS in series switches it.
+
+Kick device at 3.61 V
+   As VSW rose, the leaker's forming channel took charge from the start node, which went 0.3 V
+   below VSS while the gate line rode up with VDDA, and the kick device saw 3.61 V at fast_hot. A
+   cascode gated by ``safe`` now keeps the gate line off it.
+
+Threshold below VSS
+   As the gate line fell at start-up, the threshold copy's channel formed and took charge from the
+   threshold node, which dipped 18 mV below VSS with its source at 3.6 V. A floor device lifts
+   the threshold while the start node is high.
+
+Cathode monitor
+---------------
+
+The monitor (``circuits/cathode_monitor.sp``) is an NMOS-input comparator on VSW whose
+threshold is a diode voltage plus a seventh of VSW less that voltage, near 1.0 V, and a
+thick-oxide inverter on VDDD brings its output to the logic. On its own ``monitor`` bench at typ
+the output fell at 0.976 V and rose at 1.072 V with the cathode swept over 40 us each way, and 30
+fixed-seed mismatch samples at typ put both crossings inside 0.953 to 1.088 V (sigma 9.4 and
+8.7 mV), against the window of 0.6 to 1.6 V.
+
+Pull-up on the first stage kicked past VSW
+   A pull-up on the first stage's output in the disabled state was kicked past VSW by the enable
+   edge, and the first stage's output then floated to 3.39 V with VSW at 3.24 V. The disabled
+   state now holds the first stage's output at VSS, so the gain device holds its own output at
+   VSW.
+
+Gain stage's output below VSS
+   The fall of the first stage's output at the enable then kicked the gain stage's output to
+   -0.27 V through the gain device's gate. A pull-up on that output, on while disabled, takes
+   the kick.
+
 Benches
 -------
 

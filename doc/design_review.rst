@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed once before any design work, and a second reading of the plan and the
 specification added three cases. The plan's layout, model, control bench and flow had a review
-of their own (R12 to R16), and so did the first whole channel (R17 and R18) and the landed
-design with the switching rail (R19 to R26 and R31 to R33), and the channel with the array's
-plan (R34 to R49). This table keeps
-each fault with its failing case, what we built against it, and the run that covers it. Figures
+of their own (R12 to R16), and so did the first whole channel (R17 and R18), the landed
+design with the switching rail and the plan of the guard and the scan (R19 to R33), and the
+channel with the array's plan (R34 to R49). This table keeps each fault with its failing case,
+what we built against it, and the run that covers it. Figures
 come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
 from their schematics, unless the row says otherwise. The crossings' figures come from
@@ -44,8 +44,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ramp shifters, and with rst and park both high the driver forces the sink gate to VSS.
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
-       LED cases, every corner). The overrange guard and the stopped-clock row are not built.
-     - partly closed, with the sink current at most 2.14 uA and the voltage 3.600 V at fast_hot. The overrange guard and the stopped-clock row are pending
+       LED cases, every corner), and ``stopped_clock`` for a clock stopped in a ramp.
+     - closed, with the sink current at most XX uA and the voltage 3.600 V at fast_hot
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -109,20 +109,22 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.
      - major
-     - Not built. The guard must take its threshold from a defined reference, between 1.16
-       and 1.38 V over process, supply, temperature and offset, and a whole-channel row must
-       check the steps between codes 240 and 255 with fast passives at 3.0 V.
-     - Listed as ``overrange_guard`` and ``top_codes`` in the pending list.
-     - open (listed)
+     - The guard takes its threshold from a bandgap of its own on substrate PNPs, and the
+       whole channel's ``top_codes`` rows check the steps of counts 240 to 255 at VDDA 3.0 V.
+     - ``guard_trip`` (guard bench) and ``top_codes`` and ``top_codes_max`` (top_codes bench),
+       every corner, and both at the seven crossings by ``signoff sim``.
+     - closed, trip XX to XX V in CI and 1.241 to 1.276 V at the crossings, steps XX to XX LSB
    * - R11
      - A plain comparator as the guard has no defined latch or release after a stopped clock,
        so the held node can creep up, or the guard can block the next reset.
      - major
-     - Not built. The trip must latch, force track and ramp low and park high, and clear only
-       with rst. The stopped-clock row must include a long stop, a restart and the next
-       conversion.
-     - Listed as ``overrange_guard`` and ``stopped_clock`` in the pending list.
-     - open (listed)
+     - The trip latches and forces the level shifters as the safe state does, and only the
+       control's rst, taken before the level shifters, or the supply monitor's safe state clears
+       it. The stopped_clock bench stops the clock for 100 us in a code-255 ramp, restarts it and
+       converts code 128.
+     - ``stopped_clock``, ``stopped_clock_node``, ``stopped_clock_code`` and
+       ``stopped_clock_voltage``, every corner, and the fault ``tests/faults/guard_plain.patch``.
+     - closed, XX LSB during the stop and the node at most XX V
    * - R12
      - One n-well for the whole ramp source merges the PMOS bodies (VDDA, mirror_gate,
        mirror_drain, tail), so LVS fails on the clean layout and a layout fault can catch
@@ -142,17 +144,17 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The fault ``tests/faults/plain_switch.patch`` changes ``circuits/hold_switch.sp`` and
        ``layout/hold_core.py`` together, so LVS still matches, and its build runs
        ``make layout``. The model bench samples the held node once a count over a fixed
-       320-count ramp and includes the extracted cells before ``circuits/channel.sp``.
+       262-count ramp and includes the extracted cells before ``circuits/channel.sp``.
      - ``dnl`` (model bench) in the faults check of ``signoff/snoramp.toml``.
      - closed, the plain switch gives a DNL of 0.570 LSB at fast_hot against 0.015 LSB clean
    * - R14
      - An overrange trip fixed in LED current sits at a held voltage of 1.46 V at slow_cold,
        which puts the hold-switch gate at 3.61 V.
      - major
-     - The trip will be a held voltage between about 1.16 and 1.35 V from a reference that does
-       not scale with rppd.
-     - Not built.
-     - open (listed as ``overrange_guard`` and ``stopped_clock``)
+     - The trip is a ramp-node voltage near 1.25 V from the guard's own bandgap, which does not
+       scale with rppd.
+     - ``guard_trip`` and ``stopped_clock_voltage``.
+     - closed
    * - R15
      - A control bench that checks the held voltage against code x 4.0 mV fails on the clean
        design, which has about 2 % gain error at typ.
@@ -261,14 +263,46 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - VSW is a clamp, in dropout at VDDA 3.0 V, with 13.6 mV of dropout at slow_cold.
      - ``rail_level_low`` (stress bench, slow_cold), ``settle`` and ``fullscale``.
      - closed
+   * - R27
+     - The model bench's 320-count ramp reached the guard's window (1.352 V at fast_hot).
+     - major
+     - The block run stops at 262 counts, which still covers code 255.
+     - ``dnl`` and ``model_agreement`` (model bench), and ``guard_trip``.
+     - closed
+   * - R28
+     - A trip that forced only track, ramp and park would leave the LED above full scale for as
+       long as the clock is stopped.
+     - major
+     - The trip forces rst and park high too, so the driver goes dark, and the control's own rst
+       clears the latch.
+     - ``stopped_clock`` (LED current during the stop at most 1 LSB).
+     - closed, XX LSB
+   * - R29
+     - A monitor enabled by the DIAG pin would read the second sample with DIAG gone, a 1.08 V
+       pin cannot enable a comparator on VSW, and STATUS 0 would read as normal.
+     - major
+     - The control registers DIAG with the strobe and drives SCAN through a fifth level shifter
+       that ``safe`` and the guard force off. STATUS 0 is no verdict, after reset and after a
+       cut scan, and the steps count 400 on a 9-bit counter.
+     - ``diag_verdict`` and ``diag_current`` (diag bench, each LED case and corner), the control
+       bench's scan checks, and the fault ``tests/faults/monitor_swapped.patch``.
+     - closed, no wrong verdict
+   * - R30
+     - Eighteen 8 uA copies on the reference input's gate line would take the reference loop's
+       margin.
+     - major
+     - The reference input drives one cascoded copy into the distribution, whose own diode
+       feeds the eighteen outputs.
+     - ``array_reference_margin`` (refloop bench, the eighteen outputs loaded by channel biases).
+     - closed, at least XX deg
    * - R31
      - The hold switch's charge PMOS sees VSW on its gate while its source is on the boosted top
        plate, and diag_current must start after the scan's first reset.
      - minor
-     - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. The scan is not
-       built.
-     - ``rail_level`` and ``terminal_voltage``. diag_current comes with the scan.
-     - closed for the rail, open for the scan (listed as ``diagnostic_scan``)
+     - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. diag_current
+       starts at the end of the scan's first reset.
+     - ``rail_level`` and ``terminal_voltage``, and ``diag_current`` (diag bench).
+     - closed, diag_current at most XX uA
    * - R32
      - The cosimulated chain stopped with a time step too small in the LED at code 192's hold
        edge at an sf corner.

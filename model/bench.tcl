@@ -45,7 +45,7 @@ proc deck {name schedule saved} {
     append text "* SWITCHES\n"
     append text [model::switch_sources $schedule]
     append text "Rrst rst_drive rst 50\nRtrack track_drive track 50\nRramp ramp_drive ramp 50\nRpark park_drive park 50\n"
-    append text "Xdut bias rst track ramp park led_k vdda vddd 0 channel\n"
+    append text "Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel\n"
     append text ".include [file join $root benches bias.sp]\n\n"
     append text ".control\nsave $saved\ntran 5n [format %.8gu [expr {$stop * 1e6}]]\n"
     append text "write $name.raw $saved\nrusage time\n.endc\n.end\n"
@@ -78,12 +78,13 @@ if {[catch {
     cd $folder
 
     # BLOCK RUN
-    # A long ramp for the slope table and the delays, four codes for the pedestals, long holds at
-    # codes 224 and 0 for the droop, then code 255 after code 0 for the driver. The driver's sense
-    # node falls from the code-224 level for about a microsecond after the next reset, and through
-    # the park switch and the op-amp's input it leaves the held node of that conversion 0.5 mV high,
-    # so the code-0 pedestal and the reset level come from a second code 0, once the driver rests.
-    set block [model::schedule {{320 2e-6} {32 2e-6} {96 2e-6} {160 2e-6} {224 20e-6} {0 10e-6} {0 30e-6}
+    # A ramp of 262 counts for the slope table and the delays, which stays under the overrange
+    # guard's trip, four codes for the pedestals, long holds at codes 224 and 0 for the droop, then
+    # code 255 after code 0 for the driver. The driver's sense node falls from the code-224 level
+    # for about a microsecond after the next reset, and through the park switch and the op-amp's
+    # input it leaves the held node of that conversion 0.5 mV high, so the code-0 pedestal and the
+    # reset level come from a second code 0, once the driver rests.
+    set block [model::schedule {{262 2e-6} {32 2e-6} {96 2e-6} {160 2e-6} {224 20e-6} {0 10e-6} {0 30e-6}
         {255 10e-6}} 10.1e-6]
     set columns [simulate block $block \
         "v(xdut.held) v(xdut.sense) i(vled_meter) v(rst_drive) v(track_drive) v(ramp_drive) v(xdut.rst_high) v(xdut.track_high) v(xdut.ramp_high)"]

@@ -11,23 +11,24 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 ## Block diagram
 
 ```
- IREF 8 uA --> reference_input --> ramp_ref 8 uA, opamp_ref 4 uA, boost_ref 2 uA, keeper line
-                                     |
- CLK STROBE CODE[7:0] RST_N          v
+ IREF 8 uA --> reference_input (VSSR) --> distribution, 18 x 8 uA --> channel_bias
+                                     | ramp_ref 8 uA, opamp_ref, boost_ref, nbias, ncas
+ CLK STROBE CODE[7:0] DIAG RST_N     v
       |                        ramp_source (PMOS cascode 5:1, steering pair, dump, park)
-      v                              | ramp node
+      v                              | ramp node ---------> overrange_guard --> force
  snoramp_control (RTL, VDDD)   hold_switch (bootstrapped NMOS, two-diode boost)
-      | rst track ramp park          | held node --+-- hold_capacitor 20 pF -- VSS
+      | rst track ramp park scan     | held node --+-- hold_capacitor 20 pF -- VSS
       v  (sg13g2_buf_2)              |             +-- reset_switch -- VSS
- level_shifter x4 (1.2 V -> VSW) ----+             |
-      ^ safe                                       v
- supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF)
-                                              ^         |   clamp, keeper   ^
-                                              +- sense -+- rppd 1.02 kOhm    LED to VLED
+ level_shifter x5 (1.2 V -> VSW) ----+             |
+      ^ force = safe or trip                       v
+ supply_monitor (on VSW)             driver: opamp --> sink NMOS --> LED_K pad (2 pF) -- LED to VLED
+                                              ^         |   clamp, keeper   |
+                                              +- sense -+- rppd 1.02 kOhm   |
+ BUSY STATUS[2:0] <-- control <-- monitor -- cathode_monitor (on VSW, enabled by scan)
 
  VDDA --> switch_rail --> VSW, min(VDDA - 0.1 V, about 3.1 V): level shifters, supply monitor,
-          (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard
-           PMOS pass)
+          (bandgap,        op-amp second stage, forcing and NAND, hold-switch guard,
+           PMOS pass)      overrange guard, cathode monitor
 ```
 
 ## Ports
@@ -37,12 +38,15 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | VDDA | supply | 3.0 to 3.6 V | every analog device is sg13_hv |
 | VDDD | supply | 1.08 to 1.32 V | control logic and level-shifter inputs |
 | VSS | ground | 0 V | |
+| VSSR | ground | 0 V | the reference input's own ground, so the array's channels do not move the reference |
 | IREF | input | 8 µA into the pin | held at 0.115 to 0.144 V over the corners (pin_v of refloop in the run below), and at most 2.32 V while VDDA is off (reference_pin) |
 | CLK | input | 20 MHz, VDDD levels | |
 | RST_N | input | VDDD levels | asynchronous assert, synchronous release |
 | STROBE | input | VDDD levels | a rising edge starts a conversion, once STROBE has been low at a clock edge after RST_N is released |
 | CODE[7:0] | input | VDDD levels | stable from 1 count before to 4 counts after the strobe edge |
-| BUSY | output | VDDD levels | high from the captured strobe to 3 counts after the hold |
+| DIAG | input | VDDD levels | high at the strobe edge starts a diagnostic scan in place of a conversion, held as CODE |
+| BUSY | output | VDDD levels | high from the captured strobe to 3 counts after the hold, or after a scan's end |
+| STATUS[2:0] | output | VDDD levels | the last scan's verdict: 1 normal, 2 corroded contact, 3 open shaft, 4 monitor fault, 0 none after reset or a cut scan |
 | LED_K | output | 0 to 1 mA sink | LED anode on VLED, 4.7 to 5.0 V |
 
 ## Conversion sequence
@@ -55,7 +59,9 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on the ki
 | ramp | code | 0 | 1 | 1 | 0 |
 | hold | until the next strobe | 0 | 0 | 0 | 1 |
 
-RST_N low, and the supply monitor until VDDD is valid, force rst and park high and track and ramp low. While rst and park are both high, the sink gate is held at VSS.
+A strobe with DIAG high runs a diagnostic scan instead: a held code 2 (7.84 µA) for 400 counts, then a held code 0 for 400 counts, with the cathode monitor enabled and sampled at the last count of each. The datasheet gives the scan's phases and verdicts.
+
+RST_N low, the supply monitor until VDDD is valid, and a trip of the overrange guard force rst and park high and track and ramp low. While rst and park are both high, the sink gate is held at VSS. The guard trips when the ramp node passes about 1.25 V, as it does only when the clock stops in a ramp, and stays tripped until the control's next rst.
 
 ## Results
 
