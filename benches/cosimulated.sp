@@ -11,3 +11,9 @@
 .control
 set xtrtol=7
 .endc
+
+* STEP LIMIT
+* The cosimulated decks run with a step limit of 2 ns, which each sets on its tran line. At
+* 5 ns they stopped with a time step too small at the supply monitor's release in power-up at
+* one corner or another, whichever way the overrange guard's latch was cleared (design notes,
+* Overrange guard).

@@ -31,7 +31,7 @@ Vcode7 code7_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 .control
 shell ln -sf "$ROOT/build/rtl/snoramp_control.vvp" snoramp_control.vvp
 save i(vled_meter) v(strobe) v(busy)
-tran 5n 36u
+tran 5n 36u 0 2n
 meas tran strobe_s when v(strobe)=0.5 rise=2
 
 * CONTROL ANSWER

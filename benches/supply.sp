@@ -30,7 +30,7 @@ Vcode7 code7_source 0 pwl(0 0 13.5u 0 13.501u {vddd})
 .control
 shell ln -sf "$ROOT/build/rtl/snoramp_control.vvp" snoramp_control.vvp
 save i(vvdda) v(busy)
-tran 5n 41u
+tran 5n 41u 0 2n
 meas tran ivdda avg i(vvdda) from=14u to=34u
 meas tran ivdda_reset avg i(vvdda) from=36u to=41u
 let ivdda_ua = -ivdda * 1e6

@@ -485,6 +485,25 @@ Threshold below VSS
    threshold node, which dipped 18 mV below VSS with its source at 3.6 V. A floor device lifts
    the threshold while the start node is high.
 
+Latch woke tripped
+   The latch wakes in either state as VSW rises, and the comparator's output is not defined
+   before its bias has started. In the model bench's block run, whose switch lines stay low
+   through power-up, the latch woke tripped at typ and kept rst_high forced until the first
+   reset, so the first rst edge was no edge and the delay measurement stopped the bench. An NMOS
+   now clears the latch while the supply monitor's ``safe`` is high, which every power-up
+   passes through. The trip's own forcing never reaches it, so a trip still holds until the
+   control's next rst.
+
+   With that NMOS, the settle, supply and chain decks at typ and fast_hot stopped with a time
+   step too small at the monitor's release (5.27 and 3.36 us), and so they did with a PMOS on
+   ``safe_bar`` in its place and with reltol 1e-4 in the cosimulated decks. Without any clear
+   the settle deck passed at typ and fast_hot but stopped at slow_cold at 7.79 us. A step limit
+   of 2 ns in the cosimulated decks let the settle deck through at typ and fast_hot with the
+   clear, in 262 and 278 CPU-seconds against 203 and 194 for the 5 ns limit without it, so the
+   cosimulated decks now run at 2 ns. The model bench takes its delays from its second
+   conversion, since the first, long ramp reached the guard's trip at fast_hot in the faults
+   check's copy with a plain hold switch.
+
 Cathode monitor
 ---------------
 
@@ -508,6 +527,13 @@ Gain stage's output below VSS
 
 Benches
 -------
+
+A comparison read as a redirection
+   In the top_codes deck, ``let guard_tripped = force_max > vsw_v / 2`` printed the guard's
+   force voltage (13.5 uV at typ) in place of 0 or 1, since ngspice took ``>`` as the redirection
+   of the command's output to a file named ``vsw_v``. The diag deck's comparisons had the same
+   form, and its ``!=`` and ``round`` are not ngspice's. The decks now use ``gt``, ``ne`` and
+   ``floor``.
 
 Pedestal taken at the drive edge
    The pedestal bench took each ramped code's pedestal at the drive edge, which added the ramp's
@@ -703,6 +729,12 @@ The model bench (``model/bench.tcl``) runs one block run of the channel with PWL
 at its corner, writes the model's parameters from it, runs the model over every code in Icarus
 and runs five codes on the transistors. Its figures here come from
 ``signoff sim signoff/snoramp.toml model`` at the corner named, with the hold core extracted.
+
+Block run into the guard's window
+   The block run ramped 320 counts for its slope table, which takes the ramp node past the
+   overrange guard's trip at fast_hot (R27 in the design review). It now ramps 262 counts, which
+   still covers code 255. ``make model-parameters`` wrote ``tests/cases/model_typical.txt`` again
+   from the shorter run.
 
 Edges integrated under the new switch state
    The first model moved its held node on a fixed tick and let each delayed switch edge change

@@ -131,7 +131,8 @@ proc deck {name lead codes} {
     }
     append text ".include [file join $root benches pins.sp]\n\n"
     append text "* MEASUREMENT\n.control\nsave i(vled_meter) v(strobe) v(busy)\n"
-    append text "tran 5n [microseconds $stop]\n$measures"
+    # A step limit of 2 ns, as in the other cosimulated decks (benches/cosimulated.sp).
+    append text "tran 5n [microseconds $stop] 0 2n\n$measures"
     append text "rusage time\n.endc\n.end\n"
     write_file [file join $::folder $name.sp] $text
 }
