@@ -19,12 +19,11 @@ configuration.
 Two corners joined the configuration after the run recorded here and have not had a whole run:
 ``fs_hot_low`` (fs transistors, VDDA 3.0 V, 85 °C, fast passives, VDDD 1.08 V, VLED 4.7 V) and
 ``sf_hot_high`` (sf transistors, VDDA 3.6 V, 85 °C, fast resistors, slow capacitors, VDDD
-1.08 V, VLED 5.0 V). Only the release bench has run at ``fs_hot_low``, by
-``signoff sim sweeps/crossings.toml release --corner fs_hot_low``. It read 8.99, 2.05 and
-13.5 uA in the normal, corrosion and open-shaft cases, against 3.92 uA, so release_current is
-missed there (design notes, Driver). The benches
-have also changed since the run below (the stress and powerup benches run longer, the ramp
-mirror is drawn again), so its figures are of the earlier design.
+1.08 V, VLED 5.0 V). The benches have also changed since the run below (the stress and powerup
+benches run longer, the ramp mirror is drawn again, the channel takes its bias from the array's
+blocks and has the overrange guard and the cathode monitor), so its figures are of the earlier
+design. The runs since then, each by ``signoff sim sweeps/crossings.toml BENCH --corner
+CORNER``, are in the last section.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +278,69 @@ Seventeen runs did not finish, and their rows stand in ``signoff/pending``.
 
 What we found about the stops is in the design notes, under Benches. The cause is not found,
 so the cosimulated chain has no figure at the sf corner yet.
+
+Runs since the last whole run
+-----------------------------
+
+The release bench at ``fs_hot_low``, on the channel biased from the array's blocks with the op-
+amp's lift gated (design notes, Driver) and before the guard and the monitor joined it, read 0.56,
+0.73 and 0.88 uA in the normal, corrosion and open-shaft cases, within the 3.92 uA of
+release_current. Before the lift's gate it read 8.99, 2.05 and 13.5 uA there.
+
+The guard and top_codes benches ran at all seven crossings. The guard bench ran before the
+supply monitor's ``safe`` was given a clear of the guard's latch, which does not touch the
+comparator or its reference, and the top_codes bench ran on the channel with that clear, at
+VDDA 3.0 V as its rows set. Every row of both benches is met at every crossing: the guard's
+quiet, latch and release rows read 1, and no code's step comes near the guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - guard_trip (V)
+     - guard_current (uA)
+     - guard_start (%)
+     - top_codes, smallest step (LSB)
+     - top_codes_max, largest step (LSB)
+   * - slow_cold_high
+     - 1.2414
+     - 0.288
+     - 0.816
+     - 0.9995
+     - 0.9996
+   * - fast_hot_low
+     - 1.2719
+     - 0.850
+     - 0.023
+     - 0.9992
+     - 0.9997
+   * - slow_fast_passives
+     - 1.2488
+     - 0.476
+     - 0.097
+     - 0.9988
+     - 0.9993
+   * - fast_slow_passives
+     - 1.2622
+     - 0.513
+     - 0.390
+     - 1.0001
+     - 1.0002
+   * - sf_cold_high
+     - 1.2412
+     - 0.288
+     - 0.844
+     - 0.9996
+     - 0.9997
+   * - fs_hot_low
+     - 1.2718
+     - 0.850
+     - 0.001
+     - 0.9992
+     - 0.9997
+   * - sf_hot_high
+     - 1.2762
+     - 0.852
+     - 0.049
+     - 0.9999
+     - 1.0000

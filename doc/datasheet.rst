@@ -486,49 +486,49 @@ reset, and a stopped clock does not restart the LED.
      - Row
    * - Trip voltage
      - ramp node from 1.0 to 1.5 V over 50 us
-     - XX
-     - XX
-     - XX
+     - 1.240
+     - 1.255
+     - 1.274
      - V
      - schematic
      - guard_trip
    * - Guard current
      - VDDA and VSW together, tripped or not
-     - XX
-     - XX
-     - XX
+     - 0.287
+     - 0.470
+     - 0.853
      - uA
      - schematic
      - guard_current
    * - Highest ramp node
      - clock stopped for 100 us in a code-255 ramp
-     - XX
-     - XX
-     - XX
+     - 1.275
+     - 1.290
+     - 1.312
      - V
      - extracted
      - stopped_clock_node
    * - LED current during the stop
      - from 2 us after the trip to the restart
-     - XX
-     - XX
-     - XX
+     - 0.103
+     - 0.111
+     - 0.154
      - LSB
      - extracted
      - stopped_clock
    * - Code 128 after the stop
      - against code 128 before it, 20 us after each strobe
-     - XX
-     - XX
-     - XX
+     - 0.119
+     - 0.207
+     - 0.376
      - LSB
      - extracted
      - stopped_clock_code
    * - Steps of codes 240 to 255
      - VDDA 3.0 V, against the mean step
-     - XX
-     - XX
-     - XX
+     - 0.9992
+     - 0.9993
+     - 0.9997
      - LSB
      - extracted
      - top_codes, top_codes_max
@@ -587,11 +587,51 @@ steps through the level shifters, the whole channel and the monitor.
      - Cathode, step A
      - Cathode, step B
      - Verdict
-   * - XX
-     - XX
-     - XX
-     - XX
-     - XX
+   * - normal
+     - typ
+     - 2.53 V
+     - 2.79 V
+     - 1
+   * - normal
+     - slow_cold
+     - 2.21 V
+     - 2.42 V
+     - 1
+   * - normal
+     - fast_hot
+     - 2.88 V
+     - 3.08 V
+     - 1
+   * - corroded contact
+     - typ
+     - 0.005 V
+     - 2.49 V
+     - 2
+   * - corroded contact
+     - slow_cold
+     - 0.005 V
+     - 2.19 V
+     - 2
+   * - corroded contact
+     - fast_hot
+     - 0.006 V
+     - 2.52 V
+     - 2
+   * - open shaft
+     - typ
+     - 0.000 V
+     - 0.000 V
+     - 3
+   * - open shaft
+     - slow_cold
+     - 0.000 V
+     - 0.000 V
+     - 3
+   * - open shaft
+     - fast_hot
+     - 0.000 V
+     - 0.000 V
+     - 3
 
 .. list-table::
    :header-rows: 1
@@ -607,41 +647,41 @@ steps through the level shifters, the whole channel and the monitor.
      - Row
    * - Wrong verdicts
      - three LED cases
-     - XX
-     - XX
-     - XX
+     - 0
+     - 0
+     - 0
      -
      - extracted
      - diag_verdict
    * - LED current in a scan
      - from the end of the first reset to the end of the scan
-     - XX
-     - XX
-     - XX
+     - 4.32
+     - 7.85
+     - 11.14
      - uA
      - extracted
      - diag_current
    * - Monitor threshold
      - cathode falling and rising
-     - XX
-     - XX
-     - XX
+     - 0.933
+     - 0.976
+     - 1.119
      - V
      - schematic
      - monitor_threshold
    * - Monitor current
      - enabled, from VSW
-     - XX
-     - XX
-     - XX
+     - 0.427
+     - 0.646
+     - 1.027
      - uA
      - schematic
      - monitor_current
    * - Monitor current
      - disabled, from VSW
-     - XX
-     - XX
-     - XX
+     - 0.00027
+     - 0.00044
+     - 0.00044
      - uA
      - schematic
      - monitor_idle

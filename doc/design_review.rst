@@ -45,7 +45,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner), and ``stopped_clock`` for a clock stopped in a ramp.
-     - closed, with the sink current at most XX uA and the voltage 3.600 V at fast_hot
+     - closed, with the sink current at most 2.01 uA and the voltage 3.600 V at fast_hot
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -113,7 +113,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        whole channel's ``top_codes`` rows check the steps of counts 240 to 255 at VDDA 3.0 V.
      - ``guard_trip`` (guard bench) and ``top_codes`` and ``top_codes_max`` (top_codes bench),
        every corner, and both at the seven crossings by ``signoff sim``.
-     - closed, trip XX to XX V in CI and 1.241 to 1.276 V at the crossings, steps XX to XX LSB
+     - closed, trip 1.240 to 1.274 V in CI and 1.241 to 1.276 V at the crossings, steps 0.9992 to 0.9997 LSB
    * - R11
      - A plain comparator as the guard has no defined latch or release after a stopped clock,
        so the held node can creep up, or the guard can block the next reset.
@@ -124,7 +124,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        converts code 128.
      - ``stopped_clock``, ``stopped_clock_node``, ``stopped_clock_code`` and
        ``stopped_clock_voltage``, every corner, and the fault ``tests/faults/guard_plain.patch``.
-     - closed, XX LSB during the stop and the node at most XX V
+     - closed, at most 0.154 LSB during the stop and the node at most 1.312 V
    * - R12
      - One n-well for the whole ramp source merges the PMOS bodies (VDDA, mirror_gate,
        mirror_drain, tail), so LVS fails on the clean layout and a layout fault can catch
@@ -276,7 +276,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The trip forces rst and park high too, so the driver goes dark, and the control's own rst
        clears the latch.
      - ``stopped_clock`` (LED current during the stop at most 1 LSB).
-     - closed, XX LSB
+     - closed, at most 0.154 LSB
    * - R29
      - A monitor enabled by the DIAG pin would read the second sample with DIAG gone, a 1.08 V
        pin cannot enable a comparator on VSW, and STATUS 0 would read as normal.
@@ -294,7 +294,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The reference input drives one cascoded copy into the distribution, whose own diode
        feeds the eighteen outputs.
      - ``array_reference_margin`` (refloop bench, the eighteen outputs loaded by channel biases).
-     - closed, at least XX deg
+     - closed, at least 66.4 deg
    * - R31
      - The hold switch's charge PMOS sees VSW on its gate while its source is on the boosted top
        plate, and diag_current must start after the scan's first reset.
@@ -302,7 +302,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. diag_current
        starts at the end of the scan's first reset.
      - ``rail_level`` and ``terminal_voltage``, and ``diag_current`` (diag bench).
-     - closed, diag_current at most XX uA
+     - closed, diag_current at most 11.14 uA
    * - R32
      - The cosimulated chain stopped with a time step too small in the LED at code 192's hold
        edge at an sf corner.

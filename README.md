@@ -112,15 +112,17 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
 | hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
 
-`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists: rail_ripple, and the five rows of the powerup bench, whose run at fast_hot with the corroded contact in supply order 3 stopped with a time step too small at 7.33 µs (the stop that the design notes describe under Benches). The stress run now also ends one code-255 hold with RST_N and another with VDDD falling, and VSW dips by about 95 mV in the forced state that follows, because the op-amp's lift runs through it. The cosimulated decks link the compiled control into their run folder, so a clone on a path with capitals runs them (chain at typ from `/tmp/CapsRun/SnoRamp`: function_typ 1.83 %), and fail unless BUSY rises after every strobe. terminal_voltage and powerup_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves (the rail's bypass diode and the reference's source follower, from VDDA to VSS). The worst pair of a switching node is a level shifter's latch PMOS against VSW, under 3.27 V, and at typ the terminal voltage is 3.300 V and at slow_cold 3.052 V (the corrosion case). The rail's VSW sits at 3.18 V at most at fast_hot, and within 41 mV of VDDA at slow_cold.
+`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists: rail_ripple, where VSW spans up to 164.4 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.2 µA in reset against 75.5 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
 
-The four planted faults are caught in the same run. The Miller capacitor at a tenth of its size fails phase_margin, the hold switch made plain fails dnl at fast_hot, the ramp counter loaded with the code fails logic_bench, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
+The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.14 µA of LED current.
+
+Five of the six planted faults are caught in the same run (1 h 44 min of wall time, 588 CPU-minutes on 8 cores, the run of 52c92fa). The plain hold switch is not: in its copy the model bench's first ramp reaches the overrange guard's trip at fast_hot, and the bench stops on a forced edge rather than failing dnl, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
 The hold core's configuration passes DRC, LVS and extraction for all four cells, with the switching rail's `vsw` port drawn on the hold switch and the ramp source, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
 ![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
 
-The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. With the switching rail, terminal_voltage and powerup_voltage are met at all five crossings, at exactly 3.600 V where VDDA is 3.6 V. At three crossings (fast_hot_low, slow_fast_passives and sf_cold_high) ngspice stopped the chain and settle decks with a time step too small as the supply monitor released the forced state, and two more runs stopped with a time step too small. Their cause is not found, and they stand in `signoff/pending`.
+The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. Its last whole run is of the design before the array's bias, the guard and the monitor, and `signoff/pending` lists what it missed and that it has not run since. Since then the release bench at fs_hot_low and the guard and top_codes benches at all seven crossings have run, each by `signoff sim`, and met their rows (the guard's trip at 1.241 to 1.276 V).
 
 ### Bench times
 
