@@ -176,73 +176,73 @@ the highest over the three corners. The row is the one that judges the figure in
      - Row
    * - LED current, code 255
      - 20 us after the strobe
-     - 0.822
-     - 0.982
-     - 1.191
+     - 0.820
+     - 0.980
+     - 1.189
      - mA
      - extracted
      - function
    * - LED current, code 0
      - 20 us after the strobe
-     - 0.230
-     - 0.263
-     - 1.027
+     - 0.220
+     - 0.274
+     - 1.069
      - uA
      - extracted
      - function
    * - Current step, code 1 after code 0
      - 20 us after the strobe
-     - 0.723
-     - 0.870
-     - 0.927
+     - 0.727
+     - 0.875
+     - 0.926
      - LSB
      - extracted
      - code1_step
    * - DNL
      - largest over all 256 codes
-     - 0.032
      - 0.040
-     - 0.043
+     - 0.049
+     - 0.056
      - LSB
      - model
      - dnl
    * - INL
      - largest over all 256 codes, endpoint line
-     - 0.072
-     - 0.077
-     - 0.120
+     - 0.178
+     - 0.193
+     - 0.309
      - LSB
      - model
      - inl
    * - Model against transistors
      - held voltage, codes 1, 64, 128, 192, 255
-     - 0.172
-     - 0.219
-     - 0.268
+     - 0.247
+     - 0.247
+     - 0.383
      - LSB
      - model
      - model_agreement
    * - Settling time, code 255 after code 0
      - from the strobe to within 1 LSB
-     - 13.33
-     - 13.35
+     - 13.34
      - 13.36
+     - 13.37
      - us
      - extracted
      - settle
    * - Full-scale change
      - VDDA 3.0 to 3.6 V, −20 to 85 °C, against 3.3 V and 27 °C
-     - −1.32
+     - −1.38
      -
-     - +0.86
+     - +0.90
      - %
      - extracted
      - fullscale
    * - Ramp slope change
      - VDDA 3.0 to 3.6 V
-     - 0.021
-     - 0.024
-     - 0.042
+     - 0.020
+     - 0.027
+     - 0.051
      - %
      - extracted
      - slope_supply
@@ -256,16 +256,16 @@ the highest over the three corners. The row is the one that judges the figure in
      - droop
    * - Pedestal spread
      - codes 0, 1, 64, 128, 192, 255
-     - 0.252
-     - 0.259
-     - 0.286
+     - 0.257
+     - 0.262
+     - 0.290
      - mV
      - extracted
      - pedestal_spread
    * - Driver phase margin
      - normal LED, 2 pF pad, 1 LSB to 1.25 mA
      - 83.5
-     - 91.3
+     - 91.4
      - 95.2
      - deg
      - schematic
@@ -273,7 +273,7 @@ the highest over the three corners. The row is the one that judges the figure in
    * - VDDA current
      - LED excluded, converting
      -
-     - 55.2
+     - 75.5
      -
      - uA
      - extracted
@@ -288,32 +288,34 @@ the highest over the three corners. The row is the one that judges the figure in
      - none (refloop bench)
    * - Largest voltage on a device
      - codes 0, 255, 0, each LED case, VLED 5.0 V
-     - 3.052
-     - 3.300
+     - 3.331
+     - 3.523
      - 3.600
      - V
      - extracted
      - terminal_voltage
    * - Setup slack of the control
      - 20 MHz, 5 % derate
-     - 9.633
+     - 9.638
      -
-     - 9.850
+     - 9.852
      - ns
      - flow
      - setup_slack_slow, setup_slack_fast
    * - Hold slack of the control
      - 20 MHz, 5 % derate
-     - 0.107
+     - 0.096
      -
-     - 0.394
+     - 0.369
      - ns
      - flow
      - hold_slack_slow, hold_slack_fast
 
 The largest device voltage is 3.600 V at fast_hot, where VDDA is 3.6 V, across devices that sit
 between the supply pins themselves. Every circuit that switches rail to rail runs from the
-switching rail VSW, clamped near 3.1 V, so no switching node comes within 0.3 V of the limit.
+switching rail VSW, clamped near 3.1 V. At typ the largest pair, 3.523 V, is the overrange guard's start-up
+leaker, between its start node and VSW, as the safe state returns when VDDD falls in the stress
+run, so the guard's start node goes below VSS there.
 The IREF pin figure is the pin voltage that the refloop bench prints at each
 corner, which no row judges. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
 at 1.32 V and −40 °C.
@@ -702,29 +704,30 @@ is the code-0 current, both read 20 us after their strobe by the chain bench.
      - Full-scale error
      - LSB
    * - typ
-     - 0.263 uA
-     - 3.64 uA
-     - 0.982 mA
-     - −1.83 %
-     - 3.85 uA
+     - 0.274 uA
+     - 3.65 uA
+     - 0.980 mA
+     - −1.99 %
+     - 3.84 uA
    * - slow_cold
-     - 0.230 uA
-     - 3.03 uA
-     - 0.822 mA
-     - −17.8 %
+     - 0.220 uA
+     - 3.04 uA
+     - 0.820 mA
+     - −18.0 %
      - 3.22 uA
    * - fast_hot
-     - 1.027 uA
-     - 4.64 uA
-     - 1.191 mA
-     - +19.1 %
-     - 4.67 uA
+     - 1.069 uA
+     - 4.68 uA
+     - 1.189 mA
+     - +18.9 %
+     - 4.66 uA
 
 The full-scale error follows the MIM capacitance and the rppd resistance, which move together
 by about ±10 % between the kit's passive corners. Over supply and temperature at one process
-corner the full scale moves by at most 1.32 %. The op-amp's input-referred offset has a sigma of
+corner the full scale moves by at most 1.38 %. The op-amp's input-referred offset has a sigma of
 0.40 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
-below 0.128 LSB over the same 30 samples (code0 bench).
+below 0.067 LSB over the same 30 samples (code0 bench). The offset sigma comes from an earlier
+clean-clone run, before the array's bias.
 
 Plots
 -----
@@ -772,8 +775,8 @@ MOS capacitor to MIM
    A MOS capacitor's value moves with its voltage, most of all where the gate sweeps through
    depletion, so equal times give unequal steps. The MIM capacitor's value hardly moves, and what is left is the ramp source's
    and the junctions' own dependence on the held voltage. The model's slope table at typ moves
-   by about 1 % over 0 to 1.2 V, mostly in the first 20 counts, and the INL is 0.15 LSB at typ
-   and at most 0.25 LSB over the corners (model bench).
+   by about 1 % over 0 to 1.2 V, mostly in the first 20 counts, and the INL is 0.19 LSB at typ
+   and at most 0.31 LSB over the corners (model bench).
 
 5 V drive to a 3.3 V sink
    The source design drove the LED with 5 V devices (Section 4.2.2). snoramp leaves the LED
@@ -781,23 +784,24 @@ MOS capacitor to MIM
    whose source sits on the sense resistor, so the current is set by the held voltage and the
    resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
    below 3.2 V with VLED at 5.0 V, from 2.92 to 2.99 V at typ and at most 3.19 V at fast_hot
-   with the normal LED (LED_K in the powerup runs of the same ``.ci/run``, hold core
-   extracted). Every device stays at or below 3.6 V, with 3.300 V at typ, 3.052 V at slow_cold and
-   3.600 V at fast_hot, where the largest pairs are devices across the supply pins.
+   with the normal LED (LED_K in the powerup runs of an earlier clean-clone run, hold
+   core extracted). Every device stays at or below 3.6 V, with 3.523 V at typ, 3.331 V at slow_cold and
+   3.600 V at fast_hot (terminal_voltage).
 
 Discharge from the supply to a ground-referenced ramp
    The source design's discharge current followed VDD, so the full-scale time moved from
    800 ns at 5 V to 1300 ns at 3.3 V (Section 4.2.6.2, Figure 4.29), a change of 63 % for a 34 %
    change of supply. snoramp starts every conversion from VSS and ramps with a copy of the bench
-   reference, so the slope moves by at most 0.111 % from 3.0 to 3.6 V (slope_supply, fast_hot).
+   reference, so the slope moves by at most 0.051 % from 3.0 to 3.6 V (slope_supply, fast_hot).
 
 Plain switch to bootstrapped switch
    A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
-   code (spread at most 0.286 mV) and the ramp passes up to full scale. With the boost
+   code (spread at most 0.290 mV) and the ramp passes up to full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
    0.651 LSB and an INL of 10.42 LSB, against 0.032 and 0.072 LSB for the bootstrapped switch.
-   These figures come from the faults check of the same ``.ci/run``, which applies
+   These figures come from the faults check of an earlier clean-clone run, before the overrange
+   guard, which applies
    ``tests/faults/plain_switch.patch`` to a copy of the project. On such a copy, before the
    switching rail, the pedestal bench at fast_hot showed why: the ramp slowed over the last 30
    codes, to half its slope in the last few, and code 255 held 31.6 mV low.

@@ -504,6 +504,12 @@ Latch woke tripped
    conversion, since the first, long ramp reached the guard's trip at fast_hot in the faults
    check's copy with a plain hold switch.
 
+Start node below VSS when VDDD falls
+   In the clean-clone run the stress bench's largest pair at typ was 3.523 V, against 3.300 V
+   before the guard, across the guard's start-up leaker from its start node to VSW at 62.8 us,
+   as VDDD fell and the safe state returned. The start node goes below VSS there. The row's
+   3.6 V holds at every corner, and we have not yet changed the start-up for it.
+
 Cathode monitor
 ---------------
 
@@ -735,6 +741,13 @@ Block run into the guard's window
    overrange guard's trip at fast_hot (R27 in the design review). It now ramps 262 counts, which
    still covers code 255. ``make model-parameters`` wrote ``tests/cases/model_typical.txt`` again
    from the shorter run.
+
+Plain-switch fault reaches the guard
+   With the hold switch made plain, as the faults check plants it, the ramp node passes the
+   overrange guard's trip at fast_hot both in the block run's long ramp and in its code-255
+   conversion. The guard then forces the channel dark, and the bench stops, first on a forced
+   rst edge and, with the delays taken from the third conversion, on a full-scale current not
+   above code 0, so the fault no longer fails dnl with a value. It stands in ``signoff/pending``.
 
 Edges integrated under the new switch state
    The first model moved its held node on a fixed tick and let each delayed switch edge change

@@ -172,9 +172,9 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run took 27 min 45 s and 170 CPU-minutes on 8 cores, the model
-       bench at most 322 s a corner and each chain deck at most 3.3 CPU-minutes (listed as
-       ``ci_budget``)
+     - open, the clean-clone run of 52c92fa took 1 h 44 min and 588 CPU-minutes on 8 cores, the
+       model bench at most 923 s a corner and the chain's cosimulated decks at a 2 ns step limit
+       (listed as ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.
@@ -364,7 +364,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        VSW by more than 50 mV, and four attempts on the rail are in the design notes (Switching
        rail).
      - ``rail_ripple`` (stress bench).
-     - open, 165.5 mV at fast_hot with the corroded contact
+     - open, 164.4 mV at fast_hot with the corroded contact
    * - R40
      - The sink's gate margin at ss, -20 C and fast passives was put at 0.27 V.
      - minor
@@ -397,9 +397,12 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        the forced state on a soft VSW, with or without the LED, and name a junction whose charge
        current ngspice's convergence test takes in (design notes, Benches). The benches keep
        their 5 ns step limit, and the supply monitor's delay buffer at 2 um let the channel with
-       the array's bias through power-up at fast_hot.
+       the array's bias through power-up at fast_hot. With the overrange guard the cosimulated
+       decks stopped again at the monitor's release, and they now run at a 2 ns step limit
+       (design notes, Overrange guard).
      - The crossings and the steps bench's samples.
-     - open at the crossings, which have not run since; none of CI's runs stopped
+     - open at the crossings, which have not run since; none of the last clean-clone run's
+       runs stopped
    * - R44
      - A weak-inversion channel bias would miss its matching and pull full scale low.
      - major

@@ -91,19 +91,19 @@ if {[catch {
     set times [column $columns time]
     set held [column $columns v(xdut.held)]
 
-    # The delays come from the second conversion, whose edges the long first ramp cannot disturb.
-    # Where that ramp reaches the overrange guard's trip, the guard forces the switch lines before
-    # the drive's edge.
+    # The delays come from the third conversion, whose edges the long first ramp cannot disturb.
+    # Where that ramp reaches the overrange guard's trip, the guard forces the switch lines until
+    # the second conversion's rst clears it, so that conversion's first edge is no edge.
     set ramp [lindex $block 0]
-    set second [lindex $block 1]
+    set third [lindex $block 2]
     set scalars {}
     foreach line {rst track ramp} {
         set drive [column $columns v(${line}_drive)]
         set output [column $columns v(xdut.${line}_high)]
-        set rise [dict get $second start]
-        set fall [dict get $second [expr {$line eq "rst" ? "reset_end" : "hold_edge"}]]
+        set rise [dict get $third start]
+        set fall [dict get $third [expr {$line eq "rst" ? "reset_end" : "hold_edge"}]]
         if {$line eq "ramp"} {
-            set rise [dict get $second ramp_start]
+            set rise [dict get $third ramp_start]
         }
         dict set scalars delay_${line}_rise [model::delay $times $drive $output $rise rise $vddd $vdda]
         dict set scalars delay_${line}_fall [model::delay $times $drive $output $fall fall $vddd $vdda]

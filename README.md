@@ -69,48 +69,68 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typ (chain.error_pct) | at most 5 % | 1.83 % | typ | hold core extracted | met |
-| function (chain.error_pct) | at most 30 % | 19.07 % | fast_hot | hold core extracted | met |
-| settle (settle.settle_us, from the strobe) | at most 20 µs | 13.37 µs | fast_hot | hold core extracted | met |
-| fullscale (fullscale.error_pct) | ±5 % | −1.32 % | slow_cold, 3.0 V, 85 °C | hold core extracted | met |
-| slope_supply (slope.supply_pct) | at most 0.5 % | 0.042 % | fast_hot | hold core extracted | met |
-| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.600 V | fast_hot, LED case 0 | hold core extracted | met |
-| phase_margin (loop.pm_deg) | at least 50° | 83.5° | fast_hot | schematic | met |
-| supply_current (supply.ivdda_ua) | at most 100 µA | 55.2 µA | typ | hold core extracted | met |
-| droop (droop.droop_mv, 85 °C) | at most 2 mV | 0.184 mV | fast_hot | hold core extracted | met |
-| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.286 mV | fast_hot | hold core extracted | met |
-| code0_current, stretch (code0.current_lsb, 30 samples) | at most 1 LSB | 0.128 LSB | typ, sample 6 | hold core extracted | met |
-| dnl (model.dnl_lsb) | at most 0.5 LSB | 0.043 LSB | slow_cold | model | met |
-| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.120 LSB | slow_cold | model | met |
-| model_agreement (model.agree_lsb) | at most 1 LSB | 0.268 LSB | fast_hot | model against hold core extracted | met |
-| model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.022 LSB | slow_cold | model against hold core extracted | met |
-| code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.723 LSB | slow_cold | hold core extracted | met |
-| code1_step_mismatch, project (steps.code1_lsb, 30 samples) | 0.5 to 1.5 LSB | 0.669 LSB | typ, sample 16 | hold core extracted | met |
-| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met in 35 of 36 runs, one stopped |
-| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.17 µA | slow_cold | hold core extracted | met in 35 of 36 runs, one stopped |
-| rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.182 V | fast_hot, LED case 1 | hold core extracted | met |
-| rail_level_low, project (stress.rail_drop_v, VDDA 3.0 V) | at most 0.1 V | 0.041 V | slow_cold | hold core extracted | met |
-| rail_start, project (powerup.rail_start_pct, against VSW 20 µs after the last supply) | at most 5 % | 0.95 % | typ, order 3 | hold core extracted | met in 35 of 36 runs, one stopped |
-| rail_settled, project (powerup.rail_settled_v) | at least 2.9 V | 2.905 V | slow_cold, order 1 | hold core extracted | met in 35 of 36 runs, one stopped |
-| rail_current, project (rail_start.iq_ua) | at most 5 µA | 4.36 µA | fast_hot | schematic | met |
-| rail_ripple, project (stress.rail_ripple_mv) | at most 50 mV | 165.3 mV | fast_hot, LED case 1 | hold core extracted | missed, pending |
-| supply_reset, project (supply.ivdda_reset_ua) | at most 100 µA | 90.9 µA | typ | hold core extracted | met |
-| gate_margin, project (loop.gate_margin_v) | at least 0.3 V | 0.60 V | slow_cold | schematic | met |
-| rail_margin, project (rail_loop.pm_deg, 0 to 65 µA of load) | at least 50° | 54.6° | slow_cold at VDDA 3.6 V | schematic | met |
-| lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot | hold core extracted | met |
-| lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.323 V | fast_hot | hold core extracted | met in 35 of 36 runs, one stopped |
-| floor_margin, project (floor.pm_deg) | at least 50° | 90.2° | slow_cold | schematic | met |
-| release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.29 µA | fast_hot, LED case 2 | hold core extracted | met |
-| reference_margin, project (refloop.pm_deg) | at least 50° | 64.5° | fast_hot | schematic | met |
-| reference_start, project (refstart.error_pct) | ±5 % | −1.74 % | fast_hot | schematic | met |
-| reference_pin, project (refstart.vpin_max_v) | at most 3.0 V | 2.31 V | slow_cold | schematic | met |
-| logic_bench (logic.failures) | 0 | 0 | typ | model and RTL | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | typ | RTL | met |
-| flow_violations (flow.violations) | 0 | 0 | flow | routed control | met |
-| setup_slack_slow (flow.setup_slack_slow_ns) | at least 0 | 9.633 ns | slow, 5 % derate | routed control | met |
-| hold_slack_slow (flow.hold_slack_slow_ns) | at least 0 | 0.394 ns | slow, 5 % derate | routed control | met |
-| setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 | 9.850 ns | fast, 5 % derate | routed control | met |
-| hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 | 0.107 ns | fast, 5 % derate | routed control | met |
+| function_typ (chain.error_pct) | at most 5 % | 1.987 % | typ | hold core extracted | met |
+| function (chain.error_pct) | at most 30 % | 18.87 % | fast_hot | hold core extracted | met |
+| settle (settle.settle_us) | at most 20 µs | 13.37 µs | fast_hot | hold core extracted | met |
+| fullscale (fullscale.error_pct) | ±5 % | -1.377 % | slow_cold 85 VDDA 3.0 | hold core extracted | met |
+| slope_supply (slope.supply_pct) | at most 0.5 % | 0.0509 % | fast_hot | hold core extracted | met |
+| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 2 | hold core extracted | met |
+| phase_margin (loop.pm_deg) | at least 50° | 83.54° | fast_hot | schematic | met |
+| supply_current (supply.ivdda_ua) | at most 100 µA | 75.46 µA | typ | hold core extracted | met |
+| droop (droop.droop_mv) | at most 2 mV | 0.184 mV | fast_hot 85 | hold core extracted | met |
+| pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.29 mV | fast_hot | hold core extracted | met |
+| dnl (model.dnl_lsb) | at most 0.5 LSB | 0.0556 LSB | slow_cold | model | met |
+| model_agreement (model.agree_lsb) | at most 1 LSB | 0.383 LSB | slow_cold | model | met |
+| logic_bench (logic.failures) | at most 0 | 0 | typ | model and RTL | met |
+| logic_reset (logic.unknown_outputs) | at most 0 | 0 | typ | model and RTL | met |
+| flow_violations (flow.violations) | at most 0 | 0 | typ | routed control | met |
+| setup_slack_slow (flow.setup_slack_slow_ns) | at least 0 ns | 9.638 ns | typ | routed control | met |
+| hold_slack_slow (flow.hold_slack_slow_ns) | at least 0 ns | 0.369 ns | typ | routed control | met |
+| setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 ns | 9.852 ns | typ | routed control | met |
+| hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 ns | 0.0956 ns | typ | routed control | met |
+| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.308 LSB | slow_cold | model | met |
+| code0_current, stretch (code0.current_lsb) | at most 1 LSB | 0.067 LSB | typ sample 10 | hold core extracted | met |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 2 order=3 | hold core extracted | met |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.006 µA | slow_cold LED case 2 order=2 | hold core extracted | met |
+| reference_margin, project (refloop.pm_deg) | at least 50° | 66.42° | fast_hot | schematic | met |
+| array_reference_margin, project (refloop.pm_deg) | at least 50° | 66.42° | fast_hot | schematic | met |
+| reference_start, project (refstart.ramp_error_pct) | ±5 % | -1.724 % | fast_hot order=0 | schematic | met |
+| array_start, project (refstart.error_pct) | ±5 % | -1.730 % | fast_hot order=0 | schematic | met |
+| reference_pin, project (refstart.vpin_max_v) | at most 3 V | 2.314 V | slow_cold order=1 | schematic | met |
+| code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.727 LSB | slow_cold | hold core extracted | met |
+| code1_step_mismatch, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.635 LSB | typ sample 22 | hold core extracted | met |
+| array_match, project (match.match_pct) | at most 1 % | 0.416 % | typ, sigma of 30 samples | hold core extracted | met |
+| supply_reset, project (supply.ivdda_reset_ua) | at most 100 µA | 75.23 µA | typ | hold core extracted | met |
+| rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.185 V | fast_hot LED case 2 | hold core extracted | met |
+| rail_level_low, project (stress.rail_drop_v) | at most 0.1 V | 0.0411 V | slow_cold LED case 0 | hold core extracted | met |
+| rail_ripple, project (stress.rail_ripple_mv) | at most 50 mV | 164.4 mV | fast_hot LED case 1 | hold core extracted | missed, pending |
+| rail_start, project (powerup.rail_start_pct) | at most 5 % | 1.843 % | slow_cold LED case 2 order=3 | hold core extracted | met |
+| rail_settled, project (powerup.rail_settled_v) | at least 2.9 V | 2.960 V | slow_cold LED case 0 order=1 | hold core extracted | met |
+| rail_current, project (rail_start.iq_ua) | at most 5 µA | 4.357 µA | fast_hot | schematic | met |
+| rail_margin, project (rail_loop.pm_deg) | at least 50° | 54.58° | slow_cold VDDA 3.6 | schematic | met |
+| guard_trip, project (guard.trip_v) | 1.16 to 1.35 V | 1.274 V | fast_hot | schematic | met |
+| guard_current, project (guard.guard_current_ua) | at most 2 µA | 0.853 µA | fast_hot | schematic | met |
+| guard_start, project (guard.start_error_pct) | ±2 % | 0.961 % | slow_cold | schematic | met |
+| guard_quiet, project (guard.low_before_ramp) | at least 1 | 1.000 | fast_hot | schematic | met |
+| guard_latch, project (guard.held_after_ramp) | at least 1 | 1.000 | fast_hot | schematic | met |
+| guard_release, project (guard.released) | at least 1 | 1.000 | fast_hot | schematic | met |
+| monitor_threshold, project (monitor.threshold_v) | 0.6 to 1.6 V | 0.933 V | fast_hot | schematic | met |
+| monitor_current, project (monitor.enabled_ua) | at most 2 µA | 1.027 µA | fast_hot | schematic | met |
+| monitor_idle, project (monitor.idle_ua) | at most 0.01 µA | 0.000438 µA | typ | schematic | met |
+| lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot LED case 2 | hold core extracted | met |
+| lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.324 V | fast_hot LED case 0 order=3 | hold core extracted | met |
+| floor_margin, project (floor.pm_deg) | at least 50° | 90.16° | slow_cold | schematic | met |
+| gate_margin, project (loop.gate_margin_v) | at least 0.3 V | 0.604 V | slow_cold | schematic | met |
+| release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.092 µA | fast_hot LED case 2 | hold core extracted | met |
+| model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.0305 LSB | slow_cold | model | met |
+| stopped_clock, project (stopped_clock.stop_current_lsb) | at most 1 LSB | 0.154 LSB | fast_hot | hold core extracted | met |
+| stopped_clock_node, project (stopped_clock.node_max_v) | at most 1.35 V | 1.312 V | fast_hot | hold core extracted | met |
+| stopped_clock_code, project (stopped_clock.code128_shift_lsb) | at most 1 LSB | 0.376 LSB | fast_hot | hold core extracted | met |
+| stopped_clock_voltage, project (stopped_clock.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met |
+| top_codes, project (top_codes.top_step_min_lsb) | 0.5 to 1.5 LSB | 0.999 LSB | fast_hot VDDA 3.0 | hold core extracted | met |
+| top_codes_max, project (top_codes.top_step_max_lsb) | 0.5 to 1.5 LSB | 1 LSB | typ VDDA 3.0 | hold core extracted | met |
+| diag_verdict, project (diag.wrong_verdict) | at most 0 | 0 | typ LED case 2 | hold core extracted | met |
+| diag_current, project (diag.diag_current_ua) | at most 12 µA | 11.14 µA | fast_hot LED case 2 | hold core extracted | met |
 
 `signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists: rail_ripple, where VSW spans up to 164.4 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.2 µA in reset against 75.5 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
 
@@ -126,30 +146,38 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The clean-clone run of 7957ac0, with an empty HOME, took 27 min 45 s and 170 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 163 of the 170 CPU-minutes. Each bench's `minutes` is at least three times its longest run here. A second clean-clone run, of 0bfef12, which changes only `signoff/pending` and the documents, gave the same figures in 30 min 42 s and 186 CPU-minutes, with every longest run under a third of its bench's `minutes` (fullscale 165 s, settle 354 s, chain 457 s, model 347 s).
+The clean-clone run of 52c92fa, with an empty HOME, took 1 h 44 min of wall time and 588 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 574 of the 588 CPU-minutes. For the chain a run is one of its twelve decks. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
-| snoramp | chain (command, four cosimulated decks side by side) | 3 | 461 s | 40.0 min |
-| snoramp | steps, with 30 mismatch samples at typ | 33 | 63 s | 22.5 min |
-| snoramp | powerup | 36 | 39 s | 16.4 min |
-| snoramp | fullscale | 12 | 159 s | 12.9 min |
-| snoramp | model (command, block run, Icarus, nine codes) | 3 | 322 s | 12.3 min |
-| snoramp | stress | 9 | 101 s | 11.7 min |
-| snoramp | code0, 30 mismatch samples at typ | 30 | 23 s | 9.7 min |
-| snoramp | settle (cosimulated) | 3 | 371 s | 7.1 min |
-| snoramp | droop | 3 | 66 s | 3.3 min |
-| snoramp | pedestal | 3 | 71 s | 2.8 min |
-| snoramp | release | 9 | 25 s | 2.7 min |
-| snoramp | slope | 3 | 64 s | 2.2 min |
-| snoramp | supply (cosimulated) | 1 | 117 s | 1.9 min |
-| snoramp | loop, rail_start, rail_loop, floor, refstart, refloop | 24 | 15 s | 1.9 min |
-| snoramp | flow and logic (commands) | 2 | 68 s | no ngspice |
-| snoramp | faults (three model runs, three loop runs, one logic run) | 9 | | 12.4 min |
-| hold_core | pedestal | 3 | 75 s | 3.2 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 10 s of wall time |
-
-The time that ngspice prints at the end of a run is wall time, not CPU time: a chain deck that printed up to 461 s used about 3.3 CPU-minutes, because each corner's four decks run beside the other benches on 8 cores. The run is under its aim of 30 minutes of wall time and over the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`) with the three attempts in the design notes.
+| snoramp | chain | 12 | 2130 s | 143.2 min |
+| snoramp | steps | 33 | 339 s | 51.6 min |
+| snoramp | powerup | 36 | 179 s | 49.4 min |
+| snoramp | stress | 9 | 784 s | 41.0 min |
+| snoramp | model | 6 | 923 s | 35.9 min |
+| snoramp | fullscale | 12 | 512 s | 32.7 min |
+| snoramp | settle | 3 | 1579 s | 25.7 min |
+| snoramp | diag | 9 | 321 s | 23.6 min |
+| snoramp | stopped_clock | 3 | 883 s | 22.4 min |
+| snoramp | code0 | 30 | 52 s | 17.7 min |
+| snoramp | release | 9 | 134 s | 9.5 min |
+| snoramp | droop | 3 | 165 s | 5.5 min |
+| snoramp | pedestal | 3 | 199 s | 5.4 min |
+| snoramp | match | 30 | 15 s | 5.2 min |
+| snoramp | supply | 1 | 395 s | 5.2 min |
+| snoramp | guard | 3 | 104 s | 4.3 min |
+| snoramp | top_codes | 3 | 172 s | 4.3 min |
+| snoramp | slope | 3 | 158 s | 4.2 min |
+| snoramp | refstart | 6 | 17 s | 1.5 min |
+| snoramp | monitor | 3 | 28 s | 1.3 min |
+| snoramp | loop | 3 | 43 s | 1.2 min |
+| snoramp | refloop | 3 | 20 s | 0.7 min |
+| snoramp | rail_start | 3 | 14 s | 0.7 min |
+| snoramp | floor | 3 | 12 s | 0.5 min |
+| snoramp | rail_loop | 6 | 4 s | 0.4 min |
+| snoramp | faults | 20 | 913 s | 77.0 min |
+| hold_core | pedestal | 3 | 119 s | 4.1 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 8 s of wall time |
 
 ## Use
 
