@@ -41,6 +41,7 @@ Cw_out_logic out_logic 0 5f
 * windows before and after the scan. A failed measure stops the deck.
 * scripts/terminal_stress.tcl reads stress.raw for the largest pair of any device.
 .control
+save nointernals
 tran 5n 110u
 let missing = -1e9
 let half = missing

@@ -38,6 +38,7 @@ Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel
 * scripts/terminal_stress.tcl reads stress.raw. The sink current is the sense voltage over
 * the nominal 1.02 kOhm.
 .control
+save nointernals
 tran 5n 28u
 meas tran vsense_peak max v(xdut.sense)
 let isink_peak_ua = vsense_peak / 1.02k * 1e6

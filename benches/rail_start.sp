@@ -56,6 +56,7 @@ Cw_out4 out4 0 20f
 * load off. A failed measure stops the deck.
 * scripts/terminal_stress.tcl reads stress.raw for the largest pair of any device.
 .control
+save nointernals
 tran 1n 26u
 * A failed measure keeps the value that it had, so each starts from a mark that is checked.
 let missing = -1e9

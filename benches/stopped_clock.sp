@@ -32,6 +32,7 @@ Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel
 * device. The grid holds the slow rise of the ramp node and the boosted gate, and the stress
 * bench covers the forced state's edges at 5 ns.
 .control
+save nointernals
 tran 20n 170u 29u 5n
 meas tran vsw_v avg v(xdut.vsw) from=30u to=35u
 let half = vsw_v / 2

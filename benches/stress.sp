@@ -46,6 +46,7 @@ Xdut bias rst track ramp park 0 monitor led_k vdda vddd 0 channel
 * Every node voltage goes to stress.raw, where scripts/terminal_stress.tcl takes the largest
 * difference between two terminals of one kit device. The reset after code 255 starts at 30 us.
 .control
+save nointernals
 tran 5n 66u
 meas tran vgate_reset max v(xdut.xcore.xswitch.gate) from=30u to=30.6u
 
