@@ -804,4 +804,7 @@ Plain switch to bootstrapped switch
    guard, which applies
    ``tests/faults/plain_switch.patch`` to a copy of the project. On such a copy, before the
    switching rail, the pedestal bench at fast_hot showed why: the ramp slowed over the last 30
-   codes, to half its slope in the last few, and code 255 held 31.6 mV low.
+   codes, to half its slope in the last few, and code 255 held 31.6 mV low. With the guard
+   in the channel, the plain switch's ramp node reaches the trip at fast_hot, and the guard
+   clips codes 240 to 255 to steps of at most 0.0005 LSB (top_codes bench, ``signoff sim`` on a
+   patched copy).

@@ -728,6 +728,16 @@ Pedestal bench without a power-up
    and starts its codes at 10 us, and it read 0.298 mV there. At typ the spread moved from
    0.234 to 0.262 mV.
 
+Waveforms filled the disk
+   A clean-clone ``.ci/run`` of cef6dc2 on another machine stopped after 35 minutes with "No
+   space left on device" in the spec check. The five benches whose terminal stress is judged
+   wrote every vector to ``stress.raw``, and 3033 of the stress deck's 3371 vectors were the kit
+   models' internal nodes, so one stress run wrote 430 MB and the whole run 11 GB (the run of
+   52c92fa here). These decks now ``save nointernals``, since the stress script reads only
+   the devices' terminals. A stress run at typ then wrote 43 MB, a powerup run 16 MB against
+   157 MB, and the rail_start, monitor, stopped_clock, stress and powerup figures at typ were
+   the same to the last printed digit.
+
 Model
 -----
 

@@ -145,8 +145,11 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``layout/hold_core.py`` together, so LVS still matches, and its build runs
        ``make layout``. The model bench samples the held node once a count over a fixed
        262-count ramp and includes the extracted cells before ``circuits/channel.sp``.
-     - ``dnl`` (model bench) in the faults check of ``signoff/snoramp.toml``.
-     - closed, the plain switch gives a DNL of 0.570 LSB at fast_hot against 0.015 LSB clean
+     - ``dnl`` (model bench) and ``top_codes`` in the faults check of ``signoff/snoramp.toml``.
+     - open for ``dnl``: before the overrange guard the plain switch gave a DNL of 0.570 LSB at
+       fast_hot against 0.015 LSB clean, and now its ramp reaches the guard's trip there, so
+       the model bench stops (``signoff/pending``). The same patch fails ``top_codes`` at
+       fast_hot with steps of at most 0.0005 LSB (``signoff sim`` on a patched copy)
    * - R14
      - An overrange trip fixed in LED current sits at a held voltage of 1.46 V at slow_cold,
        which puts the hold-switch gate at 3.61 V.
@@ -378,7 +381,9 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The control is named by a lowercase path in each run folder, where the deck links it, and
        every cosimulated deck fails unless BUSY rises after each strobe.
      - A run of the chain and settle benches at typ from a clone under ``/tmp/CapsRun/SnoRamp``
-       (function_typ 1.83 %, settle 13.35 us), and the tests of ``strobes_answered``.
+       (function_typ 1.83 %, settle 13.35 us), and the tests of ``strobes_answered``. With
+       DIAG and STATUS in the channel, ``make chain`` from a fresh clone under the same folder
+       gave function_typ 1.99 %, as in CI.
      - closed
    * - R42
      - The release flash returned at fs, 3.0 V, 85 C and fast passives.
