@@ -16,9 +16,12 @@ $(BUILD)/rtl/snoramp_control.vvp: rtl/snoramp_control.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
-# The hold core's drawn cells in build/gds, from the kit's PCells.
+# The hold core's drawn cells in build/gds, from the kit's PCells. The kit's PCell library writes
+# and removes a fixed file in the temporary folder as it loads, so two builds at once (two faults
+# of one patch) broke each other; each build takes a temporary folder of its own.
 layout:
-	$(PYTHON_EXE) layout/hold_core.py
+	mkdir -p $(BUILD)/tmp
+	TMPDIR=$(abspath $(BUILD)/tmp) $(PYTHON_EXE) layout/hold_core.py
 
 # Generator of doc/hold_core.png, the committed picture of the drawn cells.
 layout-picture: layout

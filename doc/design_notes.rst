@@ -324,6 +324,15 @@ Ramp mirror of 12 um units
    to 186 by 253 um. In a run of the extracted ramp source alone over 30 fixed-seed samples at
    typ, the output's sigma against a fifth of its input fell from 0.74 to 0.26 %.
 
+Two builds of the layout at once
+   With the plain-switch patch planted twice, against dnl and against top_codes, the faults
+   check built the two copies' layouts at the same time, and one build stopped with "No such
+   file or directory: '/tmp/rfnmosHV_code_pre.py'" (clean-clone run of c0d7bbf). The kit's PCell
+   library writes that file in the temporary folder as it loads and removes it after, so two
+   builds remove each other's. Two builds started together failed in 1 of 4 tries here. ``make
+   layout`` now gives the script a temporary folder in its own build folder, and 3 of 3 pairs
+   of builds in two copies at once then passed.
+
 Level shifter
 -------------
 

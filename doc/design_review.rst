@@ -55,14 +55,14 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        tail from an rhigh resistor on VDDA, and the loop is compensated at the gate line.
      - ``reference_margin`` (refloop), ``reference_start`` and ``reference_pin`` (refstart,
        VDDA first and IREF first, every corner).
-     - closed, 65.1 deg, -1.74 % and a pin at most 2.32 V
+     - closed, 66.4 deg, -1.72 % and a pin at most 2.31 V
    * - R4
      - An uncascoded reference copy 1.65 V above the pin ran about 9 % high through DIBL.
      - major
      - Every copy is cascoded, with its drain at the pin voltage, and built from the same
        1 uA unit as the input device.
      - ``function_typ`` and ``function`` (chain), ``fullscale``, ``slope_supply``.
-     - closed, function_typ 1.82 % at typ and fullscale within -1.32 %
+     - closed, function_typ 1.99 % at typ and fullscale within -1.38 %
    * - R5
      - A slope bench that fed the ramp mirror from an ideal source missed the reference copy's
        supply dependence.
@@ -70,21 +70,21 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The slope bench runs reference_input and hold_core with the bench IREF source and its
        1 MOhm, at 3.0 V and 3.6 V in one deck.
      - ``slope_supply``.
-     - closed, 0.111 %
+     - closed, at most 0.051 % (fast_hot)
    * - R6
      - The fullscale deck could not run the cosimulated control twice in one process.
      - major
      - The fullscale bench drives the switches from PWL sources through the kit buffers and
        runs its two points as two transients of one deck.
      - ``fullscale`` at its twelve points.
-     - closed, all twelve points within -1.33 to +0.88 %
+     - closed, all twelve points within -1.38 to +0.90 %
    * - R7
      - The rows implied more simulation than CI can hold.
      - major
      - Only chain, settle and supply cosimulate the control. Those three decks loosen the
        solver tolerances, which cut the chain from 14 to 3.4 CPU-minutes at typ.
      - CPU times of each bench in the README.
-     - closed, 15 minutes on 8 cores and chain runs of at most 543 s
+     - open, with R35 (``ci_budget``)
    * - R8
      - A strobe just before the last ramp count reached the state machine after BUSY fell and
        started a conversion.
@@ -94,7 +94,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        the strobe.
      - ``logic_bench`` (control bench), which strobes during BUSY in every phase and moves CODE
        at both edges of its window.
-     - closed, 130 strobes dropped during BUSY and 0 failures over 582 conversions
+     - closed, 123 strobes dropped while busy and 0 failures over 595 conversions and scans
    * - R9
      - VLED rising before VDDA, with the rupture case, divides onto LED_K as 5.0 x 10/12 V,
        and the keeper is unbiased without VDDA. A fast VLED edge also beats the keeper's
@@ -167,8 +167,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``tests/cases/model_typical.txt`` (written by ``make model-parameters``).
      - ``logic_bench`` and ``logic_reset`` (logic bench), and the fault
        ``tests/faults/counter_code.patch``.
-     - closed, 0 failures over 582 conversions with held voltages at most 0.152 LSB from the
-       line, 0 unknown outputs, and 554 failures with the counter fault
+     - closed, 0 failures over 595 conversions and scans with held voltages at most 0.193 LSB
+       from the line, 0 unknown outputs, and 599 failures with the counter fault
    * - R16
      - The plan's CPU budget left out several benches and came to about 385 CPU-minutes.
      - major
@@ -188,8 +188,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        the loop never saturates deeply and the sink passes only tens of nA there.
      - ``code1_step`` and ``code1_step_mismatch`` (steps bench, every corner and 30 mismatch
        samples at typ), and the stretch row ``code0_current``.
-     - closed, code1_step at least 0.705 LSB (slow_cold), code1_step_mismatch at least
-       0.654 LSB, code0_current at most 0.164 LSB over 30 samples
+     - closed, code1_step at least 0.727 LSB (slow_cold), code1_step_mismatch at least
+       0.635 LSB, code0_current at most 0.067 LSB over 30 samples
    * - R18
      - The chain read each code 3.5 to 4 us after its hold, so code 1 read 1.76 uA at typ against
        about 3.4 uA settled.
@@ -197,7 +197,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The chain reads every code from 20 to 20.3 us after its strobe. The cosimulated decks keep
        ngspice's trtol at 7, so the longer run stays within 10 CPU-minutes.
      - ``function_typ`` and ``function`` (chain).
-     - closed, function_typ 1.82 % at typ and function 19.09 % at fast_hot
+     - closed, function_typ 1.99 % at typ and function 18.87 % at fast_hot
    * - R19
      - On another machine of the same kind the clean-clone run took 35 minutes and 213
        CPU-minutes, and the chain timed out at all three corners.
@@ -234,7 +234,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The hold capacitor's units are 28.38 um a side, so the held node is 20.01 pF at typ with
        the input pair and the extracted wiring. The IREF pin voltage is unchanged.
      - ``function_typ`` (chain).
-     - closed, 1.82 % at typ
+     - closed, 1.99 % at typ
    * - R23
      - The model's agreement could not see codes 0 to 4, and its code-0 pedestal (+0.444 mV at
        slow_cold) differed from the pedestal bench's (-0.161 mV).
@@ -259,7 +259,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The floor bench breaks that loop at code 0. A second pull-down holds the op-amp output at
        release until the lift has charged the Miller capacitor.
      - ``floor_margin`` (floor bench) and ``release_current`` (release bench, every LED case).
-     - closed, at least 90.2 deg and at most 1.18 uA
+     - closed, at least 90.2 deg and at most 1.09 uA
    * - R26
      - An inset rail would starve the sink at VDDA 3.0 V.
      - major
@@ -330,7 +330,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``rail_settled`` bounds that level from below. The ``rail_start`` bench has its row,
        ``rail_current``.
      - ``rail_start``, ``rail_settled`` (powerup bench) and ``rail_current`` (rail_start bench).
-     - closed, at most 1.89 % and at least 2.960 V, in all 36 runs
+     - closed, at most 1.84 % and at least 2.960 V, in all 36 runs
    * - R35
      - The chain took half of CI, and the cosimulated decks claimed a default abstol that the
        configuration does not set.
@@ -352,7 +352,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        lift's enable is on after the release and in the supply monitor's safe state, and off in a
        reset that the control alone sets (design notes, Driver).
      - ``supply_reset`` and ``rail_margin``.
-     - closed, 74.8 uA in reset against 75.0 uA in a conversion
+     - closed, 75.2 uA in reset against 75.5 uA in a conversion
    * - R38
      - A reset or a VDDD collapse while a code is lit was not simulated.
      - major
@@ -442,7 +442,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - ``supply_reset`` reads a reset window. With the lift off in a reset the channel biased
        from the array's blocks draws less in reset than in a conversion.
      - ``supply_reset``.
-     - closed, 74.8 uA in reset
+     - closed, 75.2 uA in reset
    * - R49
      - Smaller points: the stress measurement skips the rail's substrate PNPs without saying so,
        ``scripts/chain.tcl`` has no tests, and the design notes quoted chain times from before the
