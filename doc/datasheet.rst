@@ -725,9 +725,9 @@ is the code-0 current, both read 20 us after their strobe by the chain bench.
 The full-scale error follows the MIM capacitance and the rppd resistance, which move together
 by about ±10 % between the kit's passive corners. Over supply and temperature at one process
 corner the full scale moves by at most 1.38 %. The op-amp's input-referred offset has a sigma of
-0.40 mV over 30 fixed-seed mismatch samples at typ (steps bench), and the code-0 current stays
-below 0.067 LSB over the same 30 samples (code0 bench). The offset sigma comes from an earlier
-clean-clone run, before the array's bias.
+0.45 mV over 30 fixed-seed mismatch samples at typ (steps bench, the sense node less the held
+node, read from the run logs of the clean-clone run of c0d7bbf), and the code-0 current stays
+below 0.067 LSB over the same 30 samples (code0 bench).
 
 Plots
 -----
@@ -783,9 +783,10 @@ MOS capacitor to MIM
    anode on its own 4.7 to 5.0 V rail and sinks the current in the cathode with a 3.3 V NMOS,
    whose source sits on the sense resistor, so the current is set by the held voltage and the
    resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
-   below 3.2 V with VLED at 5.0 V, from 2.92 to 2.99 V at typ and at most 3.19 V at fast_hot
-   with the normal LED (LED_K in the powerup runs of an earlier clean-clone run, hold
-   core extracted). Every device stays at or below 3.6 V, with 3.523 V at typ, 3.331 V at slow_cold and
+   with VLED at 5.0 V at 2.96 V at typ and 3.17 V at fast_hot with the normal LED, 20 us after
+   the last supply. While VLED rises before VDDA it peaks at 3.01 V at typ and 3.21 V at
+   fast_hot (LED_K in the powerup runs of the clean-clone run of c0d7bbf, hold core
+   extracted). Every device stays at or below 3.6 V, with 3.523 V at typ, 3.331 V at slow_cold and
    3.600 V at fast_hot (terminal_voltage).
 
 Discharge from the supply to a ground-referenced ramp

@@ -730,6 +730,15 @@ CPU time of CI
 
    The budget stays unmet, and ``ci_budget`` in ``signoff/pending`` holds its figure.
 
+   Since the guard and the scan, ngspice's solver is a fourth way. The decks use ngspice's
+   default, Sparse 1.3. With ``klu`` added to the configuration's options, a fullscale deck at
+   typ, 85 C and 3.6 V took 110 CPU-seconds against 133, and the first chain deck at typ 380
+   against 441, each pair run side by side as copies of a ``signoff sim`` run folder. The chain
+   deck printed the same figures to the last digit, and the fullscale error moved from
+   -1.32780 to -1.32781 %. KLU is not in the configuration yet, because a
+   change to the solver has to pass a whole clean-clone run at every corner first, since the
+   time-step stops above come and go with small changes.
+
 Pedestal bench without a power-up
    The pedestal bench started from a DC operating point of the hold core, the driver and the
    rail, which failed at slow_cold_high in ``make crossings`` even with ngspice's transient

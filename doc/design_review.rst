@@ -7,7 +7,7 @@ of their own (R12 to R16), and so did the first whole channel (R17 and R18), the
 design with the switching rail and the plan of the guard and the scan (R19 to R33), and the
 channel with the array's plan (R34 to R49). This table keeps each fault with its failing case,
 what we built against it, and the run that covers it. Figures
-come from one ``.ci/run`` on a clean clone (``signoff run`` on ``signoff/snoramp.toml`` and
+come from one ``.ci/run`` on a clean clone, of 4febd55 (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
 from their schematics, unless the row says otherwise. The crossings' figures come from
 ``make crossings`` (``doc/crossings.rst``).
@@ -104,7 +104,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K, at most 2.96 V with VLED first in the rupture case, read from the powerup waveforms of the same run. powerup_voltage is met, at 3.600 V at fast_hot
+     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms of the clean-clone run of c0d7bbf. powerup_voltage is met, at 3.600 V at fast_hot
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.
@@ -175,9 +175,9 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run of 52c92fa took 1 h 44 min and 588 CPU-minutes on 8 cores, the
-       model bench at most 923 s a corner and the chain's cosimulated decks at a 2 ns step limit
-       (listed as ``ci_budget``)
+     - open, the clean-clone run of 4febd55 took 1 h 49 min and 612 CPU-minutes on 8 cores, the
+       model bench at most 940 s a corner and the chain's cosimulated decks at a 2 ns step
+       limit (listed as ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.
@@ -207,7 +207,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
      - closed for the time-outs, with every run under a third of its bench's time-out. Open for
-       the CPU budget, since the run took 27 min 45 s and 170 CPU-minutes on 8 cores
+       the CPU budget, since the run of 4febd55 took 1 h 49 min and 612 CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.

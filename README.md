@@ -132,11 +132,11 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | diag_verdict, project (diag.wrong_verdict) | at most 0 | 0 | typ LED case 2 | hold core extracted | met |
 | diag_current, project (diag.diag_current_ua) | at most 12 µA | 11.14 µA | fast_hot LED case 2 | hold core extracted | met |
 
-`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists: rail_ripple, where VSW spans up to 164.4 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.2 µA in reset against 75.5 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
+`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists, the plain-switch fault against dnl (below) and rail_ripple, where VSW spans up to 164.4 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.2 µA in reset against 75.5 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
 
 The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.14 µA of LED current.
 
-Five of the six planted faults are caught in the same run (1 h 44 min of wall time, 588 CPU-minutes on 8 cores, the run of 52c92fa). The plain hold switch is not: in its copy the model bench's first ramp reaches the overrange guard's trip at fast_hot, and the bench stops on a forced edge rather than failing dnl, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
+Six of the seven planted faults are caught in the same run (1 h 49 min of wall time, 612 CPU-minutes on 8 cores, the run of 4febd55). The hold switch made plain is planted twice. Against top_codes it is caught, since its ramp node reaches the overrange guard's trip at fast_hot and the guard clips codes 240 to 255. Against dnl it is not, since the model bench stops when the guard forces the channel dark in its block run, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
 The hold core's configuration passes DRC, LVS and extraction for all four cells, with the switching rail's `vsw` port drawn on the hold switch and the ramp source, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
@@ -146,37 +146,37 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The clean-clone run of 52c92fa, with an empty HOME, took 1 h 44 min of wall time and 588 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 574 of the 588 CPU-minutes. For the chain a run is one of its twelve decks. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
+The clean-clone run of 4febd55, with an empty HOME, took 1 h 49 min of wall time and 612 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 604 of the 612 CPU-minutes. For the chain a run is one of its twelve decks. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
-| snoramp | chain | 12 | 2130 s | 143.2 min |
-| snoramp | steps | 33 | 339 s | 51.6 min |
-| snoramp | powerup | 36 | 179 s | 49.4 min |
-| snoramp | stress | 9 | 784 s | 41.0 min |
-| snoramp | model | 6 | 923 s | 35.9 min |
-| snoramp | fullscale | 12 | 512 s | 32.7 min |
-| snoramp | settle | 3 | 1579 s | 25.7 min |
-| snoramp | diag | 9 | 321 s | 23.6 min |
-| snoramp | stopped_clock | 3 | 883 s | 22.4 min |
-| snoramp | code0 | 30 | 52 s | 17.7 min |
-| snoramp | release | 9 | 134 s | 9.5 min |
-| snoramp | droop | 3 | 165 s | 5.5 min |
-| snoramp | pedestal | 3 | 199 s | 5.4 min |
-| snoramp | match | 30 | 15 s | 5.2 min |
-| snoramp | supply | 1 | 395 s | 5.2 min |
-| snoramp | guard | 3 | 104 s | 4.3 min |
-| snoramp | top_codes | 3 | 172 s | 4.3 min |
-| snoramp | slope | 3 | 158 s | 4.2 min |
-| snoramp | refstart | 6 | 17 s | 1.5 min |
-| snoramp | monitor | 3 | 28 s | 1.3 min |
-| snoramp | loop | 3 | 43 s | 1.2 min |
-| snoramp | refloop | 3 | 20 s | 0.7 min |
-| snoramp | rail_start | 3 | 14 s | 0.7 min |
-| snoramp | floor | 3 | 12 s | 0.5 min |
-| snoramp | rail_loop | 6 | 4 s | 0.4 min |
-| snoramp | faults | 20 | 913 s | 77.0 min |
-| hold_core | pedestal | 3 | 119 s | 4.1 min |
+| snoramp | chain | 12 | 2167 s | 147.8 min |
+| snoramp | steps | 33 | 365 s | 59.2 min |
+| snoramp | powerup | 36 | 174 s | 47.9 min |
+| snoramp | stress | 9 | 754 s | 39.0 min |
+| snoramp | model | 6 | 940 s | 37.2 min |
+| snoramp | fullscale | 12 | 490 s | 33.5 min |
+| snoramp | settle | 3 | 1629 s | 26.2 min |
+| snoramp | diag | 9 | 343 s | 25.4 min |
+| snoramp | stopped_clock | 3 | 923 s | 23.7 min |
+| snoramp | code0 | 30 | 60 s | 17.8 min |
+| snoramp | release | 9 | 149 s | 10.3 min |
+| snoramp | match | 30 | 15 s | 6.1 min |
+| snoramp | pedestal | 3 | 181 s | 5.1 min |
+| snoramp | droop | 3 | 165 s | 5.0 min |
+| snoramp | supply | 1 | 386 s | 4.9 min |
+| snoramp | top_codes | 3 | 185 s | 4.9 min |
+| snoramp | guard | 3 | 115 s | 4.8 min |
+| snoramp | slope | 3 | 164 s | 4.3 min |
+| snoramp | refstart | 6 | 19 s | 1.6 min |
+| snoramp | monitor | 3 | 26 s | 1.3 min |
+| snoramp | loop | 3 | 48 s | 1.2 min |
+| snoramp | refloop | 3 | 20 s | 0.8 min |
+| snoramp | rail_start | 3 | 15 s | 0.7 min |
+| snoramp | floor | 3 | 13 s | 0.5 min |
+| snoramp | rail_loop | 6 | 7 s | 0.5 min |
+| snoramp | faults | 23 | 992 s | 88.7 min |
+| hold_core | pedestal | 3 | 150 s | 5.1 min |
 | hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 8 s of wall time |
 
 ## Use
