@@ -177,7 +177,7 @@ The clean-clone run of 4febd55, with an empty HOME, took 1 h 49 min of wall time
 | snoramp | rail_loop | 6 | 7 s | 0.5 min |
 | snoramp | faults | 23 | 992 s | 88.7 min |
 | hold_core | pedestal | 3 | 150 s | 5.1 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 8 s of wall time |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 10 s of wall time |
 
 ## Use
 
