@@ -4,6 +4,7 @@
 .include ../circuits/switch_rail.sp
 .include ../circuits/supply_monitor.sp
 .include ../circuits/level_shifter.sp
+.include guard_stage.sp
 .param vdd=3.3 vddd=1.2
 
 * SUPPLIES
@@ -11,15 +12,10 @@
 Vvdda vdda 0 pwl(0 0 1u {vdd})
 Vvddd vddd 0 pwl(0 0 1u {vddd})
 
-* RAIL AND SAFE STATE
-Xrail vdda vsw 0 switch_rail
-Xmonitor vddd vsw 0 ok safe supply_monitor
-
 * CLEAR
 * The control holds rst high through power-up, lets it fall at 12 us and sends one reset of
-* 8 counts at 80 us, through the kit buffer as in the channel.
+* 8 counts at 80 us.
 Vrst rst 0 pwl(0 0 1u {vddd} 12u {vddd} 12.001u 0 80u 0 80.001u {vddd} 80.4u {vddd} 80.401u 0)
-Xbuffer_rst clear rst vddd 0 sg13g2_buf_2
 
 * RAMP NODE
 * Low until 20 us, to 1.0 V in 1 us, up to 1.5 V over 50 us, and back to 0 V at 72 us. The
@@ -28,17 +24,7 @@ Vnode node_source 0 pwl(0 0 20u 0 21u 1.0 71u 1.5 72u 0)
 Rnode node_source node 10k
 
 * GUARD
-Vmeter_vdda vdda guard_vdda 0
-Vmeter_vsw vsw guard_vsw 0
-Xguard node clear safe force guard_vdda guard_vsw 0 overrange_guard
-
-* FORCE LOAD
-* The four level shifters' force inputs of the channel, two setting and two clearing.
-Xshift_rst 0 rst_high rst_low force 0 vddd vsw 0 level_shifter
-Xshift_track 0 track_high track_low 0 force vddd vsw 0 level_shifter
-Xshift_ramp 0 ramp_high ramp_low 0 force vddd vsw 0 level_shifter
-Xshift_park 0 park_high park_low force 0 vddd vsw 0 level_shifter
-Cw_force force 0 20f
+Xstage node rst safe force vsw vdda vddd 0 guard_stage
 
 * MEASUREMENT
 * The trip is the node voltage where force rises through half of VSW in the ramp. Currents
@@ -61,15 +47,15 @@ let ivsw_low = missing
 let ivdda_high = missing
 let ivsw_high = missing
 meas tran vsw_end find v(vsw) at = 84u
-meas tran vref_start find v(xguard.threshold) at = 11u
-meas tran vref_end find v(xguard.threshold) at = 84u
+meas tran vref_start find v(xstage.xguard.threshold) at = 11u
+meas tran vref_end find v(xstage.xguard.threshold) at = 84u
 meas tran force_before max v(force) from = 13u to = 21u
 meas tran force_after min v(force) from = 73u to = 80u
 meas tran force_released find v(force) at = 82u
-meas tran ivdda_low avg i(vmeter_vdda) from = 16u to = 19u
-meas tran ivsw_low avg i(vmeter_vsw) from = 16u to = 19u
-meas tran ivdda_high avg i(vmeter_vdda) from = 75u to = 78u
-meas tran ivsw_high avg i(vmeter_vsw) from = 75u to = 78u
+meas tran ivdda_low avg i(v.xstage.vmeter_vdda) from = 16u to = 19u
+meas tran ivsw_low avg i(v.xstage.vmeter_vsw) from = 16u to = 19u
+meas tran ivdda_high avg i(v.xstage.vmeter_vdda) from = 75u to = 78u
+meas tran ivsw_high avg i(v.xstage.vmeter_vsw) from = 75u to = 78u
 if vsw_end = missing or vref_start = missing or vref_end = missing or force_before = missing
   echo "a measure failed"
   quit 1
