@@ -49,19 +49,16 @@ XPbias nbias core_pgate vdda vdda sg13_hv_pmos w=0.75u l=24u ng=1 ; half the cor
 XNbias nbias nbias vss vss sg13_hv_nmos w=1u l=8u ng=1
 
 * START-UP
-* The core has a nearly stable state at a few nA. While safe is high the leaker lifts start
-* unless the sense device's copy of the core current holds it down, and the kick device then pulls the
-* PMOS gate line into the NMOS diode. With safe low the leaker is off and draws nothing.
-* The leaker's gate stays on VSS, since its 175 fF of gate, switched, kicked start to VSW.
-XPsafe_inv_p safe_bar safe vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1
-XNsafe_inv_n safe_bar safe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XPleak_switch leak_top safe_bar vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1
-XPleak start vss leak_top vsw sg13_hv_pmos w=0.5u l=100u ng=1 ; about 0.45 uA while safe is high
+* The core has a nearly stable state at a few nA. The leaker lifts start unless the sense
+* device's copy of the core current holds it down, and the kick device then pulls the PMOS gate
+* line into the NMOS diode. It acts whenever the core current is missing, whatever the supply
+* ramp and order, and is never switched, so nothing kicks start.
+XPleak start vss vsw vsw sg13_hv_pmos w=0.5u l=100u ng=1 ; about 0.45 uA into the sense device once the core runs
 XNsense start nbias vss vss sg13_hv_nmos w=8u l=2u ng=1 ; 32 bias units, 1 uA at slow_cold against the leaker's 0.5 uA
 * The leaker's channel forms as VSW rises and draws part of its charge from start, which
-* goes 0.3 V below VSS while the gate line rides up with VDDA. The cascode, on only while
-* safe is high, keeps the gate line off the kick device, which saw 3.61 V at fast_hot.
-XNkick_cascode core_pgate safe kick_top vss sg13_hv_nmos w=0.5u l=1u ng=1
+* goes 0.3 V below VSS while the gate line rides up with VDDA. The cascode on VSW keeps the
+* gate line off the kick device, which saw 3.61 V at fast_hot.
+XNkick_cascode core_pgate vsw kick_top vss sg13_hv_nmos w=0.5u l=1u ng=1
 XNkick kick_top start core_a vss sg13_hv_nmos w=0.5u l=4u ng=1
 * As the gate line falls, the threshold copy's channel forms and draws charge from the
 * threshold node, which dipped 18 mV below VSS with its source at 3.6 V. The floor lifts the
@@ -109,10 +106,8 @@ Cw_core_a core_a vss 5f
 Cw_core_pgate core_pgate vss 5f
 Cw_threshold threshold vss 5f
 Cw_nbias nbias vss 5f
-Cw_safe_bar safe_bar vss 5f
 Cw_start start vss 5f
 Cw_kick_top kick_top vss 5f
-Cw_leak_top leak_top vss 5f
 Cw_tail tail vss 5f
 Cw_first first vss 5f
 Cw_mirror mirror vss 5f

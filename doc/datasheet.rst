@@ -103,11 +103,15 @@ Pins
    * - VDDA
      - supply
      - 3.0 to 3.6 V
-     - analog blocks and level-shifter outputs
+     - analog blocks and level-shifter outputs; start-up is shown for a 1 us rise in any
+       order, for 100 and 500 us rises together with VDDD and for a 100 us rise after it, and
+       none of them fails (Power-up)
    * - VDDD
      - supply
      - 1.08 to 1.32 V
-     - control logic and level-shifter inputs
+     - control logic and level-shifter inputs; start-up is shown for a 1 us rise in any
+       order, for 100 and 500 us rises together with VDDA and for a 1 us rise before a 100 us
+       one of VDDA, and none of them fails (Power-up)
    * - VSS
      - ground
      - 0 V
@@ -183,7 +187,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - extracted
      - function
    * - LED current, code 0
-     - 20 us after the strobe
+     - first conversion after power-up, 20 us after the strobe
      - 0.220
      - 0.274
      - 1.069
@@ -198,8 +202,8 @@ the highest over the three corners. The row is the one that judges the figure in
      - LSB
      - extracted
      - code1_step
-   * - DNL
-     - largest over all 256 codes
+   * - DNL of the held voltage
+     - largest over all 256 codes; the LED current's first step is the code-1 step row
      - 0.040
      - 0.049
      - 0.056
@@ -255,7 +259,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - extracted
      - droop
    * - Pedestal spread
-     - codes 0, 1, 64, 128, 192, 255
+     - codes 0, 1, 64, 128, 192, 255, each after a lower code
      - 0.257
      - 0.262
      - 0.290
@@ -312,13 +316,94 @@ the highest over the three corners. The row is the one that judges the figure in
      - hold_slack_slow, hold_slack_fast
 
 The largest device voltage is 3.600 V at fast_hot, where VDDA is 3.6 V, across devices that sit
-between the supply pins themselves. Every circuit that switches rail to rail runs from the
-switching rail VSW, clamped near 3.1 V. At typ the largest pair, 3.523 V, is the overrange guard's start-up
-leaker, between its start node and VSW, as the safe state returns when VDDD falls in the stress
-run, so the guard's start node goes below VSS there.
+between the supply pins themselves, and at typ it is the same pair at 3.300 V. Every circuit
+that switches rail to rail runs from the switching rail VSW, clamped near 3.1 V.
+
+The code-0 current is that of the first conversion after power-up, and the code-1 step that of
+code 1 after code 0. After a high code the op-amp is still slewing down from the old level when
+a short conversion's hold switch opens, and the charge of its input pair, whose gates are on the
+held node, lands on the held node. A short code then holds higher, so after a high code the
+code-0 and code-1 currents are higher than these rows, and the pedestal spread over any order of
+codes is larger than its row, which strobes each code after a lower one.
+
+The DNL row is the model's DNL of the held voltage. The LED current's first step is the code-1
+step row, 0.727 to 0.926 LSB, so the LED current's DNL at code 1 reaches −0.27 LSB.
+
 The IREF pin figure is the pin voltage that the refloop bench prints at each
 corner, which no row judges. The flow's slow corner is the library at 1.08 V and 125 °C, and its fast corner the one
 at 1.32 V and −40 °C.
+
+Power-up
+--------
+
+While RST_N is low the control holds rst and park high, and the supply monitor forces the same
+state until VDDD is valid and for 2 to 6 us after. The overrange guard's bandgap starts on its
+own whenever its core current is missing, so its start does not rest on that window. The table
+gives the supply ramps and orders for which start-up is shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 34 16
+
+   * - Ramp
+     - Order
+     - Shown
+     - Rows
+   * - each supply in 1 us, 3 us after the one before, IREF on from the start
+     - VLED first or last, and VDDA before or after VDDD, each LED case
+     - device voltages at most 3.6 V, sink current below 1 LSB in reset, VSW within 5 % 2 us
+       after VDDA and at least 2.9 V
+     - powerup_voltage, powerup_current, rail_start, rail_settled, lv_voltage_powerup
+   * - VDDA, VDDD, VLED and IREF in 1 us
+     - together
+     - every conversion and scan row of this datasheet
+     - the channel's benches
+   * - VDDA and VDDD over 100 us and over 500 us
+     - together
+     - the guard's threshold within 2 % of its value after a 1 us rise, and no trip from the
+       next reset through a code-255 ramp
+     - guard_slow_start, guard_slow_quiet
+   * - VDDD in 1 us, then VDDA over 100 us
+     - VDDD first
+     - the same
+     - guard_slow_start, guard_slow_quiet
+   * - VDDA, VDDD, VLED and IREF over 100 us
+     - together
+     - code 128 within 1 LSB of the same conversion after a 1 us rise
+     - slow_powerup
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 6 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Row
+   * - Guard threshold after a slow ramp
+     - against a 1 us rise, each slow ramp above
+     - 0
+     - 0.0001
+     - 0.0016
+     - %
+     - schematic
+     - guard_slow_start
+   * - Code 128 after a 100 us rise
+     - against a 1 us rise, 15 us after the reset
+     - 0
+     - 0
+     - 0.00003
+     - LSB
+     - extracted
+     - slow_powerup
+
+None of the ramps and orders run fails. A slow ramp with VDDA before VDDD, a whole conversion
+after a slow ramp in any order but all supplies together, and ramps slower than 500 us have not
+been run.
 
 Conversion timing
 -----------------
@@ -472,7 +557,9 @@ at slow_cold), so a stopped clock does not ramp the node past it. A trip sets th
 supply monitor's safe state does: rst and park go high and track and ramp low, so the capacitor
 is discharged and the sink gate held at VSS. Only the control's own rst, taken from the logic
 before the level shifters, clears the latch, so the channel stays dark until the next strobe's
-reset, and a stopped clock does not restart the LED.
+reset, and a stopped clock does not restart the LED. The guard's bandgap has a start-up of its
+own, which acts whenever the core current is missing, so the guard starts after the slow supply
+ramps of Power-up as after a fast one.
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +779,10 @@ Offset and full-scale error before trim
 ---------------------------------------
 
 Nothing is trimmed. The full-scale error is the code-255 current against 1.0 mA, and the offset
-is the code-0 current, both read 20 us after their strobe by the chain bench.
+is the code-0 current, both read 20 us after their strobe by the chain bench. Code 0 is the first
+conversion after power-up and code 1 follows it. After a high code the code-0 and code-1 currents
+are higher (Electrical characteristics), so an offset trimmed from this table is off by that
+much there.
 
 .. list-table::
    :header-rows: 1
@@ -798,7 +888,8 @@ Discharge from the supply to a ground-referenced ramp
 Plain switch to bootstrapped switch
    A plain NMOS switch loses gate drive as the held voltage rises. The bootstrapped switch
    keeps its gate a fixed boost above the ramp node, so the pedestal hardly changes with the
-   code (spread at most 0.290 mV) and the ramp passes up to full scale. With the boost
+   code (spread at most 0.290 mV with each code after a lower one) and the ramp passes up to
+   full scale. With the boost
    capacitor's bottom plate on VSS, a plain switch, the model bench at fast_hot gives a DNL of
    0.651 LSB and an INL of 10.42 LSB, against 0.032 and 0.072 LSB for the bootstrapped switch.
    These figures come from the faults check of an earlier clean-clone run, before the overrange

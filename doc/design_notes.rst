@@ -475,19 +475,19 @@ the threshold holds its ratio of resistors across the passive corners. Its failu
 Core in its low state
    The core has a second, nearly stable state at a few nA. In a run of the guard alone with
    ``safe`` held low, so that the start-up never acts, the threshold stood at 0.02 to 0.03 V at
-   typ, slow_cold and fast_hot. A leaker lifts a start node while the
-   supply monitor's ``safe`` is high, unless a copy of the core current holds it down, and a kick
-   device then pulls the PMOS gate line into the NMOS diode. The guard therefore starts in the
-   safe state that every power-up passes through, and draws nothing for its start-up after it.
+   typ, slow_cold and fast_hot. A leaker lifts a start node unless a copy of the core current
+   holds it down, and a kick device then pulls the PMOS gate line into the NMOS diode. At first
+   the leaker and the kick acted only while the supply monitor's ``safe`` was high, which left
+   the core stuck after a slow supply ramp (below).
 
 Leaker's gate kicked the start node
    With the leaker switched at its gate, its 175 fF of gate kicked the start node to VSW. Its
-   gate now stays on VSS and a small PMOS in series switches it.
+   gate stays on VSS, and the leaker is no longer switched at all.
 
 Kick device at 3.61 V
    As VSW rose, the leaker's forming channel took charge from the start node, which went 0.3 V
    below VSS while the gate line rode up with VDDA, and the kick device saw 3.61 V at fast_hot. A
-   cascode gated by ``safe`` now keeps the gate line off it.
+   cascode with its gate on VSW keeps the gate line off it.
 
 Threshold below VSS
    As the gate line fell at start-up, the threshold copy's channel formed and took charge from the
@@ -514,10 +514,33 @@ Latch woke tripped
    check's copy with a plain hold switch.
 
 Start node below VSS when VDDD falls
-   In the clean-clone run the stress bench's largest pair at typ was 3.523 V, against 3.300 V
-   before the guard, across the guard's start-up leaker from its start node to VSW at 62.8 us,
-   as VDDD fell and the safe state returned. The start node goes below VSS there. The row's
-   3.6 V holds at every corner, and we have not yet changed the start-up for it.
+   In the clean-clone run of 4febd55 the stress bench's largest pair at typ was 3.523 V, against
+   3.300 V before the guard, across the guard's start-up leaker from its start node to VSW at
+   62.8 us, as VDDD fell and the safe state switched the leaker on again. Since the leaker is no
+   longer switched (below), the largest pair at typ is 3.300 V again, the rail's bypass across
+   the supply pins, and 3.146 V at slow_cold (``signoff sim`` of the stress bench at the three
+   corners).
+
+Core stuck after a slow supply ramp
+   The supply monitor releases ``safe`` 2 to 6 us after VDDD passes its threshold, whatever
+   VDDA and VSW are then, and the start-up acted only while ``safe`` was high. With VDDA and VDDD
+   rising together over 100 us, ``safe`` fell at 58.4 us at typ with VDDA at 1.93 V and VSW at
+   1.12 V, too low to run the core, which then stayed in its low state. Its threshold stood at
+   0.536 V against 1.246 V after a 1 us rise, the unbiased comparator set the latch in the
+   node's ramp after every reset, and in the whole channel code 128 gave 0.20 uA against
+   492.3 uA (``slow_supply`` and ``slow_powerup`` benches at typ, on the guard before the fix).
+   With VDDD first and VDDA over 100 us the threshold stood at the same 0.536 V. After 500 us
+   at typ the core started. The guard and powerup benches raise each supply in 1 us, so the
+   safe state outlasted the rise there and neither bench showed it.
+
+   The leaker now runs from VSW without a switch and the kick's cascode has its gate on VSW, so
+   the start-up acts whenever the core current is missing. Once the core runs the leaker's
+   0.45 uA flows into the sense device, which raised the guard's current from 0.470 to
+   0.880 uA at typ and from 0.853 to 1.241 uA at fast_hot (guard bench, ``signoff sim``).
+   After each of the three slow ramps the threshold lies within 0.002 % of the 1 us rise's at
+   the three corners, force stays low through the next conversion, and the whole channel's
+   code 128 after a 100 us rise equals that after 1 us to the printed digit
+   (``slow_supply`` and ``slow_powerup`` benches, ``signoff sim``).
 
 Cathode monitor
 ---------------

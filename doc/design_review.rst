@@ -5,7 +5,7 @@ The plan was reviewed once before any design work, and a second reading of the p
 specification added three cases. The plan's layout, model, control bench and flow had a review
 of their own (R12 to R16), and so did the first whole channel (R17 and R18), the landed
 design with the switching rail and the plan of the guard and the scan (R19 to R33), and the
-channel with the array's plan (R34 to R49). This table keeps each fault with its failing case,
+channel with the array's plan (R34 to R49). R50 and R51 were found in the built channel. This table keeps each fault with its failing case,
 what we built against it, and the run that covers it. Figures
 come from one ``.ci/run`` on a clean clone, of 4febd55 (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
@@ -451,3 +451,15 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The chain's check that the control answered has its tests. The rest is not done.
      - The measurement's tests.
      - open
+   * - R50
+     - After a supply ramp of 100 us the guard's core stayed stuck, so the channel stayed dark.
+     - blocker
+     - The guard's start-up acts whenever its core current is missing.
+     - ``guard_slow_start``, ``guard_slow_quiet`` and ``slow_powerup``.
+     - closed
+   * - R51
+     - The datasheet's pedestal spread, code-0 current and DNL read as holding after any code.
+     - minor
+     - Each row names its conditions, and the text says how they change after a high code.
+     - The datasheet.
+     - closed
