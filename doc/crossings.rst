@@ -287,11 +287,12 @@ amp's lift gated (design notes, Driver) and before the guard and the monitor joi
 0.73 and 0.88 uA in the normal, corrosion and open-shaft cases, within the 3.92 uA of
 release_current. Before the lift's gate it read 8.99, 2.05 and 13.5 uA there.
 
-The guard and top_codes benches ran at all seven crossings. The guard bench ran before the
-supply monitor's ``safe`` was given a clear of the guard's latch, which does not touch the
-comparator or its reference, and the top_codes bench ran on the channel with that clear, at
-VDDA 3.0 V as its rows set. Every row of both benches is met at every crossing: the guard's
-quiet, latch and release rows read 1, and no code's step comes near the guard.
+The guard, slow_supply and top_codes benches ran at all seven crossings on the channel as it
+is now, with the guard's start-up acting whenever its core current is missing, and top_codes at
+VDDA 3.0 V as its rows set. Every row of the three benches is met at every crossing: the guard's
+quiet, latch and release rows and guard_slow_quiet read 1, no code's step comes near the guard,
+and after each slow ramp the guard's threshold lies within 0.0023 % of its value after a 1 us
+rise.
 
 .. list-table::
    :header-rows: 1
@@ -300,47 +301,55 @@ quiet, latch and release rows read 1, and no code's step comes near the guard.
      - guard_trip (V)
      - guard_current (uA)
      - guard_start (%)
+     - guard_slow_start, largest (%)
      - top_codes, smallest step (LSB)
      - top_codes_max, largest step (LSB)
    * - slow_cold_high
-     - 1.2414
-     - 0.288
-     - 0.816
+     - 1.2416
+     - 0.717
+     - 0.748
+     - 0.0020
      - 0.9995
      - 0.9996
    * - fast_hot_low
-     - 1.2719
-     - 0.850
-     - 0.023
-     - 0.9992
+     - 1.2720
+     - 1.188
+     - 0.022
+     - 0
+     - 0.9995
      - 0.9997
    * - slow_fast_passives
-     - 1.2488
-     - 0.476
-     - 0.097
+     - 1.2489
+     - 0.867
+     - 0.096
+     - 0
      - 0.9988
      - 0.9993
    * - fast_slow_passives
-     - 1.2622
-     - 0.513
-     - 0.390
+     - 1.2624
+     - 0.890
+     - 0.393
+     - 0.0022
      - 1.0001
      - 1.0002
    * - sf_cold_high
-     - 1.2412
-     - 0.288
-     - 0.844
+     - 1.2414
+     - 0.770
+     - 0.784
+     - 0.0016
      - 0.9996
      - 0.9997
    * - fs_hot_low
-     - 1.2718
-     - 0.850
-     - 0.001
+     - 1.2719
+     - 1.151
+     - −0.001
+     - 0
      - 0.9992
      - 0.9997
    * - sf_hot_high
-     - 1.2762
-     - 0.852
-     - 0.049
-     - 0.9999
+     - 1.2763
+     - 1.227
+     - 0.068
+     - 0.0015
+     - 0.9998
      - 1.0000

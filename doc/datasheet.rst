@@ -190,7 +190,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - first conversion after power-up, 20 us after the strobe
      - 0.220
      - 0.274
-     - 1.069
+     - 1.070
      - uA
      - extracted
      - function
@@ -204,7 +204,7 @@ the highest over the three corners. The row is the one that judges the figure in
      - code1_step
    * - DNL of the held voltage
      - largest over all 256 codes; the LED current's first step is the code-1 step row
-     - 0.040
+     - 0.039
      - 0.049
      - 0.056
      - LSB
@@ -213,7 +213,7 @@ the highest over the three corners. The row is the one that judges the figure in
    * - INL
      - largest over all 256 codes, endpoint line
      - 0.178
-     - 0.193
+     - 0.194
      - 0.309
      - LSB
      - model
@@ -277,7 +277,7 @@ the highest over the three corners. The row is the one that judges the figure in
    * - VDDA current
      - LED excluded, converting
      -
-     - 75.5
+     - 75.8
      -
      - uA
      - extracted
@@ -292,8 +292,8 @@ the highest over the three corners. The row is the one that judges the figure in
      - none (refloop bench)
    * - Largest voltage on a device
      - codes 0, 255, 0, each LED case, VLED 5.0 V
-     - 3.331
-     - 3.523
+     - 3.101
+     - 3.300
      - 3.600
      - V
      - extracted
@@ -387,7 +387,7 @@ gives the supply ramps and orders for which start-up is shown.
    * - Guard threshold after a slow ramp
      - against a 1 us rise, each slow ramp above
      - 0
-     - 0.0001
+     - 0.00008
      - 0.0016
      - %
      - schematic
@@ -410,7 +410,7 @@ Conversion timing
 
 Counts are CLK periods of 50 ns. A conversion of code n takes n + 11 counts from the captured
 strobe to the hold, so code 255 holds 13.3 us after the strobe and its LED current is within
-1 LSB 13.35 us after it at the slowest corner.
+1 LSB 13.37 us after it at the slowest corner.
 
 .. list-table::
    :header-rows: 1
@@ -583,9 +583,9 @@ ramps of Power-up as after a fast one.
      - guard_trip
    * - Guard current
      - VDDA and VSW together, tripped or not
-     - 0.287
-     - 0.470
-     - 0.853
+     - 0.678
+     - 0.880
+     - 1.241
      - uA
      - schematic
      - guard_current
@@ -609,21 +609,22 @@ ramps of Power-up as after a fast one.
      - against code 128 before it, 20 us after each strobe
      - 0.119
      - 0.207
-     - 0.376
+     - 0.375
      - LSB
      - extracted
      - stopped_clock_code
    * - Steps of codes 240 to 255
      - VDDA 3.0 V, against the mean step
-     - 0.9992
+     - 0.9993
      - 0.9993
      - 0.9997
      - LSB
      - extracted
      - top_codes, top_codes_max
 
-At the seven crossings of ``sweeps/crossings.toml`` (``signoff sim`` of the guard bench at each)
-the trip lies between 1.241 and 1.276 V, and the guard's start, latch and release rows hold.
+At the seven crossings of ``sweeps/crossings.toml`` (``signoff sim`` of the guard and slow_supply
+benches at each) the trip lies between 1.241 and 1.276 V, and the guard's start, latch, release
+and slow-ramp rows hold.
 
 Diagnostic scan
 ---------------
@@ -744,9 +745,9 @@ steps through the level shifters, the whole channel and the monitor.
      - diag_verdict
    * - LED current in a scan
      - from the end of the first reset to the end of the scan
-     - 4.32
-     - 7.85
-     - 11.14
+     - 4.31
+     - 7.83
+     - 11.11
      - uA
      - extracted
      - diag_current
@@ -806,7 +807,7 @@ much there.
      - −18.0 %
      - 3.22 uA
    * - fast_hot
-     - 1.069 uA
+     - 1.070 uA
      - 4.68 uA
      - 1.189 mA
      - +18.9 %
@@ -815,9 +816,9 @@ much there.
 The full-scale error follows the MIM capacitance and the rppd resistance, which move together
 by about ±10 % between the kit's passive corners. Over supply and temperature at one process
 corner the full scale moves by at most 1.38 %. The op-amp's input-referred offset has a sigma of
-0.45 mV over 30 fixed-seed mismatch samples at typ (steps bench, the sense node less the held
-node, read from the run logs of the clean-clone run of c0d7bbf), and the code-0 current stays
-below 0.067 LSB over the same 30 samples (code0 bench).
+0.32 mV over 30 fixed-seed mismatch samples at typ (steps bench, the sense node less the held
+node, read from the run logs of the clean-clone run of 985a935), and the code-0 current stays
+below 0.073 LSB over the same 30 samples (code0 bench).
 
 Plots
 -----
@@ -875,8 +876,8 @@ MOS capacitor to MIM
    resistor rather than by a device's gate drive. A keeper and a diode stack hold a dark cathode
    with VLED at 5.0 V at 2.96 V at typ and 3.17 V at fast_hot with the normal LED, 20 us after
    the last supply. While VLED rises before VDDA it peaks at 3.01 V at typ and 3.21 V at
-   fast_hot (LED_K in the powerup runs of the clean-clone run of c0d7bbf, hold core
-   extracted). Every device stays at or below 3.6 V, with 3.523 V at typ, 3.331 V at slow_cold and
+   fast_hot (LED_K in the powerup runs of the clean-clone run of 985a935, hold core
+   extracted). Every device stays at or below 3.6 V, with 3.300 V at typ, 3.146 V at slow_cold and
    3.600 V at fast_hot (terminal_voltage).
 
 Discharge from the supply to a ground-referenced ramp

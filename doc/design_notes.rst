@@ -537,10 +537,20 @@ Core stuck after a slow supply ramp
    the start-up acts whenever the core current is missing. Once the core runs the leaker's
    0.45 uA flows into the sense device, which raised the guard's current from 0.470 to
    0.880 uA at typ and from 0.853 to 1.241 uA at fast_hot (guard bench, ``signoff sim``).
-   After each of the three slow ramps the threshold lies within 0.002 % of the 1 us rise's at
-   the three corners, force stays low through the next conversion, and the whole channel's
-   code 128 after a 100 us rise equals that after 1 us to the printed digit
-   (``slow_supply`` and ``slow_powerup`` benches, ``signoff sim``).
+   After each of the three slow ramps the threshold lies within 0.0016 % of the 1 us rise's at
+   the three corners and within 0.0023 % at the seven crossings, force stays low through the
+   next conversion, and the whole channel's code 128 after a 100 us rise is within 0.00003 LSB
+   of that after 1 us (``slow_supply`` and ``slow_powerup`` benches, in the clean-clone run of
+   985a935 and, for the crossings, by ``signoff sim``).
+
+   The slow_supply bench first ran with a step limit of 20 ns, and stopped with a time step too
+   small at the supply monitor's release and at the end of the node's ramp. At 5 and at 2 ns it
+   ran through with the same figures, so it runs at 5 ns. The slow_powerup bench stopped the
+   same way at 20 ns, in the reference channel's LED at its release, and runs at 5 ns. At
+   slow_cold it takes about 1800 s of CPU time, three and a half times typ (1742 s by
+   ``signoff sim`` and 1812 s in the clean-clone run). A 10 ns limit there took 1075 s in a run
+   of its own, with the same figure, but at 10 ns with reltol 1e-3 it stopped at the release,
+   so it stays at 5 ns.
 
 Cathode monitor
 ---------------

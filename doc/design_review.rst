@@ -5,9 +5,9 @@ The plan was reviewed once before any design work, and a second reading of the p
 specification added three cases. The plan's layout, model, control bench and flow had a review
 of their own (R12 to R16), and so did the first whole channel (R17 and R18), the landed
 design with the switching rail and the plan of the guard and the scan (R19 to R33), and the
-channel with the array's plan (R34 to R49). R50 and R51 were found in the built channel. This table keeps each fault with its failing case,
-what we built against it, and the run that covers it. Figures
-come from one ``.ci/run`` on a clean clone, of 4febd55 (``signoff run`` on ``signoff/snoramp.toml`` and
+channel with the array's plan (R34 to R49). R50 and R51 were found in the built channel. This
+table keeps each fault with its failing case, what we built against it, and the run that covers
+it. Figures come from one ``.ci/run`` on a clean clone, of 985a935 (``signoff run`` on ``signoff/snoramp.toml`` and
 ``signoff/hold_core.toml``), with the hold core extracted from its layout and the other blocks
 from their schematics, unless the row says otherwise. The crossings' figures come from
 ``make crossings`` (``doc/crossings.rst``).
@@ -45,7 +45,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        Forcing needs no VDDD.
      - ``powerup_voltage`` and ``powerup_current`` (powerup bench, four supply orders, three
        LED cases, every corner), and ``stopped_clock`` for a clock stopped in a ramp.
-     - closed, with the sink current at most 2.01 uA and the voltage 3.600 V at fast_hot
+     - closed, with the sink current at most 2.00 uA and the voltage 3.600 V at fast_hot
    * - R3
      - With VDDA off the bench reference charged the IREF pin towards 8 V. In operation the
        regulating loop around the input device had no stability or start-up coverage and a
@@ -104,7 +104,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        5 pF MIM capacitor that divides a fast edge. The power-up rows raise VLED first and
        last, in all three LED cases.
      - ``powerup_voltage`` (orders 0 and 1 raise VLED first), ``terminal_voltage``.
-     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms of the clean-clone run of c0d7bbf. powerup_voltage is met, at 3.600 V at fast_hot
+     - closed at LED_K, at most 2.95 V with VLED first in the rupture case, read from the powerup waveforms of the clean-clone run of 985a935. powerup_voltage is met, at 3.600 V at fast_hot
    * - R10
      - An overrange guard with an undefined threshold could clip codes 246 to 255 at the fast
        corner with VDDA at 3.0 V while every row still passes.
@@ -113,7 +113,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        whole channel's ``top_codes`` rows check the steps of counts 240 to 255 at VDDA 3.0 V.
      - ``guard_trip`` (guard bench) and ``top_codes`` and ``top_codes_max`` (top_codes bench),
        every corner, and both at the seven crossings by ``signoff sim``.
-     - closed, trip 1.240 to 1.274 V in CI and 1.241 to 1.276 V at the crossings, steps 0.9992 to 0.9997 LSB
+     - closed, trip 1.240 to 1.274 V in CI and 1.241 to 1.276 V at the crossings, steps 0.9993 to 0.9997 LSB
    * - R11
      - A plain comparator as the guard has no defined latch or release after a stopped clock,
        so the held node can creep up, or the guard can block the next reset.
@@ -175,8 +175,8 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run of 4febd55 took 1 h 49 min and 612 CPU-minutes on 8 cores, the
-       model bench at most 940 s a corner and the chain's cosimulated decks at a 2 ns step
+     - open, the clean-clone run of 985a935 took 2 h 21 min and 767 CPU-minutes on 8 cores, the
+       model bench at most 1783 s a corner and the chain's cosimulated decks at a 2 ns step
        limit (listed as ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
@@ -189,7 +189,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - ``code1_step`` and ``code1_step_mismatch`` (steps bench, every corner and 30 mismatch
        samples at typ), and the stretch row ``code0_current``.
      - closed, code1_step at least 0.727 LSB (slow_cold), code1_step_mismatch at least
-       0.635 LSB, code0_current at most 0.067 LSB over 30 samples
+       0.762 LSB, code0_current at most 0.073 LSB over 30 samples
    * - R18
      - The chain read each code 3.5 to 4 us after its hold, so code 1 read 1.76 uA at typ against
        about 3.4 uA settled.
@@ -207,7 +207,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
      - closed for the time-outs, with every run under a third of its bench's time-out. Open for
-       the CPU budget, since the run of 4febd55 took 1 h 49 min and 612 CPU-minutes on 8 cores
+       the CPU budget, since the run of 985a935 took 2 h 21 min and 767 CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.
@@ -243,7 +243,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        code 0's pedestal while the driver still settled from a code-224 hold, so it now takes it
        from a rested code 0.
      - ``model_steps`` (model bench).
-     - closed, at most 0.024 LSB (fast_hot)
+     - closed, at most 0.031 LSB (slow_cold)
    * - R24
      - The loop bench could repeat a failed measure's old value, and the pedestal bench took
        ramped codes at the drive edge.
@@ -259,7 +259,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The floor bench breaks that loop at code 0. A second pull-down holds the op-amp output at
        release until the lift has charged the Miller capacitor.
      - ``floor_margin`` (floor bench) and ``release_current`` (release bench, every LED case).
-     - closed, at least 90.2 deg and at most 1.09 uA
+     - closed, at least 90.2 deg and at most 1.10 uA
    * - R26
      - An inset rail would starve the sink at VDDA 3.0 V.
      - major
@@ -305,7 +305,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - With VSW clamped near VDDA at 3.0 V the charge PMOS sees at most 0.4 V. diag_current
        starts at the end of the scan's first reset.
      - ``rail_level`` and ``terminal_voltage``, and ``diag_current`` (diag bench).
-     - closed, diag_current at most 11.14 uA
+     - closed, diag_current at most 11.11 uA
    * - R32
      - The cosimulated chain stopped with a time step too small in the LED at code 192's hold
        edge at an sf corner.
@@ -330,7 +330,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        ``rail_settled`` bounds that level from below. The ``rail_start`` bench has its row,
        ``rail_current``.
      - ``rail_start``, ``rail_settled`` (powerup bench) and ``rail_current`` (rail_start bench).
-     - closed, at most 1.84 % and at least 2.960 V, in all 36 runs
+     - closed, at most 1.83 % and at least 2.960 V, in all 36 runs
    * - R35
      - The chain took half of CI, and the cosimulated decks claimed a default abstol that the
        configuration does not set.
@@ -352,7 +352,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        lift's enable is on after the release and in the supply monitor's safe state, and off in a
        reset that the control alone sets (design notes, Driver).
      - ``supply_reset`` and ``rail_margin``.
-     - closed, 75.2 uA in reset against 75.5 uA in a conversion
+     - closed, 75.6 uA in reset against 75.8 uA in a conversion
    * - R38
      - A reset or a VDDD collapse while a code is lit was not simulated.
      - major
@@ -367,7 +367,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        VSW by more than 50 mV, and four attempts on the rail are in the design notes (Switching
        rail).
      - ``rail_ripple`` (stress bench).
-     - open, 164.4 mV at fast_hot with the corroded contact
+     - open, 161.9 mV at fast_hot with the corroded contact
    * - R40
      - The sink's gate margin at ss, -20 C and fast passives was put at 0.27 V.
      - minor
@@ -442,7 +442,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - ``supply_reset`` reads a reset window. With the lift off in a reset the channel biased
        from the array's blocks draws less in reset than in a conversion.
      - ``supply_reset``.
-     - closed, 75.2 uA in reset
+     - closed, 75.6 uA in reset
    * - R49
      - Smaller points: the stress measurement skips the rail's substrate PNPs without saying so,
        ``scripts/chain.tcl`` has no tests, and the design notes quoted chain times from before the

@@ -65,7 +65,7 @@ RST_N low, the supply monitor until VDDD is valid, and a trip of the overrange g
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and nine-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
+Every figure below comes from one `.ci/run` on a clean clone, of 985a935, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and nine-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -74,9 +74,9 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | settle (settle.settle_us) | at most 20 µs | 13.37 µs | fast_hot | hold core extracted | met |
 | fullscale (fullscale.error_pct) | ±5 % | -1.377 % | slow_cold 85 VDDA 3.0 | hold core extracted | met |
 | slope_supply (slope.supply_pct) | at most 0.5 % | 0.0509 % | fast_hot | hold core extracted | met |
-| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 2 | hold core extracted | met |
+| terminal_voltage (stress.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 0 | hold core extracted | met |
 | phase_margin (loop.pm_deg) | at least 50° | 83.54° | fast_hot | schematic | met |
-| supply_current (supply.ivdda_ua) | at most 100 µA | 75.46 µA | typ | hold core extracted | met |
+| supply_current (supply.ivdda_ua) | at most 100 µA | 75.85 µA | typ | hold core extracted | met |
 | droop (droop.droop_mv) | at most 2 mV | 0.184 mV | fast_hot 85 | hold core extracted | met |
 | pedestal_spread (pedestal.spread_mv) | at most 2 mV | 0.29 mV | fast_hot | hold core extracted | met |
 | dnl (model.dnl_lsb) | at most 0.5 LSB | 0.0556 LSB | slow_cold | model | met |
@@ -88,96 +88,101 @@ Every figure below comes from one `.ci/run` on a clean clone, which runs `signof
 | hold_slack_slow (flow.hold_slack_slow_ns) | at least 0 ns | 0.369 ns | typ | routed control | met |
 | setup_slack_fast (flow.setup_slack_fast_ns) | at least 0 ns | 9.852 ns | typ | routed control | met |
 | hold_slack_fast (flow.hold_slack_fast_ns) | at least 0 ns | 0.0956 ns | typ | routed control | met |
-| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.308 LSB | slow_cold | model | met |
-| code0_current, stretch (code0.current_lsb) | at most 1 LSB | 0.067 LSB | typ sample 10 | hold core extracted | met |
-| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 2 order=3 | hold core extracted | met |
-| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.006 µA | slow_cold LED case 2 order=2 | hold core extracted | met |
+| inl, stretch (model.inl_lsb) | at most 0.5 LSB | 0.309 LSB | slow_cold | model | met |
+| code0_current, stretch (code0.current_lsb) | at most 1 LSB | 0.0727 LSB | typ sample 10 | hold core extracted | met |
+| guard_slow_start, project (slow_supply.start_error_pct) | ±2 % | 0.00158 % | fast_hot supply=2 | schematic | met |
+| guard_slow_quiet, project (slow_supply.quiet_after_clear) | at least 1 | 1.000 | typ supply=0 | schematic | met |
+| slow_powerup, project (slow_powerup.code128_shift_lsb) | at most 1 LSB | 0.0000255 LSB | slow_cold | hold core extracted | met |
+| powerup_voltage, project (powerup.vmax_v) | at most 3.6 V | 3.600 V | fast_hot LED case 0 order=0 | hold core extracted | met |
+| powerup_current, project (powerup.isink_peak_ua) | at most 3.92 µA | 2.005 µA | slow_cold LED case 2 order=2 | hold core extracted | met |
 | reference_margin, project (refloop.pm_deg) | at least 50° | 66.42° | fast_hot | schematic | met |
 | array_reference_margin, project (refloop.pm_deg) | at least 50° | 66.42° | fast_hot | schematic | met |
 | reference_start, project (refstart.ramp_error_pct) | ±5 % | -1.724 % | fast_hot order=0 | schematic | met |
 | array_start, project (refstart.error_pct) | ±5 % | -1.730 % | fast_hot order=0 | schematic | met |
 | reference_pin, project (refstart.vpin_max_v) | at most 3 V | 2.314 V | slow_cold order=1 | schematic | met |
 | code1_step, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.727 LSB | slow_cold | hold core extracted | met |
-| code1_step_mismatch, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.635 LSB | typ sample 22 | hold core extracted | met |
+| code1_step_mismatch, project (steps.code1_lsb) | 0.5 to 1.5 LSB | 0.762 LSB | typ sample 14 | hold core extracted | met |
 | array_match, project (match.match_pct) | at most 1 % | 0.416 % | typ, sigma of 30 samples | hold core extracted | met |
-| supply_reset, project (supply.ivdda_reset_ua) | at most 100 µA | 75.23 µA | typ | hold core extracted | met |
-| rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.185 V | fast_hot LED case 2 | hold core extracted | met |
-| rail_level_low, project (stress.rail_drop_v) | at most 0.1 V | 0.0411 V | slow_cold LED case 0 | hold core extracted | met |
-| rail_ripple, project (stress.rail_ripple_mv) | at most 50 mV | 164.4 mV | fast_hot LED case 1 | hold core extracted | missed, pending |
-| rail_start, project (powerup.rail_start_pct) | at most 5 % | 1.843 % | slow_cold LED case 2 order=3 | hold core extracted | met |
+| supply_reset, project (supply.ivdda_reset_ua) | at most 100 µA | 75.62 µA | typ | hold core extracted | met |
+| rail_level, project (stress.vsw_max_v) | at most 3.35 V | 3.182 V | fast_hot LED case 2 | hold core extracted | met |
+| rail_level_low, project (stress.rail_drop_v) | at most 0.1 V | 0.0418 V | slow_cold LED case 0 | hold core extracted | met |
+| rail_ripple, project (stress.rail_ripple_mv) | at most 50 mV | 161.9 mV | fast_hot LED case 1 | hold core extracted | missed, pending |
+| rail_start, project (powerup.rail_start_pct) | at most 5 % | 1.825 % | slow_cold LED case 0 order=3 | hold core extracted | met |
 | rail_settled, project (powerup.rail_settled_v) | at least 2.9 V | 2.960 V | slow_cold LED case 0 order=1 | hold core extracted | met |
 | rail_current, project (rail_start.iq_ua) | at most 5 µA | 4.357 µA | fast_hot | schematic | met |
 | rail_margin, project (rail_loop.pm_deg) | at least 50° | 54.58° | slow_cold VDDA 3.6 | schematic | met |
 | guard_trip, project (guard.trip_v) | 1.16 to 1.35 V | 1.274 V | fast_hot | schematic | met |
-| guard_current, project (guard.guard_current_ua) | at most 2 µA | 0.853 µA | fast_hot | schematic | met |
-| guard_start, project (guard.start_error_pct) | ±2 % | 0.961 % | slow_cold | schematic | met |
-| guard_quiet, project (guard.low_before_ramp) | at least 1 | 1.000 | fast_hot | schematic | met |
-| guard_latch, project (guard.held_after_ramp) | at least 1 | 1.000 | fast_hot | schematic | met |
-| guard_release, project (guard.released) | at least 1 | 1.000 | fast_hot | schematic | met |
+| guard_current, project (guard.guard_current_ua) | at most 2 µA | 1.241 µA | fast_hot | schematic | met |
+| guard_start, project (guard.start_error_pct) | ±2 % | 0.867 % | slow_cold | schematic | met |
+| guard_quiet, project (guard.low_before_ramp) | at least 1 | 1.000 | typ | schematic | met |
+| guard_latch, project (guard.held_after_ramp) | at least 1 | 1.000 | typ | schematic | met |
+| guard_release, project (guard.released) | at least 1 | 1.000 | typ | schematic | met |
 | monitor_threshold, project (monitor.threshold_v) | 0.6 to 1.6 V | 0.933 V | fast_hot | schematic | met |
 | monitor_current, project (monitor.enabled_ua) | at most 2 µA | 1.027 µA | fast_hot | schematic | met |
 | monitor_idle, project (monitor.idle_ua) | at most 0.01 µA | 0.000438 µA | typ | schematic | met |
-| lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot LED case 2 | hold core extracted | met |
+| lv_voltage, project (stress.lv_vmax_v) | at most 1.5 V | 1.334 V | fast_hot LED case 0 | hold core extracted | met |
 | lv_voltage_powerup, project (powerup.lv_vmax_v) | at most 1.5 V | 1.324 V | fast_hot LED case 0 order=3 | hold core extracted | met |
 | floor_margin, project (floor.pm_deg) | at least 50° | 90.16° | slow_cold | schematic | met |
 | gate_margin, project (loop.gate_margin_v) | at least 0.3 V | 0.604 V | slow_cold | schematic | met |
-| release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.092 µA | fast_hot LED case 2 | hold core extracted | met |
-| model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.0305 LSB | slow_cold | model | met |
+| release_current, project (release.iled_max_ua) | at most 3.92 µA | 1.102 µA | fast_hot LED case 2 | hold core extracted | met |
+| model_steps, project (model.steps_lsb) | at most 0.25 LSB | 0.0308 LSB | slow_cold | model | met |
 | stopped_clock, project (stopped_clock.stop_current_lsb) | at most 1 LSB | 0.154 LSB | fast_hot | hold core extracted | met |
 | stopped_clock_node, project (stopped_clock.node_max_v) | at most 1.35 V | 1.312 V | fast_hot | hold core extracted | met |
-| stopped_clock_code, project (stopped_clock.code128_shift_lsb) | at most 1 LSB | 0.376 LSB | fast_hot | hold core extracted | met |
+| stopped_clock_code, project (stopped_clock.code128_shift_lsb) | at most 1 LSB | 0.375 LSB | fast_hot | hold core extracted | met |
 | stopped_clock_voltage, project (stopped_clock.vmax_v) | at most 3.6 V | 3.600 V | fast_hot | hold core extracted | met |
-| top_codes, project (top_codes.top_step_min_lsb) | 0.5 to 1.5 LSB | 0.999 LSB | fast_hot VDDA 3.0 | hold core extracted | met |
-| top_codes_max, project (top_codes.top_step_max_lsb) | 0.5 to 1.5 LSB | 1 LSB | typ VDDA 3.0 | hold core extracted | met |
-| diag_verdict, project (diag.wrong_verdict) | at most 0 | 0 | typ LED case 2 | hold core extracted | met |
-| diag_current, project (diag.diag_current_ua) | at most 12 µA | 11.14 µA | fast_hot LED case 2 | hold core extracted | met |
+| top_codes, project (top_codes.top_step_min_lsb) | 0.5 to 1.5 LSB | 0.9993 LSB | typ VDDA 3.0 | hold core extracted | met |
+| top_codes_max, project (top_codes.top_step_max_lsb) | 0.5 to 1.5 LSB | 0.9995 LSB | typ VDDA 3.0 | hold core extracted | met |
+| diag_verdict, project (diag.wrong_verdict) | at most 0 | 0 | typ LED case 0 | hold core extracted | met |
+| diag_current, project (diag.diag_current_ua) | at most 12 µA | 11.11 µA | fast_hot LED case 2 | hold core extracted | met |
 
-`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists, the plain-switch fault against dnl (below) and rail_ripple, where VSW spans up to 164.4 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.2 µA in reset against 75.5 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
+`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists, the plain-switch fault against dnl (below) and rail_ripple, where VSW spans up to 161.9 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.6 µA in reset against 75.8 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
 
-The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.14 µA of LED current.
+The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.11 µA of LED current. After the supplies rise over 100 µs, or VDDA and VDDD over 500 µs, or VDDD first and VDDA over 100 µs, the guard's threshold lies within 0.0016 % of its value after a 1 µs rise, and after a 100 µs rise of every supply code 128 gives the same LED current as after 1 µs to within 0.00003 LSB (guard_slow_start and slow_powerup).
 
-Six of the seven planted faults are caught in the same run (1 h 49 min of wall time, 612 CPU-minutes on 8 cores, the run of 4febd55). The hold switch made plain is planted twice. Against top_codes it is caught, since its ramp node reaches the overrange guard's trip at fast_hot and the guard clips codes 240 to 255. Against dnl it is not, since the model bench stops when the guard forces the channel dark in its block run, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
+Six of the seven planted faults are caught in the same run (2 h 21 min of wall time, 767 CPU-minutes on 8 cores, the run of 985a935). The hold switch made plain is planted twice. Against top_codes it is caught, since its ramp node reaches the overrange guard's trip at fast_hot and the guard clips codes 240 to 255. Against dnl it is not, since the model bench stops when the guard forces the channel dark in its block run, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
 The hold core's configuration passes DRC, LVS and extraction for all four cells, with the switching rail's `vsw` port drawn on the hold switch and the ramp source, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
 ![The drawn hold core: the capacitor array with its dummy ring, the hold switch and reset switch on its top-plate bus, the ramp source to the left, and the ramp source enlarged below](doc/hold_core.png)
 
-The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. Its last whole run is of the design before the array's bias, the guard and the monitor, and `signoff/pending` lists what it missed and that it has not run since. Since then the release bench at fs_hot_low and the guard and top_codes benches at all seven crossings have run, each by `signoff sim`, and met their rows (the guard's trip at 1.241 to 1.276 V).
+The figures at the crossings of the ranges come from `make crossings`, outside CI, and are kept in `doc/crossings.rst`. Its last whole run is of the design before the array's bias, the guard and the monitor, and `signoff/pending` lists what it missed and that it has not run since. Since then the release bench at fs_hot_low and the guard, slow_supply and top_codes benches at all seven crossings have run, each by `signoff sim`, and met their rows (the guard's trip at 1.241 to 1.276 V, and its threshold after the slow ramps within 0.0023 % of that after a 1 µs rise).
 
 ### Bench times
 
-The clean-clone run of 4febd55, with an empty HOME, took 1 h 49 min of wall time and 612 CPU-minutes on 8 cores, from the build through both configurations with their faults. The longest run of each bench below is its wall time under the load of the whole run, and the last column is the CPU time that ngspice itself used, logged for each ngspice process by a wrapper outside the project. ngspice used 604 of the 612 CPU-minutes. For the chain a run is one of its twelve decks. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
+The clean-clone run of 985a935, with an empty HOME, took 2 h 21 min of wall time and 767 CPU-minutes on 8 cores, from the build through both configurations with their faults. For its first hour three ngspice runs of the crossings shared the machine with it, so its runs of that time, the chain's and settle's among them, took longer than they would alone. The longest run of each bench below is its wall time under that load, and the last column is the CPU time that ngspice itself used, sampled every 2 s for each ngspice process by a monitor outside the project. ngspice used 753 of the 767 CPU-minutes. For the chain a run is one of its twelve decks, and for the model bench one of its two ngspice runs a corner, whose whole command took at most 1783 s. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
-| snoramp | chain | 12 | 2167 s | 147.8 min |
-| snoramp | steps | 33 | 365 s | 59.2 min |
-| snoramp | powerup | 36 | 174 s | 47.9 min |
-| snoramp | stress | 9 | 754 s | 39.0 min |
-| snoramp | model | 6 | 940 s | 37.2 min |
-| snoramp | fullscale | 12 | 490 s | 33.5 min |
-| snoramp | settle | 3 | 1629 s | 26.2 min |
-| snoramp | diag | 9 | 343 s | 25.4 min |
-| snoramp | stopped_clock | 3 | 923 s | 23.7 min |
-| snoramp | code0 | 30 | 60 s | 17.8 min |
-| snoramp | release | 9 | 149 s | 10.3 min |
-| snoramp | match | 30 | 15 s | 6.1 min |
-| snoramp | pedestal | 3 | 181 s | 5.1 min |
-| snoramp | droop | 3 | 165 s | 5.0 min |
-| snoramp | supply | 1 | 386 s | 4.9 min |
-| snoramp | top_codes | 3 | 185 s | 4.9 min |
-| snoramp | guard | 3 | 115 s | 4.8 min |
-| snoramp | slope | 3 | 164 s | 4.3 min |
-| snoramp | refstart | 6 | 19 s | 1.6 min |
-| snoramp | monitor | 3 | 26 s | 1.3 min |
-| snoramp | loop | 3 | 48 s | 1.2 min |
-| snoramp | refloop | 3 | 20 s | 0.8 min |
-| snoramp | rail_start | 3 | 15 s | 0.7 min |
-| snoramp | floor | 3 | 13 s | 0.5 min |
-| snoramp | rail_loop | 6 | 7 s | 0.5 min |
-| snoramp | faults | 23 | 992 s | 88.7 min |
-| hold_core | pedestal | 3 | 150 s | 5.1 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 10 s of wall time |
+| snoramp | chain | 12 | 3085 s | 169.0 min |
+| snoramp | powerup | 36 | 203 s | 59.8 min |
+| snoramp | steps | 33 | 330 s | 54.8 min |
+| snoramp | slow_powerup | 3 | 1815 s | 47.4 min |
+| snoramp | stress | 9 | 1062 s | 47.4 min |
+| snoramp | slow_supply | 9 | 670 s | 46.9 min |
+| snoramp | model | 6 | 1187 s | 45.2 min |
+| snoramp | fullscale | 12 | 661 s | 37.4 min |
+| snoramp | settle | 3 | 2244 s | 30.0 min |
+| snoramp | code0 | 30 | 93 s | 26.5 min |
+| snoramp | diag | 9 | 321 s | 23.4 min |
+| snoramp | stopped_clock | 3 | 844 s | 21.6 min |
+| snoramp | release | 9 | 139 s | 9.9 min |
+| snoramp | supply | 1 | 652 s | 6.8 min |
+| snoramp | droop | 3 | 232 s | 6.7 min |
+| snoramp | pedestal | 3 | 300 s | 6.4 min |
+| snoramp | slope | 3 | 282 s | 5.7 min |
+| snoramp | guard | 3 | 111 s | 4.9 min |
+| snoramp | match | 30 | 12 s | 4.8 min |
+| snoramp | top_codes | 3 | 167 s | 4.3 min |
+| snoramp | loop | 3 | 93 s | 1.7 min |
+| snoramp | refstart | 6 | 18 s | 1.6 min |
+| snoramp | monitor | 3 | 32 s | 1.4 min |
+| snoramp | rail_start | 3 | 18 s | 0.8 min |
+| snoramp | refloop | 3 | 18 s | 0.7 min |
+| snoramp | floor | 3 | 12 s | 0.5 min |
+| snoramp | rail_loop | 6 | 2 s | 0.3 min |
+| snoramp | faults | 23 | 920 s | 81.3 min |
+| hold_core | pedestal | 3 | 132 s | 5.5 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 13 s of wall time |
 
 ## Use
 
