@@ -135,7 +135,7 @@ Every figure below comes from one `.ci/run` on a clean clone, of 985a935, which 
 | diag_verdict, project (diag.wrong_verdict) | at most 0 | 0 | typ LED case 0 | hold core extracted | met |
 | diag_current, project (diag.diag_current_ua) | at most 12 µA | 11.11 µA | fast_hot LED case 2 | hold core extracted | met |
 
-`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists, the plain-switch fault against dnl (below) and rail_ripple, where VSW spans up to 161.9 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.6 µA in reset against 75.8 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves.
+`signoff/hold_core.toml` prints SIGNOFF PASS, and `signoff/snoramp.toml` fails only what `signoff/pending` lists, the plain-switch fault against dnl (below) and rail_ripple, where VSW spans up to 161.9 mV at fast_hot with the corroded contact, as a saturated op-amp loads and unloads the rail (four attempts are in the design notes, Switching rail). The channel takes its bias from the array's blocks (reference input on VSSR, distribution and channel bias), two channels fed from two distribution outputs match to 0.416 % (array_match), and the op-amp's lift is off in a reset, so the channel draws 75.6 µA in reset against 75.8 µA in a conversion. The cosimulated decks run with a step limit of 2 ns, since at 5 ns they stopped with a time step too small at the supply monitor's release in power-up (design notes, Overrange guard). terminal_voltage, powerup_voltage and stopped_clock_voltage read exactly 3.600 V at fast_hot, where the worst pairs are devices across the supply pins themselves. The pedestal bench strobes each code after a lower one. After a high code a short code's pedestal is larger, so the spread over any order of codes is larger than pedestal_spread's figure, and dnl is the model's DNL of the held voltage, while the LED current's first step is code1_step (datasheet, Electrical characteristics).
 
 The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.11 µA of LED current. After the supplies rise over 100 µs, or VDDA and VDDD over 500 µs, or VDDD first and VDDA over 100 µs, the guard's threshold lies within 0.0016 % of its value after a 1 µs rise, and after a 100 µs rise of every supply code 128 gives the same LED current as after 1 µs to within 0.00003 LSB (guard_slow_start and slow_powerup).
 
