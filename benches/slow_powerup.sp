@@ -94,6 +94,14 @@ if threshold_reference = missing or threshold_ramped = missing or force_ramped =
   quit 1
 end
 
+* REFERENCE CHECK
+* A dark or wrong reference channel would make any ramped channel look right. Code 128 is
+* about 0.5 mA, and the bounds lie at 64 and 192 codes' worth.
+if iled_reference < 0.25m or iled_reference > 0.75m
+  echo "the reference channel's code 128 is off"
+  quit 1
+end
+
 * FIGURES
 let code128_shift_lsb = abs(iled_ramped - iled_reference) / (1m / 255)
 let iled_reference_ua = 1e6 * iled_reference

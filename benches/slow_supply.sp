@@ -87,6 +87,13 @@ if vdda_at_safe = missing or vsw_at_safe = missing
   quit 1
 end
 
+* REFERENCE CHECK
+* A reference stage whose guard did not start would make any ramped stage look right.
+if vref_reference < 1.1 or vref_reference > 1.4
+  echo "the reference stage's threshold is off"
+  quit 1
+end
+
 * FIGURES
 let start_error_pct = 100 * (vref_ramped / vref_reference - 1)
 let quiet_after_clear = 0

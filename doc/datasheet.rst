@@ -103,15 +103,15 @@ Pins
    * - VDDA
      - supply
      - 3.0 to 3.6 V
-     - analog blocks and level-shifter outputs; start-up is shown for a 1 us rise in any
-       order, for 100 and 500 us rises together with VDDD and for a 100 us rise after it, and
-       none of them fails (Power-up)
+     - analog blocks and level-shifter outputs; start-up is shown for a 1 us rise before or
+       after VDDD, for 100 and 500 us rises together with VDDD and for a 100 us rise after it,
+       and none of them fails (Power-up)
    * - VDDD
      - supply
      - 1.08 to 1.32 V
-     - control logic and level-shifter inputs; start-up is shown for a 1 us rise in any
-       order, for 100 and 500 us rises together with VDDA and for a 1 us rise before a 100 us
-       one of VDDA, and none of them fails (Power-up)
+     - control logic and level-shifter inputs; start-up is shown for a 1 us rise before or
+       after VDDA, for 100 and 500 us rises together with VDDA and for a 1 us rise before a
+       100 us one of VDDA, and none of them fails (Power-up)
    * - VSS
      - ground
      - 0 V

@@ -528,7 +528,8 @@ Core stuck after a slow supply ramp
    1.12 V, too low to run the core, which then stayed in its low state. Its threshold stood at
    0.536 V against 1.246 V after a 1 us rise, the unbiased comparator set the latch in the
    node's ramp after every reset, and in the whole channel code 128 gave 0.20 uA against
-   492.3 uA (``slow_supply`` and ``slow_powerup`` benches at typ, on the guard before the fix).
+   492.3 uA (``slow_supply`` and ``slow_powerup`` benches at typ by ``signoff sim``, on the guard
+   before the fix, slow_powerup with the hold core extracted).
    With VDDD first and VDDA over 100 us the threshold stood at the same 0.536 V. After 500 us
    at typ the core started. The guard and powerup benches raise each supply in 1 us, so the
    safe state outlasted the rise there and neither bench showed it.
@@ -541,7 +542,8 @@ Core stuck after a slow supply ramp
    the three corners and within 0.0023 % at the seven crossings, force stays low through the
    next conversion, and the whole channel's code 128 after a 100 us rise is within 0.00003 LSB
    of that after 1 us (``slow_supply`` and ``slow_powerup`` benches, in the clean-clone run of
-   985a935 and, for the crossings, by ``signoff sim``).
+   985a935 and, for the crossings, by ``signoff sim``; slow_powerup with the hold core
+   extracted).
 
    The slow_supply bench first ran with a step limit of 20 ns, and stopped with a time step too
    small at the supply monitor's release and at the end of the node's ramp. At 5 and at 2 ns it
@@ -589,6 +591,23 @@ Pedestal taken at the drive edge
    extrapolated to the stop of the ramp, the first of track and ramp to fall through half of
    VDDA after its level shifter. The ramped pedestals moved by about -0.17 mV at slow_cold and
    now lie within 0.05 mV of the model's table.
+
+A vector named like a node
+   The first slow_supply deck held VSW's final value in a vector named ``vsw_ramped``, as the
+   node it measured, and ``meas ... find v(vsw_ramped)`` then failed with "out of interval",
+   since ngspice read the one-point vector in place of the node. The vector is now
+   ``vsw_final``.
+
+A measure at the last time point
+   The same deck first read its figures at the run's stop time, which ngspice put "out of
+   interval" by a rounding of the last point. Both slow decks read 50 ns or 10 ns before the
+   stop.
+
+Time-out of top_codes at the crossings
+   With seven crossings run at once, top_codes at slow_cold_high and slow_fast_passives had
+   not finished after its 3 minutes in ``sweeps/crossings.toml``. Run two at a time they took
+   163 s of CPU time each, and the time-out there is now 10 minutes, as in the sign-off
+   configuration.
 
 Chain split
    The cosimulated chain took up to 11 minutes a run on a slower machine and timed out there.
