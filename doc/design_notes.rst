@@ -606,8 +606,7 @@ A measure at the last time point
 Time-out of top_codes at the crossings
    With seven crossings run at once, top_codes at slow_cold_high and slow_fast_passives had
    not finished after its 3 minutes in ``sweeps/crossings.toml``. Run two at a time they took
-   163 s of CPU time each, and the time-out there is now 10 minutes, as in the sign-off
-   configuration.
+   163 s of CPU time each, and the time-out there is now 10 minutes.
 
 Chain split
    The cosimulated chain took up to 11 minutes a run on a slower machine and timed out there.
@@ -787,9 +786,35 @@ CPU time of CI
    typ, 85 C and 3.6 V took 110 CPU-seconds against 133, and the first chain deck at typ 380
    against 441, each pair run side by side as copies of a ``signoff sim`` run folder. The chain
    deck printed the same figures to the last digit, and the fullscale error moved from
-   -1.32780 to -1.32781 %. KLU is not in the configuration yet, because a
-   change to the solver has to pass a whole clean-clone run at every corner first, since the
-   time-step stops above come and go with small changes.
+   -1.32780 to -1.32781 %.
+
+Factoring at -20 C
+   The clean-clone run of 985a935 spent 392 of its 753 ngspice CPU-minutes at slow_cold, where
+   every deck of the whole channel took three to four times as long as at typ, and the
+   fullscale runs at typ and -20 C took 1.8 times those at typ and 85 C. ngspice's statistics of
+   the release bench's normal-LED case at slow_cold, run from its ``signoff sim`` folder, showed the
+   cause. The run took 129 s against 31 s for the same deck at 27 C, with nearly the same time
+   points (3963 against 3914) and iterations (12284 against 11360), but 83 s of it went to
+   factoring against 3 s, and its matrix held 22958 fill-in entries against 2540. Sparse 1.3
+   turns down a pivot smaller than its pivot tolerance, 1e-13 by default, and at -20 C the
+   channel's smallest conductances fall below it, so the matrix is ordered around them.
+
+   With ``pivtol`` at 1e-18, 1e-20 or 1e-22 the same run took 33 to 43 s with 2237 fill-in
+   entries, the same time points and iterations and the same LED current to the last digit. At
+   1e-14 it kept 6986 entries. The configuration's options now set 1e-18. At typ and fast_hot
+   the same deck then printed the same current and took the same iterations and time points as
+   with the default, with a fill-in 3 % smaller. KLU took 33 s at slow_cold, but with it the
+   chain and settle decks stopped with a time step too small at the supply monitor's release,
+   at 5.267 us at typ and 3.363 us at fast_hot, as in the note on the release of the forced
+   state, so the solver stays Sparse 1.3. The first 9 us of a chain deck and of the settle
+   deck at typ and fast_hot passed that release with the new tolerance.
+   ``sweeps/crossings.toml`` keeps the default tolerance, with which its figures in
+   ``doc/crossings.rst`` were made.
+
+   The clean-clone run of 422907e then took 1 h 1 min of wall time and 396 ngspice CPU-minutes,
+   101 of them at slow_cold, where each bench now took within 17 % of its CPU time at typ. It
+   printed 448 of the spec check's 467 values the same to the last digit as the run of 985a935
+   and the other 19 within 0.05 %, and it caught the same faults.
 
 Pedestal bench without a power-up
    The pedestal bench started from a DC operating point of the hold core, the driver and the

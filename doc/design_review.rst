@@ -175,9 +175,9 @@ from their schematics, unless the row says otherwise. The crossings' figures com
      - The budget starts from measured runs. Each cosimulated run stays under 10 CPU-minutes,
        and the model bench under 8 CPU-minutes a corner.
      - The bench times in the README, from each clean-clone run.
-     - open, the clean-clone run of 985a935 took 2 h 21 min and 767 CPU-minutes on 8 cores, the
-       model bench at most 1783 s a corner and the chain's cosimulated decks at a 2 ns step
-       limit (listed as ``ci_budget``)
+     - open, the clean-clone run of 422907e took 1 h 1 min and 396 ngspice CPU-minutes on 8
+       cores, the model bench at most 377 s a corner and the chain's cosimulated decks at a 2 ns
+       step limit (listed as ``ci_budget``)
    * - R17
      - After code 0 the driver's op-amp sat saturated low, so code 1 arrived 10 to 20 us late at a
        cold slow corner, and with mismatch its offset could swallow code 1.
@@ -207,7 +207,7 @@ from their schematics, unless the row says otherwise. The crossings' figures com
        and supply benches start their clock just before the release.
      - The clean-clone ``.ci/run`` and its bench-time table in the README.
      - closed for the time-outs, with every run under a third of its bench's time-out. Open for
-       the CPU budget, since the run of 985a935 took 2 h 21 min and 767 CPU-minutes on 8 cores
+       the CPU budget, since the run of 422907e took 1 h 1 min and 396 ngspice CPU-minutes on 8 cores
    * - R20
      - Every node that switches rail to rail was kicked 40 to 80 mV past a rail, so at VDDA 3.6 V
        terminal_voltage read 3.669 V.

@@ -65,7 +65,7 @@ RST_N low, the supply monitor until VDDD is valid, and a trip of the overrange g
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone, of 985a935, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The model's figures come from its own bench, whose block runs and nine-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
+Every figure below comes from one `.ci/run` on a clean clone, of 985a935, which runs `signoff run` on `signoff/snoramp.toml` and `signoff/hold_core.toml`, at the corners typ (tt, 3.3 V, 27 °C), slow_cold (ss, 3.0 V, −20 °C, passives wcs) and fast_hot (ff, 3.6 V, 85 °C, passives bcs). The four cells of the hold core (ramp source, hold switch, reset switch and hold capacitor) are simulated from the netlists extracted from their layout, with capacitance only, and every other block from its schematic with estimated wire loads. signoff labels such mixed runs "on the schematic". The clean-clone run of 422907e, whose configuration differs only in the solver's pivot tolerance and the order of the project's rows, printed 448 of the spec check's 467 values to the last digit the same, and the other 19 within 0.05 %, so the rows' figures in the table below are also its figures to the digits given. The model's figures come from its own bench, whose block runs and nine-code transistor run use the same netlists, and the flow's from the routed control with its extracted parasitics.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -139,7 +139,7 @@ Every figure below comes from one `.ci/run` on a clean clone, of 985a935, which 
 
 The overrange guard trips at 1.240 to 1.274 V over the corners, and with the clock stopped for 100 µs in a code-255 ramp the ramp node peaks at 1.312 V and the LED passes at most 0.154 LSB until the restart. The diagnostic scan gives the right verdict in all three LED cases at every corner, with at most 11.11 µA of LED current. After the supplies rise over 100 µs, or VDDA and VDDD over 500 µs, or VDDD first and VDDA over 100 µs, the guard's threshold lies within 0.0016 % of its value after a 1 µs rise, and after a 100 µs rise of every supply code 128 gives the same LED current as after 1 µs to within 0.00003 LSB (guard_slow_start and slow_powerup).
 
-Six of the seven planted faults are caught in the same run (2 h 21 min of wall time, 767 CPU-minutes on 8 cores, the run of 985a935). The hold switch made plain is planted twice. Against top_codes it is caught, since its ramp node reaches the overrange guard's trip at fast_hot and the guard clips codes 240 to 255. Against dnl it is not, since the model bench stops when the guard forces the channel dark in its block run, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
+Six of the seven planted faults are caught in the same run, and again in the clean-clone run of 422907e. The hold switch made plain is planted twice. Against top_codes it is caught, since its ramp node reaches the overrange guard's trip at fast_hot and the guard clips codes 240 to 255. Against dnl it is not, since the model bench stops when the guard forces the channel dark in its block run, which `signoff/pending` lists. The Miller capacitor at a tenth of its size fails phase_margin, the ramp counter loaded with the code fails logic_bench, the cathode monitor's inputs swapped fail diag_verdict, the guard without its latch fails stopped_clock, and a mirror strap on the wrong net fails lvs:ramp_source in `signoff/hold_core.toml`.
 
 The hold core's configuration passes DRC, LVS and extraction for all four cells, with the switching rail's `vsw` port drawn on the hold switch and the ramp source, and its layout fault is caught by LVS. The drawn core is shown below, and the layout is described in `doc/design_notes.rst`.
 
@@ -149,40 +149,40 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The clean-clone run of 985a935, with an empty HOME, took 2 h 21 min of wall time and 767 CPU-minutes on 8 cores, from the build through both configurations with their faults. For its first hour three ngspice runs of the crossings shared the machine with it, so its runs of that time, the chain's and settle's among them, took longer than they would alone. The longest run of each bench below is its wall time under that load, and the last column is the CPU time that ngspice itself used, sampled every 2 s for each ngspice process by a monitor outside the project. ngspice used 753 of the 767 CPU-minutes. For the chain a run is one of its twelve decks, and for the model bench one of its two ngspice runs a corner, whose whole command took at most 1783 s. Each bench's `minutes` is at least three times its longest run here. The run is far over both its aim of 30 minutes and the 120 CPU-minutes of R19 in `doc/design_review.rst`, and `signoff/pending` lists that budget (`ci_budget`).
+The clean-clone run of 422907e, with an empty HOME, took 1 h 1 min of wall time on 8 cores, from the build through both configurations with their faults. Its spec check took 2774 s and its faults check 786 s, and in its first three minutes two ngspice runs of about a minute shared the machine with it. The longest run of each bench below is its wall time in that run, and the last column is the CPU time that ngspice itself used, sampled every 2 s for each ngspice process by a monitor outside the project, 396 CPU-minutes in all. The CPU time of the other tools was not measured in this run. For the chain a run is one of its twelve decks, whose four at a corner run side by side and took at most 886 s together, and for the model bench a run is one of its two ngspice runs a corner, whose whole command took at most 377 s. Each bench's `minutes` is three times its longest run here, rounded up to a whole minute and at least 2 minutes where the runs take seconds. The run of 985a935 took 2 h 21 min and 753 ngspice CPU-minutes, 392 of them at slow_cold, before the solver's pivot tolerance was lowered (design notes, Factoring at -20 C). The run is still over both its aim of 30 minutes and the 120 CPU-minutes of R19 in the design review, and `signoff/pending` lists that budget (`ci_budget`).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
-| snoramp | chain | 12 | 3085 s | 169.0 min |
-| snoramp | powerup | 36 | 203 s | 59.8 min |
-| snoramp | steps | 33 | 330 s | 54.8 min |
-| snoramp | slow_powerup | 3 | 1815 s | 47.4 min |
-| snoramp | stress | 9 | 1062 s | 47.4 min |
-| snoramp | slow_supply | 9 | 670 s | 46.9 min |
-| snoramp | model | 6 | 1187 s | 45.2 min |
-| snoramp | fullscale | 12 | 661 s | 37.4 min |
-| snoramp | settle | 3 | 2244 s | 30.0 min |
-| snoramp | code0 | 30 | 93 s | 26.5 min |
-| snoramp | diag | 9 | 321 s | 23.4 min |
-| snoramp | stopped_clock | 3 | 844 s | 21.6 min |
-| snoramp | release | 9 | 139 s | 9.9 min |
-| snoramp | supply | 1 | 652 s | 6.8 min |
-| snoramp | droop | 3 | 232 s | 6.7 min |
-| snoramp | pedestal | 3 | 300 s | 6.4 min |
-| snoramp | slope | 3 | 282 s | 5.7 min |
-| snoramp | guard | 3 | 111 s | 4.9 min |
-| snoramp | match | 30 | 12 s | 4.8 min |
-| snoramp | top_codes | 3 | 167 s | 4.3 min |
-| snoramp | loop | 3 | 93 s | 1.7 min |
-| snoramp | refstart | 6 | 18 s | 1.6 min |
-| snoramp | monitor | 3 | 32 s | 1.4 min |
-| snoramp | rail_start | 3 | 18 s | 0.8 min |
-| snoramp | refloop | 3 | 18 s | 0.7 min |
-| snoramp | floor | 3 | 12 s | 0.5 min |
-| snoramp | rail_loop | 6 | 2 s | 0.3 min |
-| snoramp | faults | 23 | 920 s | 81.3 min |
-| hold_core | pedestal | 3 | 132 s | 5.5 min |
-| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 13 s of wall time |
+| snoramp | chain | 12 | 886 s | 82.3 min |
+| snoramp | steps | 33 | 86 s | 42.0 min |
+| snoramp | faults | 23 | 217 s | 36.3 min |
+| snoramp | slow_supply | 9 | 400 s | 30.5 min |
+| snoramp | powerup | 36 | 46 s | 24.4 min |
+| snoramp | fullscale | 12 | 288 s | 24.0 min |
+| snoramp | slow_powerup | 3 | 432 s | 21.5 min |
+| snoramp | stress | 9 | 151 s | 20.6 min |
+| snoramp | model | 6 | 215 s | 17.5 min |
+| snoramp | code0 | 30 | 38 s | 16.2 min |
+| snoramp | settle | 3 | 626 s | 14.5 min |
+| snoramp | diag | 9 | 97 s | 12.7 min |
+| snoramp | stopped_clock | 3 | 237 s | 11.5 min |
+| snoramp | release | 9 | 40 s | 5.0 min |
+| snoramp | droop | 3 | 102 s | 5.0 min |
+| snoramp | supply | 1 | 281 s | 4.7 min |
+| snoramp | guard | 3 | 103 s | 4.6 min |
+| snoramp | match | 30 | 10 s | 4.2 min |
+| snoramp | pedestal | 3 | 86 s | 3.9 min |
+| snoramp | slope | 3 | 60 s | 3.0 min |
+| snoramp | top_codes | 3 | 52 s | 2.4 min |
+| snoramp | refstart | 6 | 12 s | 1.2 min |
+| snoramp | monitor | 3 | 24 s | 1.2 min |
+| snoramp | loop | 3 | 24 s | 1.1 min |
+| snoramp | rail_start | 3 | 12 s | 0.6 min |
+| snoramp | refloop | 3 | 12 s | 0.5 min |
+| snoramp | floor | 3 | 10 s | 0.5 min |
+| snoramp | rail_loop | 6 | 4 s | 0.3 min |
+| hold_core | pedestal | 3 | 120 s | 4.2 min |
+| hold_core | DRC, LVS and extraction of the four cells, and the layout fault | | | 10 s of wall time |
 
 ## Use
 
