@@ -149,7 +149,7 @@ The figures at the crossings of the ranges come from `make crossings`, outside C
 
 ### Bench times
 
-The clean-clone run of 422907e, with an empty HOME, took 1 h 1 min of wall time on 8 cores, from the build through both configurations with their faults. Its spec check took 2774 s and its faults check 786 s, and in its first three minutes two ngspice runs of about a minute shared the machine with it. The longest run of each bench below is its wall time in that run, and the last column is the CPU time that ngspice itself used, sampled every 2 s for each ngspice process by a monitor outside the project, 396 CPU-minutes in all. The CPU time of the other tools was not measured in this run. For the chain a run is one of its twelve decks, whose four at a corner run side by side and took at most 886 s together, and for the model bench a run is one of its two ngspice runs a corner, whose whole command took at most 377 s. The clean-clone run of 2298f5f, which differs from it only in time-outs and documents, took 59 min, with 2527 s for the spec check and 900 s for the faults, and printed the same values. Each bench's `minutes` is three times its longest run in either run, its runs in the faults check counted, rounded up to a whole minute and at least 2 minutes where the runs take seconds. The longest of the faults' runs was the unlatched guard's stopped_clock run at 267 s in the run of 2298f5f. The run of 985a935 took 2 h 21 min and 753 ngspice CPU-minutes, 392 of them at slow_cold, before the solver's pivot tolerance was lowered (design notes, Factoring at -20 C). The run is still over both its aim of 30 minutes and the 120 CPU-minutes of R19 in the design review, and `signoff/pending` lists that budget (`ci_budget`).
+The clean-clone run of 422907e, with an empty HOME, took 1 h 1 min of wall time on 8 cores, from the build through both configurations with their faults. Its spec check took 2774 s and its faults check 786 s, and in its first three minutes two ngspice runs of about a minute shared the machine with it. The longest run of each bench below is its wall time in that run, and the last column is the CPU time that ngspice itself used, sampled every 2 s for each ngspice process by a monitor outside the project, 396 CPU-minutes in all. The CPU time of the other tools was not measured in this run. For the chain a run is one of its twelve decks, whose four at a corner run side by side and took at most 886 s together, and for the model bench a run is one of its two ngspice runs a corner, whose whole command took at most 377 s. The clean-clone run of 2298f5f, which differs from it only in time-outs and documents, took 59 min, with 2527 s for the spec check and 900 s for the faults, and printed the same values. Each bench's `minutes` is three times its longest run in either run, its runs in the faults check counted, rounded up to a whole minute and at least 2 minutes where the runs take seconds. The longest of the faults' runs was the unlatched guard's stopped_clock run at 267 s in the run of 2298f5f. In the clean-clone run of bedc644, which took 55 min, the run folders' file times gave slow_supply 428 s and slow_powerup 468 s at typ, and their time-outs are three times those. The run of 985a935 took 2 h 21 min and 753 ngspice CPU-minutes, 392 of them at slow_cold, before the solver's pivot tolerance was lowered (design notes, Factoring at -20 C). The run is still over both its aim of 30 minutes and the 120 CPU-minutes of R19 in the design review, and `signoff/pending` lists that budget (`ci_budget`).
 
 | Configuration | Bench | Runs | Longest run | ngspice CPU |
 |---|---|---|---|---|
